@@ -1,0 +1,32 @@
+.subckt atalockin vdd vss iin vout ibias clk4 rst_n range
+* CLOCKS
+xclk clk4 rst_n range c0 c45 c90 c135 cch chold vdd vss clockgen
+xdrv c0 c45 c90 c135 cch chold range lo0 lo0b lo45 lo45b lo90 lo90b lo135 lo135b
++ ch chb hold holdb rng rngb vdd vss drivers
+
+* BIAS
+xbias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd vss bias
+
+* CHARGE AMPLIFIER
+xca iin vout vref03 vpark vocm fold1 fold2 rng rngb ib_ca vdd vss charge_amp
+
+* LOCK-IN LOOP
+* I uses the -45, 0 and +45 degree branches; -45 is the complement of 135.
+xdi iin dip din lo135b lo135 lo0 lo0b lo45 lo45b vss demodulator
+xdq iin dqp dqn lo45 lo45b lo90 lo90b lo135 lo135b vss demodulator
+xii dip din oip oin ch chb hold holdb vcm ib_ii vdd vss chopper_integrator
+xiq dqp dqn oqp oqn ch chb hold holdb vcm ib_iq vdd vss chopper_integrator
+* The remodulators feed fold2 from their fold1 side, which closes the loop
+* with negative feedback.
+xri oip oin fold2 fold1 lo0 lo0b ib_ri vdd vss remodulator
+xrq oqp oqn fold2 fold1 lo90 lo90b ib_rq vdd vss remodulator
+
+* DC SERVO
+xsv iin vout vocm hold holdb rng rngb ib_sv vdd vss dc_servo
+
+* WIRE ESTIMATES
+cw1 iin vss 20f
+cw2 vout vss 20f
+cw3 fold1 vss 10f
+cw4 fold2 vss 10f
+.ends atalockin

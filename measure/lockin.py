@@ -1,0 +1,302 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NotSettled(MeasureError):
+    pass
+
+
+# READING WAVEFORMS
+
+def _column_key(name):
+    key = name.strip().lower()
+    if key.endswith("#branch"):
+        return "i(" + key[: -len("#branch")] + ")"
+    if "(" not in key and key != "time":
+        return "v(" + key + ")"
+    return key
+
+
+def read_waveforms(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    # Leading comment lines are skipped for the generated test cases. ngspice writes none.
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines.pop(0)
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    header = lines[0][1].split()
+    keys = [_column_key(name) for name in header]
+    if not keys or keys[0] != "time":
+        raise MeasureError(f"{path}: header line does not start with 'time'")
+    if len(set(keys)) != len(keys):
+        raise MeasureError(f"{path}: repeated column in header (is wr_singlescale set?)")
+    wanted = ["time"] + [_column_key(name) for name in columns]
+    missing = [name for name, key in zip(["time"] + list(columns), wanted) if key not in keys]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
+
+    rows, numbers = [], []
+    for number, line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(keys):
+            raise MeasureError(f"{path}:{number}: expected {len(keys)} fields, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+            numbers.append(number)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        bad = numbers[int(np.argmax(~np.all(np.isfinite(data), axis=1)))]
+        raise MeasureError(f"{path}:{bad}: NaN or infinite value")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        bad = numbers[int(np.argmax(np.diff(time) < 0)) + 1]
+        raise MeasureError(f"{path}:{bad}: time goes backwards")
+
+    return {name: data[:, keys.index(key)] for name, key in zip(["time"] + list(columns), wanted)}
+
+
+# PIECEWISE-LINEAR INTEGRATION
+
+def _kernels(theta):
+    # Integrals of exp(-j theta s) and s exp(-j theta s) over s in [0, 1]. The
+    # closed forms cancel badly for short steps, so a series is used there.
+    theta = np.asarray(theta, dtype=float)
+    small = np.abs(theta) < 0.1
+    a = np.empty(theta.shape, dtype=complex)
+    b = np.empty(theta.shape, dtype=complex)
+
+    z = -1j * theta[small]
+    term = np.ones_like(z)
+    a_small = np.zeros_like(z)
+    b_small = np.zeros_like(z)
+    for n in range(9):
+        if n:
+            term = term * z / n
+        a_small += term / (n + 1)
+        b_small += term / (n + 2)
+    a[small] = a_small
+    b[small] = b_small
+
+    z = -1j * theta[~small]
+    ez = np.exp(z)
+    a[~small] = (ez - 1) / z
+    b[~small] = (ez * (z - 1) + 1) / z**2
+    return a, b
+
+
+def _segments(t0, t1, x0, x1, frequency):
+    step = t1 - t0
+    omega = 2 * math.pi * frequency
+    a, b = _kernels(omega * step)
+    return np.exp(-1j * omega * t0) * step * (x0 * (a - b) + x1 * b)
+
+
+class Integral:
+    """Integrals of samples times exp(-j 2 pi f t), the samples linear between time points."""
+
+    def __init__(self, time, values, frequency):
+        self.time = np.asarray(time, dtype=float)
+        self.values = np.asarray(values, dtype=float)
+        self.frequency = frequency
+        self.slack = 1e-6 / frequency if frequency else 1e-12
+        self.running = self._running(self.values)
+
+    def _running(self, samples):
+        pieces = _segments(self.time[:-1], self.time[1:], samples[:-1], samples[1:], self.frequency)
+        return np.concatenate([[0j], np.cumsum(pieces)])
+
+    def _at(self, samples, running, instants):
+        first, last = self.time[0], self.time[-1]
+        if np.any(instants < first - self.slack) or np.any(instants > last + self.slack):
+            raise MeasureError(
+                f"window [{instants.min() * 1e6:.4f}, {instants.max() * 1e6:.4f}] us "
+                f"does not fit in the data [{first * 1e6:.4f}, {last * 1e6:.4f}] us")
+        instants = np.clip(instants, first, last)
+        index = np.clip(np.searchsorted(self.time, instants, side="right") - 1, 0, len(self.time) - 2)
+        start = self.time[index]
+        span = self.time[index + 1] - start
+        fraction = np.divide(instants - start, span, out=np.zeros_like(span), where=span > 0)
+        x0 = samples[index]
+        inside = x0 + fraction * (samples[index + 1] - x0)
+        return running[index] + _segments(start, instants, x0, inside, self.frequency)
+
+    def integral(self, start, stop, samples=None):
+        """Integral over [start, stop], of the values or of other samples on the same time points."""
+        if samples is None:
+            samples, running = self.values, self.running
+        else:
+            samples = np.asarray(samples, dtype=float)
+            running = self._running(samples)
+        start = np.atleast_1d(np.asarray(start, dtype=float))
+        stop = np.atleast_1d(np.asarray(stop, dtype=float))
+        return self._at(samples, running, stop) - self._at(samples, running, start)
+
+    def raw(self, start, stop, samples=None):
+        start = np.atleast_1d(np.asarray(start, dtype=float))
+        stop = np.atleast_1d(np.asarray(stop, dtype=float))
+        cycles = (stop - start) * self.frequency
+        if np.any(np.abs(cycles - np.round(cycles)) > 1e-6) or np.any(np.round(cycles) < 1):
+            raise MeasureError(f"window is not a whole number of periods at {self.frequency:g} Hz")
+        return 2 * self.integral(start, stop, samples) / (stop - start)
+
+    def phasor(self, start, stop):
+        # Linear interpolation between samples loses about (w h)^2 / 12 of a tone,
+        # which is more than the settle limit at 50 points a period. Run a unit
+        # cosine and sine on the same samples and solve for the amplitude that
+        # reproduces the raw result, so a pure tone is exact on any grid.
+        angle = 2 * math.pi * self.frequency * self.time
+        raw = self.raw(start, stop)
+        cosine = self.raw(start, stop, np.cos(angle))
+        sine = self.raw(start, stop, np.sin(angle))
+        determinant = sine.real * cosine.imag - cosine.real * sine.imag
+        real = (sine.real * raw.imag - sine.imag * raw.real) / determinant
+        imaginary = (cosine.real * raw.imag - cosine.imag * raw.real) / determinant
+        return real + 1j * imaginary
+
+
+def phasor(time, values, frequency, start, stop):
+    """Peak complex amplitude X of x(t) = Re(X exp(j 2 pi f t)) over [start, stop]."""
+    return complex(Integral(time, values, frequency).phasor(start, stop)[0])
+
+
+def tone_phasors(time, values, frequencies, start, stop):
+    """Phasors of several tones fitted together over one window.
+
+    A strong tone leaks into a weak one through the interpolation between
+    samples, so every tone that matters must be listed. They are solved for jointly.
+    """
+    time = np.asarray(time, dtype=float)
+    angles = [2 * math.pi * frequency * time for frequency in frequencies]
+    rows, right = [], []
+    for frequency in frequencies:
+        integral = Integral(time, values, frequency)
+        raw = integral.raw(start, stop)[0]
+        responses = []
+        for angle in angles:
+            responses += [integral.raw(start, stop, np.cos(angle))[0], -integral.raw(start, stop, np.sin(angle))[0]]
+        rows += [[response.real for response in responses], [response.imag for response in responses]]
+        right += [raw.real, raw.imag]
+    solution = np.linalg.solve(np.array(rows), np.array(right))
+    return [complex(solution[2 * k], solution[2 * k + 1]) for k in range(len(frequencies))]
+
+
+def mean(time, values, start, stop):
+    integral = Integral(time, values, 0.0)
+    return float(integral.integral(start, stop)[0].real / (stop - start))
+
+
+# CHOPPER WINDOWS
+
+def chopper_windows(time, chop_period, origin, count):
+    """The last `count` whole chopper periods on the grid origin + k * chop_period."""
+    periods = math.floor((time[-1] - origin) / chop_period + 1e-6)
+    if periods < count or origin < time[0] - 1e-6 * chop_period:
+        raise MeasureError(
+            f"{count} whole chopper period(s) of {chop_period * 1e6:g} us after {origin * 1e6:g} us "
+            f"do not fit in data ending at {time[-1] * 1e6:.4f} us")
+    ends = origin + chop_period * np.arange(periods - count + 1, periods + 1)
+    return [(end - chop_period, end) for end in ends]
+
+
+def last_periods(time, chop_period, origin, count):
+    windows = chopper_windows(time, chop_period, origin, count)
+    return windows[0][0], windows[-1][1]
+
+
+def settle_check(time, values, f0, chop_period, origin, limit=2e-4):
+    """Fail unless the f0 phasors of the last two chopper periods agree within `limit`."""
+    integral = Integral(time, values, f0)
+    (start1, stop1), (start2, stop2) = chopper_windows(time, chop_period, origin, 2)
+    first = complex(integral.phasor(start1, stop1)[0])
+    last = complex(integral.phasor(start2, stop2)[0])
+    if last == 0:
+        raise NotSettled("phasor of the last chopper period is zero")
+    drift = abs(first - last) / abs(last)
+    if drift > limit:
+        raise NotSettled(
+            f"not settled: last two chopper periods differ by {drift * 100:.4f} % "
+            f"(limit {limit * 100:g} %)")
+    return drift
+
+
+def settle_time(time, values, f0, chop_period, origin, tolerance, magnitude=False):
+    """Time from origin to the end of the first sliding window after which every window stays within tolerance.
+
+    Windows are one chopper period long and step by one f0 period. The final
+    value comes from the last whole chopper period on the grid from origin.
+    """
+    integral = Integral(time, values, f0)
+    final_start, final_stop = chopper_windows(time, chop_period, origin, 1)[0]
+    steps = round((final_start - origin) * f0)
+    starts = origin + np.arange(steps + 1) / f0
+    phasors = integral.phasor(starts, starts + chop_period)
+    final = phasors[-1]
+    if final == 0:
+        raise MeasureError("final phasor is zero")
+    if magnitude:
+        deviation = np.abs(np.abs(phasors) - abs(final)) / abs(final)
+    else:
+        deviation = np.abs(phasors - final) / abs(final)
+    outside = np.nonzero(deviation > tolerance)[0]
+    first_good = outside[-1] + 1 if len(outside) else 0
+    return float(starts[first_good] + chop_period - origin)
+
+
+# FIGURES
+
+def capacitance(time, drive, branch, f0, start, stop):
+    """Capacitance from the sine source voltage and its ngspice branch current."""
+    voltage = phasor(time, drive, f0, start, stop)
+    current = -phasor(time, branch, f0, start, stop)
+    if voltage == 0:
+        raise MeasureError("capacitor drive phasor is zero")
+    return current / (2j * math.pi * f0 * voltage)
+
+
+def loop_error(vout, iin, cf, f0):
+    """Percent deviation of Vout from the ideal charge amplifier Iin / (j w Cf)."""
+    if iin == 0:
+        raise MeasureError("input current phasor is zero")
+    ratio = vout * 2j * math.pi * f0 * cf / iin
+    return abs(ratio - 1) * 100, ratio
+
+
+def gain(vout, iin):
+    if iin == 0:
+        raise MeasureError("input current phasor is zero")
+    return vout / iin
+
+
+def rejection_db(supply, output):
+    if output == 0:
+        raise MeasureError("output tone is zero")
+    return 20 * math.log10(abs(supply) / abs(output))
+
+
+def worst(values, direction):
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("non-finite value among candidates")
+    if direction == "max":
+        return max(values)
+    if direction == "min":
+        return min(values)
+    raise MeasureError(f"unknown direction '{direction}'")
