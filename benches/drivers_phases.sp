@@ -41,8 +41,14 @@ xload14 comp_rng switch_gates
 .control
 set num_threads=1
 
-* The clock generator opens clockgen.vvp in the run folder.
-shell ln -sf $ROOT/build/clockgen/clockgen.vvp clockgen.vvp
+* GENERATOR LINK
+* The generator opens clockgen.vvp in the run folder. d_cosim only warns and
+* then hangs when the file is missing, so stop here instead.
+set linked = `ln -sf $ROOT/build/clockgen/clockgen.vvp clockgen.vvp && test -f clockgen.vvp && echo 1 || echo 0`
+if $linked eq 0
+  echo "drivers_phases: build/clockgen/clockgen.vvp is missing"
+  quit 1
+end
 
 save vdd vvdd#branch true_lo0 comp_lo0 true_lo45 comp_lo45 true_lo90 comp_lo90
 + true_lo135 comp_lo135 true_ch comp_ch true_hold

@@ -1,7 +1,6 @@
-.subckt charge_amp iin vout vref vpark vocm fold1 fold2 rng rngb ib vdd vss
-* INPUT PAIR AND FEEDBACK BANK
+.subckt charge_amp iin vout vref fold1 fold2 ib vdd vss
+* INPUT PAIR
 xpair iin vref fold1 fold2 tail input_pair
-xcf iin vout vpark vocm rng rngb vss cf_bank
 
 * BIAS FROM IB
 xnb ib ib vss vss sg13_lv_nmos w=4u l=1u            ; 10 uA reference, unit for the sinks

@@ -28,8 +28,8 @@ xs3 tail hold th vss sg13_lv_nmos w=1u l=0.13u
 xt4 thb nt vss vss sg13_lv_nmos w=63u l=2u ng=63         ; 315 nA, hold in range B
 xs4 tail hold thm vss sg13_lv_nmos w=1u l=0.13u
 xs5 thm rng thb vss sg13_lv_nmos w=1u l=0.13u
-xm1 pl n1 tail vss sg13_lv_nmos w=4u l=2u                ; output side, inverting input
-xm2 pr vocm tail vss sg13_lv_nmos w=4u l=2u
+xm1 pl n1 tail vss sg13_lv_nmos w=2u l=0.5u              ; output side, inverting input; short for a higher threshold, which leaves pl room down to 0.35 V
+xm2 pr vocm tail vss sg13_lv_nmos w=2u l=0.5u
 xl1 pl pr vdd vdd sg13_lv_pmos w=2u l=4u
 xl2 pr pr vdd vdd sg13_lv_pmos w=2u l=4u
 
@@ -42,17 +42,17 @@ xcs nz vss cap_cmim w=129u l=129u            ; 25 pF
 xcp pl vss cap_cmim w=10u l=10u              ; 0.15 pF
 
 * VOLTAGE TO CURRENT
-xvi pv pl sv vss sg13_lv_nmos w=1u l=4u               ; weak device lifts pl to the mirror level
-xr1 sv vss vss rhigh w=0.5u l=18.5u          ; 60 kohm
+xvi pv pl sv vss sg13_lv_nmos w=0.5u l=0.13u            ; minimum length for the highest threshold, 0.7 uA at pl = 0.45 V
+xr1 sv vss vss rhigh w=0.5u l=10.3u          ; 33 kohm, 12 uA at pl = 1.1 V
 xpv pv pv vdd vdd sg13_lv_pmos w=4u l=1u
 xpo na pv vdd vdd sg13_lv_pmos w=4u l=1u
 
 * CURRENT ATTENUATOR
-* 100 units to 1 in subthreshold sink 0 to 100 nA from iin against a fixed
-* 50 nA source whose gate is referred to vdd.
-xad na na vss vss sg13_lv_nmos w=100u l=2u ng=100
+* 80 units to 1 in subthreshold sink 9 to 150 nA from iin against a fixed
+* 76 nA source whose gate is referred to vdd, which covers -67 to +76 nA at tt.
+xad na na vss vss sg13_lv_nmos w=80u l=2u ng=80
 xao iin na vss vss sg13_lv_nmos w=1u l=2u
-xso iin pu vdd vdd sg13_lv_pmos w=1u l=2u    ; 50 nA source
+xso iin pu vdd vdd sg13_lv_pmos w=1.25u l=2u   ; 1.25 units
 
 * WIRE ESTIMATES
 cw1 pl vss 5f

@@ -1,68 +1,77 @@
 .subckt drivers lo0 lo45 lo90 lo135 ch hold range lo0o lo0b lo45o lo45b lo90o lo90b lo135o lo135b cho chb holdo holdb rng rngb vdd vss
 
 * BREAK-BEFORE-MAKE PAIRS
-* The true output needs the input and its 1.6 ns delayed copy both high, the
-* complement needs both low, so either output rises only after the delay.
+* Each output NOR takes the input and a copy delayed by one RC and squared by an
+* inverter, so it rises only after the delay and falls with the input. The delay
+* is a single slow ramp rather than a gate chain to keep the transient cheap.
+* The rising-edge RC hangs straight on the input pin, whose driver is far
+* stronger than the 18 kOhm resistor, to save an inverter.
 
 * LO0
-xlo0_delay1 lo0_d1 lo0 vdd vss sg13g2_dlygate4sd3_1 $ four 0.4 ns cells set the gap
-xlo0_delay2 lo0_d2 lo0_d1 vdd vss sg13g2_dlygate4sd3_1
-xlo0_delay3 lo0_d3 lo0_d2 vdd vss sg13g2_dlygate4sd3_1
-xlo0_delay4 lo0_d4 lo0_d3 vdd vss sg13g2_dlygate4sd3_1
-clo0_wire lo0_d4 vss 2f $ wire estimate
-xlo0_nand lo0_n lo0 lo0_d4 vdd vss sg13g2_nand2_1
-xlo0_nor lo0_c lo0 lo0_d4 vdd vss sg13g2_nor2_1
-xlo0_true lo0o lo0_n vdd vss sg13g2_inv_1 $ 0.3 ns edge into 12 gates and 30 fF
-xlo0_comp lo0b lo0_c vdd vss sg13g2_buf_1 $ same output stage as the inverter
+xlo0_inv lo0_n lo0 vdd vss sg13g2_inv_1 $ smallest, drives one gate and one resistor
+clo0_wire lo0_n vss 2f $ wire estimate
+xlo0_rise_r lo0 lo0_rise_rc vss rppd w=0.5u l=34u $ about 18 kOhm, rppd for its small tempco
+xlo0_rise_c lo0_rise_rc vss cap_cmim w=8.2u l=8.2u $ about 100 fF, centres the gap in its tt window
+xlo0_rise_sq lo0_rise_late lo0_rise_rc vdd vss sg13g2_inv_1 $ squares the ramp, light load keeps it fast
+xlo0_fall_r lo0_n lo0_fall_rc vss rppd w=0.5u l=34u $ same RC as the rising side
+xlo0_fall_c lo0_fall_rc vss cap_cmim w=8.2u l=8.2u
+xlo0_fall_sq lo0_fall_late lo0_fall_rc vdd vss sg13g2_inv_1
+xlo0_true lo0o lo0_n lo0_rise_late vdd vss sg13g2_nor2_2 $ x2 so the series PMOS rise stays under 0.5 ns
+xlo0_comp lo0b lo0 lo0_fall_late vdd vss sg13g2_nor2_2 $ same output stage as the true side
 
-* LO45
-xlo45_delay1 lo45_d1 lo45 vdd vss sg13g2_dlygate4sd3_1
-xlo45_delay2 lo45_d2 lo45_d1 vdd vss sg13g2_dlygate4sd3_1
-xlo45_delay3 lo45_d3 lo45_d2 vdd vss sg13g2_dlygate4sd3_1
-xlo45_delay4 lo45_d4 lo45_d3 vdd vss sg13g2_dlygate4sd3_1
-clo45_wire lo45_d4 vss 2f $ wire estimate
-xlo45_nand lo45_n lo45 lo45_d4 vdd vss sg13g2_nand2_1
-xlo45_nor lo45_c lo45 lo45_d4 vdd vss sg13g2_nor2_1
-xlo45_true lo45o lo45_n vdd vss sg13g2_inv_1
-xlo45_comp lo45b lo45_c vdd vss sg13g2_buf_1
+* LO45 (as LO0)
+xlo45_inv lo45_n lo45 vdd vss sg13g2_inv_1
+clo45_wire lo45_n vss 2f $ wire estimate
+xlo45_rise_r lo45 lo45_rise_rc vss rppd w=0.5u l=34u
+xlo45_rise_c lo45_rise_rc vss cap_cmim w=8.2u l=8.2u
+xlo45_rise_sq lo45_rise_late lo45_rise_rc vdd vss sg13g2_inv_1
+xlo45_fall_r lo45_n lo45_fall_rc vss rppd w=0.5u l=34u
+xlo45_fall_c lo45_fall_rc vss cap_cmim w=8.2u l=8.2u
+xlo45_fall_sq lo45_fall_late lo45_fall_rc vdd vss sg13g2_inv_1
+xlo45_true lo45o lo45_n lo45_rise_late vdd vss sg13g2_nor2_2
+xlo45_comp lo45b lo45 lo45_fall_late vdd vss sg13g2_nor2_2
 
-* LO90
-xlo90_delay1 lo90_d1 lo90 vdd vss sg13g2_dlygate4sd3_1
-xlo90_delay2 lo90_d2 lo90_d1 vdd vss sg13g2_dlygate4sd3_1
-xlo90_delay3 lo90_d3 lo90_d2 vdd vss sg13g2_dlygate4sd3_1
-xlo90_delay4 lo90_d4 lo90_d3 vdd vss sg13g2_dlygate4sd3_1
-clo90_wire lo90_d4 vss 2f $ wire estimate
-xlo90_nand lo90_n lo90 lo90_d4 vdd vss sg13g2_nand2_1
-xlo90_nor lo90_c lo90 lo90_d4 vdd vss sg13g2_nor2_1
-xlo90_true lo90o lo90_n vdd vss sg13g2_inv_1
-xlo90_comp lo90b lo90_c vdd vss sg13g2_buf_1
+* LO90 (as LO0)
+xlo90_inv lo90_n lo90 vdd vss sg13g2_inv_1
+clo90_wire lo90_n vss 2f $ wire estimate
+xlo90_rise_r lo90 lo90_rise_rc vss rppd w=0.5u l=34u
+xlo90_rise_c lo90_rise_rc vss cap_cmim w=8.2u l=8.2u
+xlo90_rise_sq lo90_rise_late lo90_rise_rc vdd vss sg13g2_inv_1
+xlo90_fall_r lo90_n lo90_fall_rc vss rppd w=0.5u l=34u
+xlo90_fall_c lo90_fall_rc vss cap_cmim w=8.2u l=8.2u
+xlo90_fall_sq lo90_fall_late lo90_fall_rc vdd vss sg13g2_inv_1
+xlo90_true lo90o lo90_n lo90_rise_late vdd vss sg13g2_nor2_2
+xlo90_comp lo90b lo90 lo90_fall_late vdd vss sg13g2_nor2_2
 
-* LO135
-xlo135_delay1 lo135_d1 lo135 vdd vss sg13g2_dlygate4sd3_1
-xlo135_delay2 lo135_d2 lo135_d1 vdd vss sg13g2_dlygate4sd3_1
-xlo135_delay3 lo135_d3 lo135_d2 vdd vss sg13g2_dlygate4sd3_1
-xlo135_delay4 lo135_d4 lo135_d3 vdd vss sg13g2_dlygate4sd3_1
-clo135_wire lo135_d4 vss 2f $ wire estimate
-xlo135_nand lo135_n lo135 lo135_d4 vdd vss sg13g2_nand2_1
-xlo135_nor lo135_c lo135 lo135_d4 vdd vss sg13g2_nor2_1
-xlo135_true lo135o lo135_n vdd vss sg13g2_inv_1
-xlo135_comp lo135b lo135_c vdd vss sg13g2_buf_1
+* LO135 (as LO0)
+xlo135_inv lo135_n lo135 vdd vss sg13g2_inv_1
+clo135_wire lo135_n vss 2f $ wire estimate
+xlo135_rise_r lo135 lo135_rise_rc vss rppd w=0.5u l=34u
+xlo135_rise_c lo135_rise_rc vss cap_cmim w=8.2u l=8.2u
+xlo135_rise_sq lo135_rise_late lo135_rise_rc vdd vss sg13g2_inv_1
+xlo135_fall_r lo135_n lo135_fall_rc vss rppd w=0.5u l=34u
+xlo135_fall_c lo135_fall_rc vss cap_cmim w=8.2u l=8.2u
+xlo135_fall_sq lo135_fall_late lo135_fall_rc vdd vss sg13g2_inv_1
+xlo135_true lo135o lo135_n lo135_rise_late vdd vss sg13g2_nor2_2
+xlo135_comp lo135b lo135 lo135_fall_late vdd vss sg13g2_nor2_2
 
-* CH
-xch_delay1 ch_d1 ch vdd vss sg13g2_dlygate4sd3_1
-xch_delay2 ch_d2 ch_d1 vdd vss sg13g2_dlygate4sd3_1
-xch_delay3 ch_d3 ch_d2 vdd vss sg13g2_dlygate4sd3_1
-xch_delay4 ch_d4 ch_d3 vdd vss sg13g2_dlygate4sd3_1
-cch_wire ch_d4 vss 2f $ wire estimate
-xch_nand ch_n ch ch_d4 vdd vss sg13g2_nand2_1
-xch_nor ch_c ch ch_d4 vdd vss sg13g2_nor2_1
-xch_true cho ch_n vdd vss sg13g2_inv_1
-xch_comp chb ch_c vdd vss sg13g2_buf_1
+* CH (as LO0)
+xch_inv ch_n ch vdd vss sg13g2_inv_1
+cch_wire ch_n vss 2f $ wire estimate
+xch_rise_r ch ch_rise_rc vss rppd w=0.5u l=34u
+xch_rise_c ch_rise_rc vss cap_cmim w=8.2u l=8.2u
+xch_rise_sq ch_rise_late ch_rise_rc vdd vss sg13g2_inv_1
+xch_fall_r ch_n ch_fall_rc vss rppd w=0.5u l=34u
+xch_fall_c ch_fall_rc vss cap_cmim w=8.2u l=8.2u
+xch_fall_sq ch_fall_late ch_fall_rc vdd vss sg13g2_inv_1
+xch_true cho ch_n ch_rise_late vdd vss sg13g2_nor2_2
+xch_comp chb ch ch_fall_late vdd vss sg13g2_nor2_2
 
 * HOLD AND RANGE
-xhold_true holdo hold vdd vss sg13g2_buf_1
-xhold_comp holdb hold vdd vss sg13g2_inv_1
-xrange_true rng range vdd vss sg13g2_buf_1
+* No gap is needed, so the true output is the complement inverted once more.
+xhold_comp holdb hold vdd vss sg13g2_inv_1 $ smallest stage that gives sub-0.5 ns edges into the switch load
+xhold_true holdo holdb vdd vss sg13g2_inv_1
 xrange_comp rngb range vdd vss sg13g2_inv_1
+xrange_true rng rngb vdd vss sg13g2_inv_1
 
 .ends drivers

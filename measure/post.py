@@ -20,8 +20,19 @@ def note(text):
 
 # BENCHES
 
-def measure_range(path, options, label, extra=()):
-    signals = lockin.read_waveforms(path, ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", *extra])
+def segment(signals, start, stop):
+    """The samples in [start, stop], with time counted from start."""
+    time = signals["time"]
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if keep.sum() < 2:
+        raise MeasureError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
+    part = {name: values[keep] for name, values in signals.items()}
+    part["time"] = part["time"] - start
+    return part
+
+
+def measure_range(signals, options, label, bank="cfm"):
+    drive, branch = f"v({bank})", f"i(v{bank})"
     time = signals["time"]
     f0, chop = options.f0, options.chop_period
 
@@ -29,30 +40,39 @@ def measure_range(path, options, label, extra=()):
     start, stop = lockin.last_periods(time, chop, options.release, 2)
     vout = lockin.phasor(time, signals["v(vout)"], f0, start, stop)
     iin = lockin.phasor(time, signals["i(vsense)"], f0, start, stop)
-    cf = lockin.capacitance(time, signals["v(cfm)"], signals["i(vcfm)"], f0, start, stop)
+    cf = lockin.capacitance(time, signals[drive], signals[branch], f0, start, stop)
     error, ratio = lockin.loop_error(vout, iin, cf, f0)
     note(f"{label}: error {error:.4f} %, phase {math.degrees(math.atan2(ratio.imag, ratio.real)):.3f} deg, "
          f"|G| {abs(vout / iin):.5g} V/A, Cf {cf.real * 1e12:.5g} pF, "
          f"|Vout| {abs(vout) * 1e3:.5g} mV, drift {drift * 100:.5f} %")
-    return signals, error
+    return error
 
 
 def bench_function(folder, options):
+    """Range A from reset, then range B from a second reset at --restart, in one file."""
+    if options.restart is None:
+        raise MeasureError("function needs --restart, the time of the second reset")
+    columns = ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)", "i(vcfmb)", "i(vsupply)", "v(vdd)"]
+    signals = lockin.read_waveforms(folder / "function.dat", columns)
+    end = signals["time"][-1]
+    if not 0 < options.restart < end:
+        raise MeasureError(f"restart {options.restart * 1e6:g} us lies outside the run")
+
+    # Range B has its own 16-unit standalone bank, driven by vcfmb.
     errors, settles = [], []
-    for name, label in (("function_a.dat", "range a"), ("function_b.dat", "range b")):
-        extra = ("i(vsupply)", "v(vdd)") if label == "range a" else ()
-        signals, error = measure_range(folder / name, options, label, extra)
-        settle = lockin.settle_time(signals["time"], signals["v(vout)"], options.f0, options.chop_period,
+    parts = (("range a", segment(signals, 0.0, options.restart), "cfm"),
+             ("range b", segment(signals, options.restart, end), "cfmb"))
+    for label, part, bank in parts:
+        errors.append(measure_range(part, options, label, bank))
+        settle = lockin.settle_time(part["time"], part["v(vout)"], options.f0, options.chop_period,
                                     options.release, 1e-3)
         note(f"{label}: settle {settle * 1e6:.3f} us")
-        errors.append(error)
         settles.append(settle)
 
-        if label == "range a":
-            time = signals["time"]
-            start, stop = lockin.last_periods(time, options.chop_period, options.release, 2)
-            power = lockin.mean(time, -signals["i(vsupply)"] * signals["v(vdd)"], start, stop)
-            note(f"range a: supply {power * 1e3:.5g} mW")
+    range_a = parts[0][1]
+    start, stop = lockin.last_periods(range_a["time"], options.chop_period, options.release, 2)
+    power = lockin.mean(range_a["time"], -range_a["i(vsupply)"] * range_a["v(vdd)"], start, stop)
+    note(f"range a: supply {power * 1e3:.5g} mW")
 
     figure("error_pct", lockin.worst(errors, "max"))
     figure("settle_us", lockin.worst(settles, "max") * 1e6)
@@ -60,7 +80,9 @@ def bench_function(folder, options):
 
 
 def bench_error(folder, options):
-    _, error = measure_range(folder / "error.dat", options, "error")
+    bank = options.bank
+    signals = lockin.read_waveforms(folder / "error.dat", ["v(vout)", "i(vsense)", f"v({bank})", f"i(v{bank})"])
+    error = measure_range(signals, options, "error", bank)
     figure("error_pct", error)
 
 
@@ -95,16 +117,23 @@ def bench_startup(folder, options):
 
 
 def bench_dc_leak(folder, options):
+    """Without DUT DC current from reset, then with 20 nA from a second reset at --restart."""
+    if options.restart is None:
+        raise MeasureError("dc_leak needs --restart, the time of the second reset")
+    signals = lockin.read_waveforms(folder / "dc_leak.dat", ["v(vout)", "i(vsense)"])
+    end = signals["time"][-1]
+    if not 0 < options.restart < end:
+        raise MeasureError(f"restart {options.restart * 1e6:g} us lies outside the run")
     gains = []
-    for name in ("dc_leak_0.dat", "dc_leak_20n.dat"):
-        signals = lockin.read_waveforms(folder / name, ["v(vout)", "i(vsense)"])
-        time = signals["time"]
-        lockin.settle_check(time, signals["v(vout)"], options.f0, options.chop_period, options.release)
+    for label, part in (("no leak", segment(signals, 0.0, options.restart)),
+                        ("20 nA", segment(signals, options.restart, end))):
+        time = part["time"]
+        lockin.settle_check(time, part["v(vout)"], options.f0, options.chop_period, options.release)
         start, stop = lockin.last_periods(time, options.chop_period, options.release, 2)
-        vout = lockin.phasor(time, signals["v(vout)"], options.f0, start, stop)
-        iin = lockin.phasor(time, signals["i(vsense)"], options.f0, start, stop)
+        vout = lockin.phasor(time, part["v(vout)"], options.f0, start, stop)
+        iin = lockin.phasor(time, part["i(vsense)"], options.f0, start, stop)
         gains.append(lockin.gain(vout, iin))
-        note(f"{name}: |G| {abs(gains[-1]):.6g} V/A, phase {math.degrees(math.atan2(gains[-1].imag, gains[-1].real)):.3f} deg")
+        note(f"{label}: |G| {abs(gains[-1]):.6g} V/A, phase {math.degrees(math.atan2(gains[-1].imag, gains[-1].real)):.3f} deg")
     figure("gain_shift_pct", abs(gains[1] / gains[0] - 1) * 100)
 
 
@@ -130,6 +159,9 @@ def main(arguments=None):
     parser.add_argument("--tone", type=float, default=1.025e6)
     parser.add_argument("--window", type=float, default=80e-6)
     parser.add_argument("--ramp-start", type=float, default=0.0)
+    parser.add_argument("--bank", default="cfm", choices=["cfm", "cfmb"],
+                        help="standalone Cf instance of the range: cfm (1 pF) or cfmb (8 pF)")
+    parser.add_argument("--restart", type=float, help="time of the second reset in function and dc_leak")
     options = parser.parse_args(arguments)
 
     folder = options.dir

@@ -180,7 +180,7 @@ def test_bad_files_fail(tmp_path, text, message):
 
 # COMMAND LINE
 
-CASE_OPTIONS = ["--f0", "1e6", "--chop-period", "4e-6", "--release", "1e-6"]
+CASE_OPTIONS = ["--f0", "1e6", "--chop-period", "4e-6", "--release", "1e-6", "--restart", "17e-6"]
 
 
 def test_post_function_on_cases():
@@ -254,12 +254,19 @@ def test_post_zero_input(tmp_path, capsys):
 def test_post_dc_leak(tmp_path, capsys):
     time = grid(26e-6, points_per_period=60)
     iin = 1.25e-6 * np.exp(0.7j)
-    for name, scale in (("dc_leak_0.dat", 1.0), ("dc_leak_20n.dat", 0.99)):
-        write_wrdata(tmp_path / name, {
-            "time": time,
+    segments = []
+    for offset, scale in ((0.0, 1.0), (26e-6, 0.99)):
+        segments.append({
+            "time": time + offset,
             "v(vout)": 0.6 + tone(time, scale * iin / (1j * OMEGA * 1e-12)),
             "i(vsense)": 20e-9 * (scale != 1) + tone(time, iin),
         })
-    code, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path)], capsys)
+    write_wrdata(tmp_path / "dc_leak.dat", {name: np.concatenate([part[name] for part in segments])
+                                            for name in segments[0]})
+    code, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path), "--restart", "26e-6"], capsys)
     assert code == 0
     assert figures["gain_shift_pct"] == pytest.approx(1, abs=0.01)
+
+    code, figures, captured = run_post(["dc_leak", "--dir", str(tmp_path), "--restart", "60e-6"], capsys)
+    assert code != 0 and not figures
+    assert "outside the run" in captured.err

@@ -38,6 +38,12 @@ module clockgen_reset_tb;
                     unknown[i] = 1'b1;
     end
 
+    // CYCLE LIMIT
+    initial begin
+        repeat (2 * CYCLES) @(posedge clk4);
+        $fatal(1, "clockgen_reset_tb: cycle limit reached");
+    end
+
     // STIMULUS
     // rst_n and range start unknown, as at power-up. Range then moves at
     // random times, some of them close to a clk4 edge, and reset is pulsed now

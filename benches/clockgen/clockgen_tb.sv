@@ -155,6 +155,14 @@ module clockgen_tb;
         check_reset_values();
     endtask
 
+    // CYCLE LIMIT
+    // The three cases take about 2000 clk4 cycles. A hung wait stops here
+    // instead of running on.
+    initial begin
+        repeat (10000) @(posedge clk4);
+        $fatal(1, "clockgen_tb: cycle limit reached");
+    end
+
     initial begin
         run_case(250.0);   // 4 MHz
         run_case(1250.0);  // 0.8 MHz

@@ -11,7 +11,7 @@ if ! iverilog -g2012 -Wall -o "$out/clockgen_tb.vvp" benches/clockgen/clockgen_t
 fi
 
 # RUN
-timeout 600 vvp -n "$out/clockgen_tb.vvp" > "$log" 2>&1
+vvp -n "$out/clockgen_tb.vvp" > "$log" 2>&1
 status=$?
 cat "$log"
 

@@ -62,24 +62,34 @@ def function_case(seed, cf_actual, iin_amplitude, ratio, tau, supply_ma):
     }
 
 
+def bank(time, cf, name):
+    """Columns of a standalone Cf instance driven by a 100 mV sine."""
+    omega = 2 * math.pi * F0
+    return {f"v({name})": 0.1 * np.sin(omega * time), f"i(v{name})": -cf * 0.1 * omega * np.cos(omega * time)}
+
+
 def main():
     # Loop errors of 0.531 % and 1.324 %, settling 7 us and 9 us, supply 1.8 mW.
-    # The run is shortened to a 4 us chopper period and a release at 1 us.
+    # The run is shortened to a 4 us chopper period and a release at 1 us, and
+    # range B restarts at STOP, as the function bench does with its second reset.
     range_a = function_case(1, 1.03e-12, 1.294e-6, 1.004 * np.exp(1j * math.radians(0.2)), 0.5e-6, 1.5)
     range_b = function_case(2, 8.2e-12, 10.3e-6, 0.99 * np.exp(-1j * math.radians(0.5)), 0.8e-6, 1.5)
-    write(HERE / "function" / "function_a.dat", range_a)
-    write(HERE / "function" / "function_b.dat", range_b)
+    range_a.update(bank(range_a["time"], 8.2e-12, "cfmb"))
+    range_b.update(bank(range_b["time"], 8.2e-12, "cfmb"))
+    range_b.update(bank(range_b["time"], 1.03e-12, "cfm"))
+    combined = {name: np.concatenate([range_a[name], range_b[name] + (STOP if name == "time" else 0)])
+                for name in range_a}
+    write(HERE / "function" / "function.dat", combined)
 
     # A short file with one corrupted row
-    short = {name: values[:40] for name, values in range_a.items()}
-    write(HERE / "garbled" / "function_a.dat", short)
-    path = HERE / "garbled" / "function_a.dat"
+    short = {name: values[:40] for name, values in combined.items()}
+    write(HERE / "garbled" / "function.dat", short)
+    path = HERE / "garbled" / "function.dat"
     lines = path.read_text().splitlines(keepends=True)
     fields = lines[20].split()
     fields[1] = "1.2345e-0x"
     lines[20] = " " + "  ".join(fields) + "\n"
     path.write_text("".join(lines))
-    write(HERE / "garbled" / "function_b.dat", {name: values[:40] for name, values in range_b.items()})
 
 
 if __name__ == "__main__":

@@ -1,0 +1,27 @@
+atalockin loop error, range A, capacitive DUT
+* 2 pF from 100 mV is full scale, 1.257 uA.
+.param f0=1meg release=2u restart=1 range_first=0 range_second=0 leak_second=0
+.param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
+.param ramp=0 tone=0 tone_frequency=1.025meg
+.include $ROOT/benches/lib/frame.sp
+
+.control
+set num_threads=1
+
+* GENERATOR LINK
+* d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
+* when the file is missing, so stop here instead.
+set linked = `ln -sf $ROOT/build/clockgen/clockgen.vvp clockgen.vvp && test -f clockgen.vvp && echo 1 || echo 0`
+if $linked eq 0
+  echo "error_a_cap: build/clockgen/clockgen.vvp is missing"
+  quit 1
+end
+
+save v(vout) i(vsense) v(cfm) i(vcfm)
+tran 2n 66u
+set wr_singlescale
+set wr_vecnames
+wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm)
+rusage totcputime
+.endc
+.end

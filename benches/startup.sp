@@ -1,0 +1,27 @@
+atalockin start-up from a supply ramp, range A
+* vdd ramps over 10 us, and the host releases RST_N 2 us after the ramp ends.
+.param f0=1meg release=12u restart=1 range_first=0 range_second=0 leak_second=0
+.param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
+.param ramp=10u tone=0 tone_frequency=1.025meg
+.include $ROOT/benches/lib/frame.sp
+
+.control
+set num_threads=1
+
+* GENERATOR LINK
+* d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
+* when the file is missing, so stop here instead.
+set linked = `ln -sf $ROOT/build/clockgen/clockgen.vvp clockgen.vvp && test -f clockgen.vvp && echo 1 || echo 0`
+if $linked eq 0
+  echo "startup: build/clockgen/clockgen.vvp is missing"
+  quit 1
+end
+
+save v(vout)
+tran 2n 80u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vout)
+rusage totcputime
+.endc
+.end

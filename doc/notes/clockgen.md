@@ -1,0 +1,102 @@
+# Clock generator and switch drivers
+
+The clock generator (`rtl/clockgen.sv`) makes the four LO phases, the chopper and `hold` from CLK4. It runs inside every ngspice transient through `d_cosim` and Icarus, and the `drivers` block turns its outputs into break-before-make pairs for the switches, using kit standard cells only.
+
+## Generator
+
+A 2-bit Johnson counter on rising CLK4 edges gives `lo0` and `lo90`. Retiming both on falling edges gives `lo45` and `lo135`, an eighth of a period later. A 4-bit counter toggles `chop` on the edge that raises `lo0`, so the chopper runs at f0/8 and each half-period holds four whole LO periods. RANGE passes through two synchroniser flops and a third flop detects a change.
+
+`hold` is asserted by reset and released on the 65th rising CLK4 edge after `rst_n` goes high. That edge also raises `lo0`, so `hold` covers 16 whole LO periods and two whole chopper periods of running clocks. A change of the synchronised RANGE clears the count and asserts `hold` again on the third CLK4 edge after the pin moves, and `hold` then lasts 65 edges. The synchroniser resets to range A, so a part that leaves reset in range B sees one restart and holds for three edges more.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk4` | in | 4·f0, 0.8 to 8 MHz |
+| `rst_n` | in | active low, asynchronous assert |
+| `range` | in | pin level, synchronised inside |
+| `lo0`, `lo45`, `lo90`, `lo135` | out | LO phases at f0 |
+| `chop` | out | chopper at f0/8, edges on `lo0` rising edges |
+| `hold` | out | high in reset and for 16 f0 periods after release or a range change |
+
+Every output comes straight from a flop with an asynchronous reset. Yosys (`read_slang`, `synth`) maps the design to 20 flops.
+
+## Co-simulation
+
+`rtl/clockgen_cosim.sv` wraps the generator in one input vector and one output vector for `d_cosim`. The SPICE port lists map to these vectors MSB first, so `[clk4 rst_n range]` is `pins[2:0]`. The cell `clockgen` in `circuits/clockgen.spice` holds the input bridges (threshold vdd/2, 10 ps), the `d_cosim` instance (10 ps output delay) and the output bridges (0 to vdd, 100 ps edges).
+
+The compiled model is built with:
+
+```
+mkdir -p build/clockgen
+iverilog -g2012 -o build/clockgen/clockgen.vvp rtl/clockgen_cosim.sv rtl/clockgen.sv
+```
+
+We found three things that every deck using the cell must respect:
+
+- signoff replaces `$ROOT` in a deck but not in a cell file, so the cell opens `clockgen.vvp` from the run folder. The deck links it there before the transient, as `benches/drivers_phases.sp` does in its control section.
+- With the file missing, `d_cosim` prints only a warning and ngspice then hangs. The same lines in the deck test the link and end the run with exit code 1.
+- `d_cosim` keeps its outputs low until Icarus first runs, which is after the operating point. The wrapper sends `hold` out inverted and a `d_inverter` in the cell restores it, so the operating point is solved with `hold` high. The other outputs are low in reset anyway.
+
+## Drivers
+
+Each of the five clocked pairs (four LO phases and the chopper) is gated by two `sg13g2_nor2_2` output stages. The true output is the NOR of the inverted input and a delayed inverted copy, and the complement is the NOR of the input and a delayed copy. Either output falls with the input and rises only once the delayed copy has followed, so both are low for about the delay around every edge.
+
+Each delayed copy is one RC (`rppd` of about 18 kΩ into a `cap_cmim` of about 100 fF) squared by an `sg13g2_inv_1`. The rising-side RC hangs straight on the input pin and the falling-side RC on the input inverter. We chose `rppd` for its small temperature coefficient. With `rhigh` and a 15 fF capacitor the gap spread from 1.15 ns (fast_hot) to 3.5 ns (slow_cold) in scratch runs of one pair (schematic), against 1.31 to 2.62 ns with `rppd`. The x2 NOR keeps the rising edge through its series PMOS under 0.5 ns into 12 gates of 1 µm by 0.13 µm plus 30 fF. `hold` and RANGE need no gap, so each complement comes from an `sg13g2_inv_1` and the true output from a second one.
+
+| Per clocked pair | Cells | MOS devices |
+|---|---|---|
+| input inverter, two squaring inverters | `sg13g2_inv_1` | 6 |
+| output stages | `sg13g2_nor2_2` | 8 |
+| two delays | `rppd` w=0.5 µm l=34 µm, `cap_cmim` 8.2 µm by 8.2 µm | |
+
+The block holds 78 MOS devices, 10 resistors and 10 MIM capacitors.
+
+Kit cells used: `sg13g2_inv_1`, `sg13g2_nor2_2`.
+
+## Results
+
+All drivers figures are from the schematic (clockgen cell plus drivers, with the switch loads of `benches/drivers_phases.sp`). They come from scratch runs of that deck with the kit corner libraries (tt at 1.2 V and 27 °C, slow_cold as `mos_ss`, `res_wcs`, `cap_wcs` at 1.08 V and -40 °C, fast_hot as `mos_ff`, `res_bcs`, `cap_bcs` at 1.32 V and 85 °C), because `signoff/atalockin.toml` does not declare the bench. Gaps are taken at vdd/2 over eight rising and eight falling edges of every LO pair and three chopper edges. CPU time is the user time of one ngspice thread for the 18.5 µs run. The tt run ran alone and the two corners ran side by side, which can add some CPU time.
+
+| Figure | tt | slow_cold | fast_hot | Required |
+|---|---|---|---|---|
+| `gap_min_ns` | 1.69 | 2.43 | 1.30 | above 1 at tt, above 0.5 |
+| `gap_max_ns` | 1.82 | 2.60 | 1.40 | below 3 at tt, below 4 |
+| `lag45_ns`, `lag90_ns`, `lag135_ns` | 125, 250, 375 | 125, 250, 375 | 125, 250, 375 | T/8, T/4, 3T/8 |
+| `chop_period_us`, `chop_ratio` | 8, 8 | 8, 8 | 8, 8 | f0/8 |
+| `hold_release_us` | 18.01 | 18.01 | 18.01 | 2 µs + 16 µs |
+| `drivers_uw` | 1.63 | 1.22 | 2.66 | below 20 |
+| CPU time (s) | 53.4 | 50.7 | 53.0 | |
+| CPU time per simulated µs (s) | 2.9 | 2.7 | 2.9 | about 1.5 at tt |
+
+The output edges (10 to 90%) come from a scratch run of `drivers` alone with one pair driven by a pulse with 0.1 ns edges into the same load.
+
+| Edge (ns) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| true rise, complement rise | 0.43, 0.42 | 0.57, 0.56 | 0.34, 0.34 |
+| true fall, complement fall | 0.17, 0.13 | 0.30, 0.18 | 0.13, 0.11 |
+
+The Icarus benches run without corners:
+
+| Bench | Command | Result |
+|---|---|---|
+| `clockgen_bench` | `sh benches/clockgen/run_bench.sh` | `failures = 0` |
+| `clockgen_reset` | `sh benches/clockgen/run_reset.sh` | `unknown_outputs = 0` |
+
+The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all six outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
+
+Both scripts write only under `build/clockgen/` and exit with 1 when compilation fails, the simulation fails or the closing figure line is missing. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles (10000 for the self-checking bench, which needs about 2000, and twice the 3000 test cycles for the reset test), so a hung wait ends the run without a time limit.
+
+## Problems met
+
+- The first co-simulation ran with the clock on the RANGE input. `d_cosim` maps its port list MSB first, and the wrapper now follows that order.
+- The operating point had `hold` low because `d_cosim` outputs start low. Inverting `hold` through the cell fixed it.
+- The reset test first counted six unknown outputs. Its samples fell in the same time step as the reset edge and read the flops before they updated. Sampling now sits half a nanosecond off the stimulus grid.
+- In the ngspice control section `<` and `>` are taken as redirection, so comparisons wrote stray files and gave wrong counts. The deck uses `lt`, `gt` and `le`.
+- A print step of 5 ps also limits the transient step, and one pair took four minutes for 1.2 µs. With a 1 ns limit the gap of that pair moved by 3 ps. The deck uses 5 ns, which has not been compared with a finer step.
+- The first drivers used a chain of four `sg13g2_dlygate4sd3_1` cells for each delay (256 devices in the block) and cost about 11 CPU-s for each simulated µs at tt, far too much for the whole-loop transient. Every edge rippled through about 16 gate transitions in sequence, each needing its own short time steps, and every device is evaluated at every Newton iteration. The present cut replaces each chain with one RC and one squaring inverter. This brought the block down to 78 MOS devices and the tt run from 200 s to 53 s.
+
+## Open points
+
+- The drivers still cost 2.9 CPU-s for each simulated µs at tt against a target of about 1.5. In a scratch run of the same deck with one plain inverter or buffer cell for each output (no gap) the rate was about 0.65 CPU-s per µs with 23810 Newton iterations, while the present drivers need 48778 iterations. The second burst of activity a gap needs after every edge roughly doubles the iterations, and the cost of each iteration grows with the MOS count (about 11 µs for each device in these runs). Capacitive positive feedback on the delay node, a smaller capacitor with `rhigh` and one RC with three inverters all needed more iterations than the present form.
+- The rising-side delay depends a little on the strength of whatever drives the input pin. The generator output bridge is ideal in simulation, and a real flop adds its output resistance of a few kΩ to the 18 kΩ.
+- `hold` is released 16 µs after reset at f0 = 1 MHz, so the deck runs 18.5 µs rather than 12 µs.
+- The gap relies on the delays and not on feedback from the outputs. A local mismatch between the two RCs of a pair shifts the gap by tens of picoseconds, which is expected to stay small against 1.7 ns.
