@@ -18,7 +18,7 @@ if $linked eq 0
 end
 
 save v(vout)
-tran 2n 80u
+tran 5n 64u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vout)

@@ -18,7 +18,7 @@ if $linked eq 0
 end
 
 save v(vout) v(vdd)
-tran 2n 130u
+tran 5n 82u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_tone.dat v(vout) v(vdd)

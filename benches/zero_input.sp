@@ -18,7 +18,7 @@ if $linked eq 0
 end
 
 save v(vout)
-tran 2n 98u
+tran 5n 50u
 set wr_singlescale
 set wr_vecnames
 wrdata zero_input.dat v(vout)

@@ -169,10 +169,40 @@ class Integral:
         imaginary = (cosine.real * raw.imag - cosine.imag * raw.real) / determinant
         return real + 1j * imaginary
 
+    def detrended_phasor(self, start, stop):
+        # A drifting DC level leaks into the tone: a ramp of slope a over whole
+        # periods reads as 2 a / w. Fit the tone and a ramp about the window
+        # centre together. The equations are the raw result and the first
+        # moment of the samples about the centre, each matched against the same
+        # quantities of a unit cosine, sine and ramp on the same samples.
+        start = np.atleast_1d(np.asarray(start, dtype=float))
+        stop = np.atleast_1d(np.asarray(stop, dtype=float))
+        centre = (start + stop) / 2
+        angle = 2 * math.pi * self.frequency * self.time
+        bases = [np.cos(angle), np.sin(angle), self.time]
+        flat = Integral(self.time, self.values, 0.0)
+
+        def equations(samples):
+            raw = self.raw(start, stop, samples)
+            moment = (flat.integral(start, stop, samples * self.time)
+                      - centre * flat.integral(start, stop, samples)).real
+            return np.stack([raw.real, raw.imag, moment], axis=-1)
+
+        matrix = np.stack([equations(base) for base in bases], axis=-1)
+        right = equations(self.values)
+        scale = np.array([1.0, 1.0, 1.0 / max(np.max(stop - start) ** 2, 1e-30)])
+        coefficients = np.linalg.solve(matrix * scale[:, None], (right * scale)[..., None])[..., 0]
+        return coefficients[..., 0] - 1j * coefficients[..., 1]
+
 
 def phasor(time, values, frequency, start, stop):
     """Peak complex amplitude X of x(t) = Re(X exp(j 2 pi f t)) over [start, stop]."""
     return complex(Integral(time, values, frequency).phasor(start, stop)[0])
+
+
+def detrended_phasor(time, values, frequency, start, stop):
+    """As phasor, fitted together with a DC ramp so that a drifting level does not leak in."""
+    return complex(Integral(time, values, frequency).detrended_phasor(start, stop)[0])
 
 
 def tone_phasors(time, values, frequencies, start, stop):
@@ -223,8 +253,8 @@ def settle_check(time, values, f0, chop_period, origin, limit=2e-4):
     """Fail unless the f0 phasors of the last two chopper periods agree within `limit`."""
     integral = Integral(time, values, f0)
     (start1, stop1), (start2, stop2) = chopper_windows(time, chop_period, origin, 2)
-    first = complex(integral.phasor(start1, stop1)[0])
-    last = complex(integral.phasor(start2, stop2)[0])
+    first = complex(integral.detrended_phasor(start1, stop1)[0])
+    last = complex(integral.detrended_phasor(start2, stop2)[0])
     if last == 0:
         raise NotSettled("phasor of the last chopper period is zero")
     drift = abs(first - last) / abs(last)
@@ -245,7 +275,7 @@ def settle_time(time, values, f0, chop_period, origin, tolerance, magnitude=Fals
     final_start, final_stop = chopper_windows(time, chop_period, origin, 1)[0]
     steps = round((final_start - origin) * f0)
     starts = origin + np.arange(steps + 1) / f0
-    phasors = integral.phasor(starts, starts + chop_period)
+    phasors = integral.detrended_phasor(starts, starts + chop_period)
     final = phasors[-1]
     if final == 0:
         raise MeasureError("final phasor is zero")

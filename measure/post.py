@@ -38,8 +38,8 @@ def measure_range(signals, options, label, bank="cfm"):
 
     drift = lockin.settle_check(time, signals["v(vout)"], f0, chop, options.release)
     start, stop = lockin.last_periods(time, chop, options.release, 2)
-    vout = lockin.phasor(time, signals["v(vout)"], f0, start, stop)
-    iin = lockin.phasor(time, signals["i(vsense)"], f0, start, stop)
+    vout = lockin.detrended_phasor(time, signals["v(vout)"], f0, start, stop)
+    iin = lockin.detrended_phasor(time, signals["i(vsense)"], f0, start, stop)
     cf = lockin.capacitance(time, signals[drive], signals[branch], f0, start, stop)
     error, ratio = lockin.loop_error(vout, iin, cf, f0)
     note(f"{label}: error {error:.4f} %, phase {math.degrees(math.atan2(ratio.imag, ratio.real)):.3f} deg, "
@@ -105,7 +105,7 @@ def bench_zero_input(folder, options):
     signals = lockin.read_waveforms(folder / "zero_input.dat", ["v(vout)"])
     time = signals["time"]
     start, stop = lockin.last_periods(time, options.chop_period, options.release, 4)
-    vout = lockin.phasor(time, signals["v(vout)"], options.f0, start, stop)
+    vout = lockin.detrended_phasor(time, signals["v(vout)"], options.f0, start, stop)
     figure("out_f0_mv", abs(vout) * 1e3)
 
 
@@ -130,8 +130,8 @@ def bench_dc_leak(folder, options):
         time = part["time"]
         lockin.settle_check(time, part["v(vout)"], options.f0, options.chop_period, options.release)
         start, stop = lockin.last_periods(time, options.chop_period, options.release, 2)
-        vout = lockin.phasor(time, part["v(vout)"], options.f0, start, stop)
-        iin = lockin.phasor(time, part["i(vsense)"], options.f0, start, stop)
+        vout = lockin.detrended_phasor(time, part["v(vout)"], options.f0, start, stop)
+        iin = lockin.detrended_phasor(time, part["i(vsense)"], options.f0, start, stop)
         gains.append(lockin.gain(vout, iin))
         note(f"{label}: |G| {abs(gains[-1]):.6g} V/A, phase {math.degrees(math.atan2(gains[-1].imag, gains[-1].real)):.3f} deg")
     figure("gain_shift_pct", abs(gains[1] / gains[0] - 1) * 100)

@@ -270,3 +270,29 @@ def test_post_dc_leak(tmp_path, capsys):
     code, figures, captured = run_post(["dc_leak", "--dir", str(tmp_path), "--restart", "60e-6"], capsys)
     assert code != 0 and not figures
     assert "outside the run" in captured.err
+
+# DRIFT
+
+def test_detrended_phasor_ignores_a_ramp():
+    time = grid(20e-6, points_per_period=80)
+    amplitude = 0.2 * np.exp(0.7j)
+    values = 0.55 + 625.0 * time + tone(time, amplitude)
+    plain = lockin.phasor(time, values, 1e6, 8e-6, 16e-6)
+    fitted = lockin.detrended_phasor(time, values, 1e6, 8e-6, 16e-6)
+    assert abs(fitted / amplitude - 1) < 1e-9
+    assert abs(plain / amplitude - 1) > 5e-4
+
+
+def test_detrended_phasor_keeps_factor_and_sign():
+    time = grid(20e-6, points_per_period=80)
+    amplitude = 0.1 * np.exp(-1.2j)
+    values = 0.3 - 200.0 * time + tone(time, amplitude)
+    assert lockin.detrended_phasor(time, values, 1e6, 4e-6, 12e-6) == pytest.approx(amplitude, abs=1e-9)
+    assert lockin.detrended_phasor(time, -values, 1e6, 4e-6, 12e-6) == pytest.approx(-amplitude, abs=1e-9)
+    assert lockin.detrended_phasor(time, 2 * values, 1e6, 4e-6, 12e-6) == pytest.approx(2 * amplitude, abs=1e-9)
+
+
+def test_settle_check_passes_a_settled_tone_on_a_drifting_level():
+    time = grid(26e-6, points_per_period=80)
+    values = 0.55 + 625.0 * time + tone(time, 0.2)
+    assert lockin.settle_check(time, values, 1e6, 8e-6, 2e-6) < 1e-9

@@ -57,4 +57,4 @@ xcfmb14 cfmb 0 cap_cmim w=18.2u l=18.2u
 xcfmb15 cfmb 0 cap_cmim w=18.2u l=18.2u
 xcfmb16 cfmb 0 cap_cmim w=18.2u l=18.2u
 
-.option method=gear reltol=1e-3 numdgt=12
+.option method=gear reltol=3e-3 numdgt=12

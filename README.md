@@ -1,0 +1,69 @@
+# atalockin
+
+atalockin is a lock-in impedance front end for the sensing peripheral of a microcontroller, on IHP SG13G2 (sg13_lv devices, 1.2 V). A charge amplifier integrates the current of the device under test (DUT) on a feedback capacitor Cf of 1 pF or 8 pF. An auxiliary lock-in loop removes the finite-gain error of the amplifier at the excitation frequency f0. The summing-node error is demodulated by I and Q switch mixers, integrated at baseband by two chopper-stabilised integrators, remodulated by switches and injected as a current into the folding nodes of the amplifier. Once the loop has settled, VOUT = Iin / (j 2 pi f0 Cf) with Iin the current leaving IIN into the DUT. A SystemVerilog clock generator makes the quadrature, chopper and hold clocks from a 4 f0 clock, and runs inside every transient through ngspice's `d_cosim` and Icarus.
+
+```
+             +---------------- cf_bank: 1 pF, or 8 pF with RANGE -----------------+
+             |                                                                     |
+ DUT --IIN --+--[input_pair]--(fold1, fold2)--[charge_amp cascodes, output]-------+-- VOUT
+   |   0.3 V      |   ^                  ^                                      |
+ 10 pF        VREF03  |                  | I and Q currents                      |
+             |                    [remodulator x2: switch quad -> PMOS pair]      |
+             |                                  ^                                |
+             +--[demodulator x2: 3-phase, 1 : sqrt2 : 1]--[chopper_integrator x2] |
+             |                                                                  |
+             +--<-- [dc_servo: Gm-C PI -> V to I -> 80:1 attenuator] <----------+
+ CLK4, RST_N, RANGE --> [clockgen.sv in d_cosim] --> [drivers] --> LO 0/45/90/135, chop, hold
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout has been drawn yet) at the typical corner (tt, 1.2 V, 27 C), from the run named beside it. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. The slow and fast corners run in CI and their figures are in the sign-off report, `build/signoff/atalockin/report.json`. What misses its limit is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the drivers |
+| IIN | analog in | 0.3 V DC | summing node, DUT plus up to 10 pF source capacitance |
+| VOUT | analog out | 0.55 V, +-0.2 V at full scale | drives up to 2 pF |
+| IBIAS | analog in | 10 uA into the pin | reference current from the host |
+| CLK4 | digital in | 0.8 to 8 MHz | 4 f0 |
+| RST_N | digital in | active low | clears the generator and asserts `hold` |
+| RANGE | digital in | 0 = range A (1 pF), 1 = range B (8 pF) | drives the range switches directly |
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| top level | `circuits/atalockin.spice` | the IP with its pins |
+| charge amplifier | `circuits/charge_amp.spice`, `circuits/input_pair.spice` | PMOS-input folded cascode, single-ended output, wells of the input pair on the tail |
+| feedback bank | `circuits/cf_bank.spice` | 2 + 14 units of 0.5 pF MIM, range-B T-switch with its shunt on VPARK |
+| demodulator (x2) | `circuits/demodulator.spice` | harmonic-reject switch mixer, branches at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
+| chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator, chopped OTA, SC CMFB, hold switches |
+| remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a PMOS pair on the folding nodes |
+| DC servo | `circuits/dc_servo.spice` | Gm-C PI integrator, V to I and subthreshold current attenuator on IIN |
+| bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
+| drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
+| clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, RANGE synchroniser |
+
+The design notes in `doc/notes/` give the sizing, the runs behind each figure and every design failure met so far with its cause and fix. `doc/design_review.rst` keeps the review of the plan.
+
+## Running
+
+The project needs these tools, which are on the development machines:
+
+- `signoff`, the sign-off command. It runs the benches at every corner of `signoff/atalockin.limits.toml` and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- ngspice 45 with OSDI and the `d_cosim` code model, Icarus Verilog 13, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- Python 3 with NumPy, and pytest for the unit tests.
+
+| Command | What it does |
+|---|---|
+| `make rtl` | compiles the clock generator for `d_cosim` (`build/clockgen/clockgen.vvp`) |
+| `make sim` | runs the `function` bench at tt |
+| `make bench BENCH=noise CORNER=slow_cold` | runs one bench at one corner |
+| `make test` | the unit tests of the measurement code, then `signoff run signoff/atalockin.toml` whole |
+
+`make test` is the test command, and `.ci/run` installs what it needs and calls it.
