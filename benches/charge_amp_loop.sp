@@ -1,7 +1,8 @@
 atalockin charge amplifier loop gain, both ranges, 0 and 10 pF source capacitance
 * The loop is broken between the amplifier output and the feedback bank with
 * its load, and measured by double injection. The lock-in blocks sit on the
-* summing node as loads with their switches static and hold high.
+* summing node as loads with their switches static and hold high, and the DC
+* servo runs in normal operation.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -30,7 +31,7 @@ xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv iin fb vocm hold 0 rng rngb ib_sv vdd 0 dc_servo
+xsv iin fb vocm 0 hi rng rngb ib_sv vdd 0 dc_servo
 
 .option method=gear reltol=1e-4
 

@@ -12,6 +12,7 @@ xbias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 vhi hi 0 {vdd}
 vhold hold 0 {vdd}
 vservo_hold servo_hold 0 0
+vservo_holdb servo_holdb 0 {vdd}
 vrng rng 0 0
 vrngb rngb 0 {vdd}
 
@@ -30,7 +31,7 @@ xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv servo vout vocm servo_hold 0 rng rngb ib_sv vdd 0 dc_servo
+xsv servo vout vocm servo_hold servo_holdb rng rngb ib_sv vdd 0 dc_servo
 vinj iin servo dc 0 ac 0
 iinj 0 servo dc 0 ac 0
 
@@ -60,6 +61,7 @@ foreach range 0 1
     end
     if $mode = 1
       alter vservo_hold dc = $supply
+      alter vservo_holdb dc = 0
     end
 
     * voltage injection

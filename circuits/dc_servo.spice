@@ -5,8 +5,12 @@ xra vout n1 vss rhigh w=0.5u l=280u          ; 900 kohm
 xrb n1 vocm vss rhigh w=0.5u l=31u           ; 100 kohm
 
 * BIAS FROM IB
-xnb ib ib vss vss sg13_lv_nmos w=4u l=1u        ; 10 uA reference
-xn5 pu ib vss vss sg13_lv_nmos w=2u l=1u        ; 5 uA into the PMOS units
+* The copy into the PMOS units is cascoded from the ib pin, 0.35 V above the
+* diode, so that the gate of the fixed source on iin follows a supply tone.
+xri ib nb vss rppd w=0.5u l=67u                 ; 35 kohm
+xnb nb nb vss vss sg13_lv_nmos w=4u l=1u        ; 10 uA reference
+xn5 n5 nb vss vss sg13_lv_nmos w=2u l=1u        ; 5 uA into the PMOS units
+xn5c pu ib n5 vss sg13_lv_nmos w=2u l=0.5u      ; cascode
 xpu pu pu vdd vdd sg13_lv_pmos w=100u l=2u ng=100  ; 100 units of 50 nA
 xn6 nu nu vss vss sg13_lv_nmos w=100u l=2u ng=100  ; 100 units of 50 nA
 xp6 nu pu vdd vdd sg13_lv_pmos w=100u l=2u ng=100  ; 5 uA into the NMOS units
@@ -49,10 +53,25 @@ xpo na pv vdd vdd sg13_lv_pmos w=4u l=1u
 
 * CURRENT ATTENUATOR
 * 80 units to 1 in subthreshold sink 9 to 150 nA from iin against a fixed
-* 76 nA source whose gate is referred to vdd, which covers -67 to +76 nA at tt.
+* 80 nA source whose gate is referred to vdd, which covers about +-70 nA at tt.
 xad na na vss vss sg13_lv_nmos w=80u l=2u ng=80
 xao iin na vss vss sg13_lv_nmos w=1u l=2u
-xso iin pu vdd vdd sg13_lv_pmos w=1.25u l=2u   ; 1.25 units
+xso iin pu vdd vdd sg13_lv_pmos w=2u l=2u      ; 2 units, 80 nA
+
+* HOLD CLAMP
+* While hold is high a proportional path of about 2 uS (VOUT divided by 10
+* into a 20 uS pair) with a +-1 uA range also drives iin, so charge left by
+* start-up, reset or a range change clears in microseconds, which the 80:1
+* path cannot do. It carries almost nothing once the loop has settled, so the
+* release of hold leaves no step. PMOS inputs leave the NMOS mirror output
+* saturated at the 0.3 V of iin, and the pair wells sit on its tail so that
+* no drain on iin faces a well at vdd.
+xct ct pu vdd vdd sg13_lv_pmos w=40u l=2u ng=40   ; 2 uA, 40 units
+xch cs holdb ct vdd sg13_lv_pmos w=2u l=0.13u     ; on while hold is high
+xc1 cd n1 cs cs sg13_lv_pmos w=4u l=0.5u          ; vout side, into the diode
+xc2 iin vocm cs cs sg13_lv_pmos w=4u l=0.5u
+xcl1 cd cd vss vss sg13_lv_nmos w=1u l=1u
+xcl2 iin cd vss vss sg13_lv_nmos w=1u l=1u
 
 * WIRE ESTIMATES
 cw1 pl vss 5f

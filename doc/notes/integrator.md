@@ -1,6 +1,6 @@
 # Chopper integrator
 
-The block is a fully differential active-RC integrator built around a two-stage Miller OTA. The input resistors belong to the demodulator. The block contains the two 2 pF integrating capacitors (outp to inp, outn to inn), the OTA, two choppers, a switched-capacitor CMFB and the hold switches. Current flowing into inp drives outp down.
+The block is a fully differential active-RC integrator built around a two-stage Miller OTA. The input resistors belong to the demodulator. The block contains the two 1 pF integrating capacitors (outp to inp, outn to inn), the OTA, two choppers, a switched-capacitor CMFB and the hold switches. Current flowing into inp drives outp down.
 
 - First stage: PMOS input pair (wells tied to the tail) folded into NMOS sinks, with NMOS and PMOS cascodes. The output nodes a1/a2 sit one PMOS gate voltage below vdd.
 - Second stage: PMOS common-source drivers with NMOS sinks. The outputs sit at 0.3 V, so the driver sees most of the supply. Miller compensation (1 pF with a 6 kOhm rppd nulling resistor) is placed across each driver, after the output chopper.
@@ -66,6 +66,8 @@ All figures come from the schematic. The loop figures were made by `signoff sim 
 | CM ripple from 100 ns after an edge (mV pk-pk) | 0.06 | 0.04 | 0.41 | integrator_block |
 | CM spikes at the chopper edges (mV pk-pk) | 33 | 18 | 49 | integrator_block |
 | Supply current, vdd plus the 10 uA into ib (uA) | 78.8 | 77.2 | 79.9 | integrator_block |
+
+The table was made with 2 pF integrating capacitors. They were later cut to 1 pF to bring the lock-in crossover near 40 kHz. With 1 pF, `integrator_loop` at tt gives 87.9 deg (differential crossing 10.4 MHz, common-mode 2.23 MHz). The block-deck figures were not repeated with 1 pF.
 
 Both chopper states give the same margins, as expected from the symmetry. The CM spikes last about 10 ns and come from switch charge at the edges. In the same tt run the differential output steps by about 3 mV for a similar time. The integration slope with 5 nA per side was 1% below I/C at tt. At the slow and fast corners it moved by -10% and +12%, which follows the MIM capacitor corners.
 
