@@ -78,8 +78,8 @@ The Icarus benches run without corners:
 
 | Bench | Command | Result |
 |---|---|---|
-| `clockgen_bench` | `sh benches/clockgen/run_bench.sh` | `failures = 0` |
-| `clockgen_reset` | `sh benches/clockgen/run_reset.sh` | `unknown_outputs = 0` |
+| `clockgen_bench` | `sh benches/clockgen/run.sh clockgen_tb failures` | `failures = 0` |
+| `clockgen_reset` | `sh benches/clockgen/run.sh clockgen_reset_tb unknown_outputs` | `unknown_outputs = 0` |
 
 The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all six outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
 
