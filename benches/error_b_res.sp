@@ -18,7 +18,7 @@ if $linked eq 0
 end
 
 save v(vout) i(vsense) v(cfmb) i(vcfmb)
-tran 5n 58u
+tran 5n 66u
 set wr_singlescale
 set wr_vecnames
 wrdata error.dat v(vout) i(vsense) v(cfmb) i(vcfmb)

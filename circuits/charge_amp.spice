@@ -9,7 +9,7 @@ xpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u            ; PMOS unit, 10 uA
 xpc1 vcn pd vdd vdd sg13_lv_pmos w=4u l=0.5u          ; 10 uA into the NMOS cascode bias
 xnc1 vcn vcn vss vss sg13_lv_nmos w=1.5u l=2u   ; weak diode puts vcn near 0.53 V, folds near 0.22 V
 xnc2 vcp ib vss vss sg13_lv_nmos w=4u l=1u          ; 10 uA out of the PMOS cascode bias
-xpc2 vcp vcp vdd vdd sg13_lv_pmos w=1u l=1u         ; diode puts vcp near 0.45 V
+xpc2 vcp vcp vdd vdd sg13_lv_pmos w=1u l=1u         ; diode puts vcp near 0.37 V
 
 * TAIL
 * 300 uA, gate on the vdd-referred PMOS unit so a supply tone moves both together

@@ -32,14 +32,14 @@ xs3 tail hold th vss sg13_lv_nmos w=1u l=0.13u
 xt4 thb nt vss vss sg13_lv_nmos w=63u l=2u ng=63         ; 315 nA, hold in range B
 xs4 tail hold thm vss sg13_lv_nmos w=1u l=0.13u
 xs5 thm rng thb vss sg13_lv_nmos w=1u l=0.13u
-xm1 pl n1 tail vss sg13_lv_nmos w=2u l=0.5u              ; output side, inverting input; short for a higher threshold, which leaves pl room down to 0.35 V
+xm1 pl n1 tail vss sg13_lv_nmos w=2u l=0.5u              ; output side, inverting input
 xm2 pr vocm tail vss sg13_lv_nmos w=2u l=0.5u
 xl1 pl pr vdd vdd sg13_lv_pmos w=2u l=4u
 xl2 pr pr vdd vdd sg13_lv_pmos w=2u l=4u
 
 * PI NETWORK
 * 10 Mohm and 25 pF put the zero near 640 Hz, below the 2 kHz crossover of
-* normal operation. 0.16 pF across the network rolls the proportional path off
+* normal operation. 0.15 pF across the network rolls the proportional path off
 * above 100 kHz so that little f0 current reaches iin.
 xrz pl nz vss rhigh w=0.5u l=3100u           ; 10 Mohm
 xcs nz vss cap_cmim w=129u l=129u            ; 25 pF
@@ -57,21 +57,6 @@ xpo na pv vdd vdd sg13_lv_pmos w=4u l=1u
 xad na na vss vss sg13_lv_nmos w=80u l=2u ng=80
 xao iin na vss vss sg13_lv_nmos w=1u l=2u
 xso iin pu vdd vdd sg13_lv_pmos w=2u l=2u      ; 2 units, 80 nA
-
-* HOLD CLAMP
-* While hold is high a proportional path of about 2 uS (VOUT divided by 10
-* into a 20 uS pair) with a +-1 uA range also drives iin, so charge left by
-* start-up, reset or a range change clears in microseconds, which the 80:1
-* path cannot do. It carries almost nothing once the loop has settled, so the
-* release of hold leaves no step. PMOS inputs leave the NMOS mirror output
-* saturated at the 0.3 V of iin, and the pair wells sit on its tail so that
-* no drain on iin faces a well at vdd.
-xct ct pu vdd vdd sg13_lv_pmos w=40u l=2u ng=40   ; 2 uA, 40 units
-xch cs holdb ct vdd sg13_lv_pmos w=2u l=0.13u     ; on while hold is high
-xc1 cd n1 cs cs sg13_lv_pmos w=4u l=0.5u          ; vout side, into the diode
-xc2 iin vocm cs cs sg13_lv_pmos w=4u l=0.5u
-xcl1 cd cd vss vss sg13_lv_nmos w=1u l=1u
-xcl2 iin cd vss vss sg13_lv_nmos w=1u l=1u
 
 * WIRE ESTIMATES
 cw1 pl vss 5f

@@ -30,7 +30,7 @@ The plan asked for a PI loop with a 1:100 current attenuator that is bypassed wh
 - The pair drives 10 Mohm in series with 25 pF (PI zero near 640 Hz) with 0.15 pF across it (a pole near 100 kHz that keeps f0 out).
 - A minimum-length NMOS with 33 kohm converts the integrator voltage to 0 to 12 uA, and an 80:1 subthreshold mirror sinks 1/80 of it from IIN against a fixed 80 nA source whose gate is referred to VDD.
 
-The integrator state is continuous through the release of `hold`, so the current into IIN does not step. The 80:1 path moves at most about 150 nA, which cannot clear the charge that start-up or a range change leaves on IIN within `hold`. A hold clamp therefore joins while `hold` is high: the divided error drives a 20 uS PMOS pair with a 2 uA tail and an NMOS mirror straight into IIN (about 2 uS from VOUT, +-1 uA). Once the loop has settled it carries almost nothing, so its release leaves no step either. The loop crosses at 1.8 to 2.9 kHz in normal operation, and at 37 kHz (range B) to 207 kHz (range A) while `hold` is high, where the hold clamp sets the crossing. The worst margin is 72.7 deg over both ranges, both modes and DUT currents of -50, 0 and +50 nA (`servo_loop`, tt).
+The integrator state is continuous through the release of `hold`, so the current into IIN does not step. The 80:1 path moves at most about 150 nA, which cannot clear the charge that start-up or a range change leaves on IIN within `hold` (see Design failures). The loop crosses at 1.8 to 2.9 kHz in normal operation. The worst margin is 72.7 deg over both ranges, both modes and DUT currents of -50, 0 and +50 nA (`servo_loop`, tt).
 
 ## Bias
 
@@ -44,8 +44,8 @@ IBIAS enters an NMOS diode through 20 kohm and is mirrored, through a copy casco
 - **Harmonic folding.** With ideal clocks and ideal integrators the 7th and 9th harmonics of the remodulated current left about 0.1 % of error. Fix: the 3 MHz RC in each demodulator.
 - **Servo out of range.** The first servo (1:100, 50 kohm, a 4/1 um V to I device) could not reach +-50 nA at tt. The pair's tail sat near 0.43 V, so its output could not go below 0.45 V, and the V to I device conducted 1.3 uA there. Fix: a minimum-length V to I device with its higher threshold, 33 kohm, an 80:1 attenuator and an 80 nA source, which cover the +-50 nA cases of `servo_loop` at tt. The servo DC gain stays low: VOUT sits 0.11 V above VOCM with no DUT current and moves by about 0.27 V over +-50 nA (scratch `sv_op3` operating points before the source was raised to 80 nA).
 - **Supply tone through the bias.** The first `supply_tone` run at tt gave -15.9 dB against a limit of 36 dB. An AC run with static switches, IIN held by an ideal source and 1 V on VDD at 1 MHz (scratch `coupling`) showed that the PMOS unit gate of the bias block followed VDD to only 95 %, because the uncascoded NMOS copy that feeds it has an output resistance near 150 kohm. VCM, VPARK and VOCM then moved by 11 to 19 % of the tone. Fix: the copy is cascoded from the IBIAS pin (and likewise the copy into the servo's PMOS units), and the unit gate now follows VDD to 99.6 %, with VCM, VPARK and VOCM at 1.4 to 3.8 %. The same run still shows the integrator input common mode moving by 26 % of the tone, which drives about 2 uA/V into IIN through each demodulator. This path is open (see `signoff/pending`).
-- **Hold clamp with NMOS inputs.** The first hold clamp used an NMOS pair with its output on IIN. At the 0.3 V of IIN its output device was in triode, and the clamp pulled VOUT to about 0.3 V during `hold` (`error_a_cap`, tt, 4.6 % loop error). Fix: PMOS inputs with the pair wells on their tail and an NMOS mirror, whose output stays saturated at 0.3 V.
-- **Start-up.** From a supply ramp the DC servo integrator ran to a rail during the ramp, and the 5 nA to 50 nA tails slew its 25 pF far too slowly to return within `hold`, so VOUT stayed railed for about 30 us (`startup`, tt, before the hold clamp). The hold clamp moves IIN quickly, but the integrator still has to slew back after the release of `hold`. This row is open.
+- **Hold clamp.** To clear start-up charge we tried a proportional clamp from the divided VOUT error into IIN while `hold` is high (about 2 uS, +-1 uA). With NMOS inputs its output device was in triode at the 0.3 V of IIN and pulled VOUT to 0.3 V (`error_a_cap`, tt, 4.6 % loop error). With PMOS inputs it worked, but at the operating point it shared the DC current of IIN with the PI path, whose DC gain is about as low. At the release of `hold` its share (about 12 nA) stepped away and VOUT ran from 0.55 V to 0.95 V within 40 us (`error_a_cap`, tt, first CI run). The clamp was removed. A clamp needs a servo integrator with far more DC gain, or a clamp that carries no DC.
+- **Start-up.** From a supply ramp the DC servo integrator ran to a rail during the ramp, and the 5 nA to 50 nA tails slew its 25 pF far too slowly to return within `hold`, so VOUT stayed railed for about 30 us (`startup`, tt). This row is open.
 - **Simulation rate.** The first whole-loop transient ran at about 10 CPU-s per simulated us, against a plan of about 1. See the section below.
 
 ## Simulation rate
