@@ -111,6 +111,9 @@ def bench_zero_input(folder, options):
 
 def bench_startup(folder, options):
     signals = lockin.read_waveforms(folder / "startup.dat", ["v(vout)"])
+    # Without a settled final value every run would read as ready at its end.
+    lockin.settle_check(signals["time"], signals["v(vout)"], options.f0, options.chop_period,
+                        options.ramp_start, 1e-3)
     ready = lockin.settle_time(signals["time"], signals["v(vout)"], options.f0, options.chop_period,
                                options.ramp_start, 1e-2, magnitude=True)
     figure("ready_us", ready * 1e6)

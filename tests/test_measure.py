@@ -296,3 +296,23 @@ def test_settle_check_passes_a_settled_tone_on_a_drifting_level():
     time = grid(26e-6, points_per_period=80)
     values = 0.55 + 625.0 * time + tone(time, 0.2)
     assert lockin.settle_check(time, values, 1e6, 8e-6, 2e-6) < 1e-9
+
+
+# START-UP
+
+def test_post_startup_ready_time(tmp_path, capsys):
+    # Envelope time constant 3 us from 2 us: within 1 % after 2 + 3 ln(100) = 15.8 us
+    time = grid(64e-6, points_per_period=60)
+    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": approach(time, 3e-6)})
+    code, figures, _ = run_post(["startup", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert 15.8 < figures["ready_us"] < 15.8 + 8 + 1
+
+
+def test_post_startup_still_moving_fails(tmp_path, capsys):
+    # A run that ends before the output settles must not read as ready at its end
+    time = grid(64e-6, points_per_period=60)
+    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": approach(time, 30e-6)})
+    code, figures, captured = run_post(["startup", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and not figures
+    assert "not settled" in captured.err
