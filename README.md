@@ -18,9 +18,28 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn yet) at the typical corner (tt, 1.2 V, 27 C), from the run named beside it. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. The slow and fast corners run in CI and their figures are in the sign-off report, `build/signoff/atalockin/report.json`. What misses its limit is listed in `signoff/pending`.
+Every figure below comes from the schematic (no layout has been drawn yet), from the whole `signoff run signoff/atalockin.toml` of CI on this design at the typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. The sign-off ends SIGNOFF OPEN: every row that is not met is listed with its figure and reason in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Bench | Figure at tt | Limit | Other corners |
+|---|---|---|---|---|
+| function_typical | `function` (RC DUT, range A then B, each from reset) | 0.270 % (A), 0.039 % (B) | at most 1 % | fast_hot 0.659 %, slow_cold not settled |
+| loop_error_a_res | `error_a_res` | 0.226 % | at most 1 % | not settled at slow_cold and fast_hot |
+| loop_error_a_cap | `error_a_cap` | 0.251 % | at most 1 % | not settled at slow_cold and fast_hot |
+| loop_error_b_res | `error_b_res` | 0.035 % | at most 1 % | fast_hot 0.135 %, slow_cold not settled |
+| loop_error_b_cap | `error_b_cap` | 0.097 % | at most 1 % | fast_hot 0.049 %, slow_cold not settled |
+| lockin_settling | `function` | 40 us | at most 100 us | fast_hot 48 us, slow_cold not settled |
+| supply_power | `function` | 0.919 mW | at most 1.4 mW | |
+| supply_tone | `supply_tone` | -16.8 dB | at least 36 dB | missed at every corner |
+| zero_input_output | `zero_input`, 8 mismatch samples | 1.78 to 8.70 mV | at most 1 mV | |
+| input_noise | `noise` (.noise estimate, switches static) | 2.36 pA/rtHz | at most 2 pA/rtHz | |
+| charge_amp_stability | `charge_amp_loop` | 67.6 deg | at least 45 deg | 67.6 to 73.0 deg |
+| integrator_stability | `integrator_loop` | 87.9 deg | at least 45 deg | 85.6 deg worst |
+| servo_stability | `servo_loop` | 69.8 deg | at least 45 deg | saturated cases at slow_cold and fast_hot |
+| startup | `startup` | not settled in 64 us | at most 200 us | not settled |
+| clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | 0 | no corners |
+| clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | 0 | no corners |
+
+The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. A whole-loop transient runs at about 5.5 CPU-s per simulated microsecond at tt, and the whole sign-off took 44 minutes on 8 cores.
 
 ## Pins
 

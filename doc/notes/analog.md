@@ -60,3 +60,14 @@ The first whole-loop bench (`error_a_res`, 66 us, tt, first drivers with delay-c
 | 5 ns, 3e-3 | 188 | 5.5 | 20553 | 1.938 % |
 
 The benches now use a 5 ns limit with reltol 3e-3. Every LO edge starts two bursts of switching in the drivers (the edge and the end of the break-before-make gap), and the eight LO edges of each f0 period set most of the time points. The bench lengths were cut to fit: 50 us for each loop-error run from reset, both ranges of `function` in one 100 us run with a second reset at 50 us, a 40 us window for the supply tone and 50 us for each zero-input sample.
+
+## First whole sign-off
+
+The first whole `signoff run` of CI on this design (schematic, all three corners) took 2541 s for the spec check, 44 minutes in all on 8 cores, against an aim of 30 minutes.
+
+- At tt the whole loop meets the loop error in both ranges (`function` 0.270 % in range A and 0.039 % in range B, the four `error_*` benches 0.035 to 0.251 %), settles in 40 us and draws 0.919 mW.
+- At fast_hot `function` gives 0.659 %. At slow_cold no loop-error bench settles to 0.02 % between its last two chopper periods within the run, and at fast_hot the range-A error benches miss that by a little (0.022 % and 0.025 %). The lock-in loop settles in about 25 us at tt, but a slower tail follows the DC servo, which moves for tens of microseconds after the release of `hold` because its equilibrium differs between the two modes.
+- `supply_tone` misses by 53 dB at every corner. The integrator input common mode follows VDD (see Design failures).
+- `zero_input` gives 1.78 to 8.70 mV over the 8 mismatch samples, against 0.30 mV without mismatch (`signoff sim ... zero_input --samples 0`, tt). The offsets behind it have not been broken down.
+- `startup` has not settled 64 us after the supply ramp at any corner.
+- `servo_loop` has cases without a unity crossing at slow_cold and fast_hot, where the +-50 nA DUT current saturates the 80:1 path.
