@@ -8,32 +8,36 @@ A phasor is the peak complex amplitude X of x(t) = Re(X exp(j2πft)). We integra
 
 Linear interpolation alone loses about (ωh)²/12 of a tone for a step h, which is 0.13 % at 50 points per period and larger than the settle limit. The same integral is therefore taken of a unit cosine and sine sampled at the same time points, and X is solved for so that a pure tone comes out exact on any grid. Other tones still leak slightly through the interpolation. Where a weak tone sits next to a strong one (the supply tone next to the signal at f0), both are fitted jointly.
 
+A DC level that drifts during a window leaks into the tone: a ramp of slope a over whole periods reads as 2a/ω, which is 0.1 % of full scale for 5 mV per chopper period. The output of the lock-in loop drifts that much while the DC servo settles after the release of `hold`. The loop error, the settle checks, the settling and ready times and the zero-input output therefore use a detrended phasor, which fits the tone and a ramp about the window centre together. The equations are the raw integral above and the first moment of the samples about the centre, each matched against those of a unit cosine, sine and ramp on the same samples.
+
 Windows lie on a grid of whole chopper periods counted from the release of reset. A window that is not a whole number of periods, or that does not fit inside the data, is an error.
 
 ## Figures
 
 | Bench | Files | Figure | Definition |
 |---|---|---|---|
-| `function` | `function_a.dat`, `function_b.dat` | `error_pct` | Loop error, worse of both ranges |
+| `function` | `function.dat`, range A up to `--restart`, range B after it | `error_pct` | Loop error, worse of both ranges |
 | | | `settle_us` | Settling time, worse of both ranges |
 | | | `supply_mw` | Mean of −i(vsupply)·v(vdd), range A, last 2 chopper periods |
 | `error` | `error.dat` | `error_pct` | Loop error |
 | `supply_tone` | `supply_tone.dat` | `rejection_db` | 20 log10 of the tone at v(vdd) over the same frequency at v(vout), last 80 µs |
 | `zero_input` | `zero_input.dat` | `out_f0_mv` | Magnitude of v(vout) at f0 over the last 4 chopper periods |
 | `startup` | `startup.dat` | `ready_us` | Ready time after the supply ramp starts |
-| `dc_leak` | `dc_leak_0.dat`, `dc_leak_20n.dat` | `gain_shift_pct` | \|G20/G0 − 1\| · 100, with G = Vout/Iin |
+| `dc_leak` | `dc_leak.dat`, no DC up to `--restart`, 20 nA after it | `gain_shift_pct` | \|G20/G0 − 1\| · 100, with G = Vout/Iin |
 
-The loop error is |Vout · jωCf / Iin − 1| · 100 over the last 2 chopper periods. Iin is the phasor of i(vsense), the current leaving IIN into the DUT, and the ideal charge amplifier gives Vout = Iin/(jωCf). Cf is measured in the same file from the standalone MIM instance as −I(vcfm) / (jωV(cfm)), because the ngspice branch current of `vcfm` flows into its positive node from the capacitor.
+The loop error is |Vout · jωCf / Iin − 1| · 100 over the last 2 chopper periods. Iin is the phasor of i(vsense), the current leaving IIN into the DUT, and the ideal charge amplifier gives Vout = Iin/(jωCf). Cf is measured in the same file from the standalone MIM instance as −I(vcfm) / (jωV(cfm)), because the ngspice branch current of `vcfm` flows into its positive node from the capacitor. Range B has its own 16-unit instance on `vcfmb` (`--bank cfmb` for `error`).
+
+`function` and `dc_leak` run both of their cases in one transient, because the clock generator in `d_cosim` is not restarted between analyses. A second reset at `--restart` starts the second case, and the script cuts the file there and counts the second part's time from the restart.
 
 The settling time runs from the release of reset to the end of the first sliding window after which every window's Vout phasor stays within 0.1 % of the final phasor. Windows are one chopper period long and step by one f0 period. The final phasor is that of the last whole chopper period. The ready time uses the same windows counted from the ramp start, but compares magnitudes and allows 1 %.
 
-Before `error`, `function` and `dc_leak` report anything, the Vout phasors of the last two chopper periods must agree within 0.02 % (|P1 − P2| / |P2|). Otherwise the script stops with "not settled" and prints no figure for that bench. The check is not applied to `zero_input` and `supply_tone`, whose output at the measured frequency is small and set by mismatch or coupling.
+Before `error`, `function` and `dc_leak` report anything, the Vout phasors of the last two chopper periods must agree within 0.02 % (|P1 − P2| / |P2|). `startup` needs 0.1 % before it reports a ready time, since a run that ends before the output settles would otherwise read as ready at its end. Otherwise the script stops with "not settled" and prints no figure for that bench. No check is applied to `zero_input` and `supply_tone`, whose output at the measured frequency is small and set by mismatch or coupling.
 
 Lines that start with `#` are diagnostics (per-range error, phase, gain, Cf, drift). They contain no `=` so they cannot be read as figures.
 
 ## Command lines
 
-`signoff` runs each script from the project root with `SIGNOFF_DIR` set to the run folder. The defaults are f0 = 1 MHz, a chopper period of 8 µs, release at 2 µs, a tone at 1.025 MHz, an 80 µs tone window and a ramp start at 0.
+`signoff` runs each script from the project root with `SIGNOFF_DIR` set to the run folder. The defaults are f0 = 1 MHz, a chopper period of 8 µs, release at 2 µs, a tone at 1.025 MHz, an 80 µs tone window and a ramp start at 0. The configuration sets `--restart 74e-6` for `function` and `dc_leak`, `--window 40e-6` for `supply_tone` and `--bank cfmb` for the range-B error benches.
 
 ```
 python3 -m measure.post function
@@ -44,7 +48,7 @@ python3 -m measure.post startup
 python3 -m measure.post dc_leak
 ```
 
-Options `--f0`, `--chop-period`, `--release`, `--tone`, `--window` and `--ramp-start` change these values, and `--dir` names the run folder in place of `SIGNOFF_DIR`. With neither, the script fails.
+Options `--f0`, `--chop-period`, `--release`, `--tone`, `--window`, `--ramp-start`, `--restart` and `--bank` change these values, and `--dir` names the run folder in place of `SIGNOFF_DIR`. With neither, the script fails.
 
 ## Deck requirements
 
@@ -59,6 +63,6 @@ A missing or empty file, a row with the wrong number of fields or a field that i
 
 ## What was run
 
-`python3 -m pytest tests/test_measure.py` covers known tones on random grids (amplitude, phase, sine against cosine, sign), the loop error of an exact charge amplifier and of one with halved gain, ±90° phase and flipped sign, settle checks on both sides of 0.02 %, settling and ready times of exponential approaches with known time constants, the rejection of a known tone ratio, the worst-of helper in both orders, bad files, and `measure.post` on the generated cases in `tests/cases` (regenerated by `tests/cases/make_cases.py`).
+`python3 -m pytest tests/test_measure.py` covers known tones on random grids (amplitude, phase, sine against cosine, sign), the loop error of an exact charge amplifier and of one with halved gain, ±90° phase and flipped sign, settle checks on both sides of 0.02 %, settling and ready times of exponential approaches with known time constants, the rejection of a known tone ratio, the worst-of helper in both orders, detrended phasors of tones on a ramp (exact where the plain phasor is off by more than 0.05 %), a start-up that has not settled, bad files, and `measure.post` on the generated cases in `tests/cases` (regenerated by `tests/cases/make_cases.py`).
 
 One scratch ngspice deck was also run through `measure.post error`. It contains an ideal charge amplifier (a current-controlled current source into 1 pF) with a 1 MΩ leak, not the schematic. The script reported 15.72 % at 9.04°, which equals 1/|1 + jωRC| and atan(1/ωRC) for that leak, so the sign conventions of i(vsense) and i(vcfm) hold for files written by ngspice.
