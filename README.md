@@ -48,7 +48,7 @@ The model rows and the rows of the clock generator's OpenROAD flow have no bench
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the drivers |
 | IIN | analog in | 0.3 V DC | summing node, DUT plus up to 10 pF source capacitance |
 | VOUT | analog out | 0.55 V, +-0.2 V at full scale | drives up to 2 pF |
-| IBIAS | analog in | 10 uA into the pin | reference current from the host |
+| IBIAS | analog in | 10 uA into the pin, which sits near 0.7 V | reference current from the host |
 | CLK4 | digital in | 0.8 to 8 MHz | 4 f0 |
 | RST_N | digital in | active low | clears the generator and asserts `hold` |
 | RANGE | digital in | 0 = range A (1 pF), 1 = range B (8 pF) | drives the range switches directly |
