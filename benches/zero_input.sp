@@ -18,7 +18,7 @@ if $linked eq 0
 end
 
 save v(vout)
-tran 5n 50u
+tran 5n 74u
 set wr_singlescale
 set wr_vecnames
 wrdata zero_input.dat v(vout)

@@ -18,7 +18,7 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn yet), from the whole `signoff run signoff/atalockin.toml` of CI on this design at the typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. The sign-off ends SIGNOFF OPEN: every row that is not met is listed with its figure and reason in `signoff/pending`.
+Every figure below comes from the schematic (no layout has been drawn yet), from the whole `signoff run signoff/atalockin.toml` of CI on this design at the typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. The zero-input figures come from `signoff sim signoff/atalockin.toml zero_input --corner tt --samples 8` after that bench was lengthened to 74 us. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. The sign-off ends SIGNOFF OPEN: every row that is not met is listed with its figure and reason in `signoff/pending`.
 
 | Row | Bench | Figure at tt | Limit | Other corners |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no layout has been drawn yet), from
 | lockin_settling | `function` | 40 us | at most 100 us | fast_hot 48 us, slow_cold not settled |
 | supply_power | `function` | 0.919 mW | at most 1.4 mW | |
 | supply_tone | `supply_tone` | -16.8 dB | at least 36 dB | missed at every corner |
-| zero_input_output | `zero_input`, 8 mismatch samples | 1.78 to 8.70 mV | at most 1 mV | |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.11 to 0.47 mV | at most 1 mV | |
 | input_noise | `noise` (.noise estimate, switches static) | 2.36 pA/rtHz | at most 2 pA/rtHz | |
 | charge_amp_stability | `charge_amp_loop` | 67.6 deg | at least 45 deg | 67.6 to 73.0 deg |
 | integrator_stability | `integrator_loop` | 87.9 deg | at least 45 deg | 85.6 deg worst |
@@ -39,7 +39,7 @@ Every figure below comes from the schematic (no layout has been drawn yet), from
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | 0 | no corners |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | 0 | no corners |
 
-The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. A whole-loop transient runs at about 5.5 CPU-s per simulated microsecond at tt, and the whole sign-off took 44 minutes on 8 cores.
+The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. A whole-loop transient runs at about 5.5 CPU-s per simulated microsecond at tt, and the whole sign-off took 44 minutes on 8 cores before the zero-input runs were lengthened.
 
 ## Pins
 

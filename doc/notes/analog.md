@@ -68,6 +68,6 @@ The first whole `signoff run` of CI on this design (schematic, all three corners
 - At tt the whole loop meets the loop error in both ranges (`function` 0.270 % in range A and 0.039 % in range B, the four `error_*` benches 0.035 to 0.251 %), settles in 40 us and draws 0.919 mW.
 - At fast_hot `function` gives 0.659 %. At slow_cold no loop-error bench settles to 0.02 % between its last two chopper periods within the run, and at fast_hot the range-A error benches miss that by a little (0.022 % and 0.025 %). The lock-in loop settles in about 25 us at tt, but a slower tail follows the DC servo, which moves for tens of microseconds after the release of `hold` because its equilibrium differs between the two modes.
 - `supply_tone` misses by 53 dB at every corner. The integrator input common mode follows VDD (see Design failures).
-- `zero_input` gives 1.78 to 8.70 mV over the 8 mismatch samples, against 0.30 mV without mismatch in an earlier run of the same bench, made before the bias and servo changes (`signoff sim ... zero_input --samples 0`, tt). The offsets behind it have not been broken down.
+- `zero_input` gave 1.78 to 8.70 mV over the 8 mismatch samples with 50 us runs. Its window of the last four chopper periods (18 to 50 us) held the transient of the lock-in loop after the release of `hold`, which reached 29 mV in one sample, while the last chopper period was below 0.5 mV in the two samples read. The bench now runs 74 us, and `signoff sim signoff/atalockin.toml zero_input --corner tt --samples 8` gives 0.11 to 0.47 mV.
 - `startup` has not settled 64 us after the supply ramp at any corner.
 - `servo_loop` has cases without a unity crossing at slow_cold and fast_hot, where the +-50 nA DUT current saturates the 80:1 path.
