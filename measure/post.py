@@ -31,6 +31,16 @@ def segment(signals, start, stop):
     return part
 
 
+def split_at_restart(signals, options, bench):
+    """The two cases of one run, cut at the second reset, each timed from its own reset."""
+    if options.restart is None:
+        raise MeasureError(f"{bench} needs --restart, the time of the second reset")
+    end = signals["time"][-1]
+    if not 0 < options.restart < end:
+        raise MeasureError(f"restart {options.restart * 1e6:g} us lies outside the run")
+    return segment(signals, 0.0, options.restart), segment(signals, options.restart, end)
+
+
 def measure_range(signals, options, label, bank="cfm"):
     drive, branch = f"v({bank})", f"i(v{bank})"
     time = signals["time"]
@@ -50,18 +60,12 @@ def measure_range(signals, options, label, bank="cfm"):
 
 def bench_function(folder, options):
     """Range A from reset, then range B from a second reset at --restart, in one file."""
-    if options.restart is None:
-        raise MeasureError("function needs --restart, the time of the second reset")
     columns = ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)", "i(vcfmb)", "i(vsupply)", "v(vdd)"]
-    signals = lockin.read_waveforms(folder / "function.dat", columns)
-    end = signals["time"][-1]
-    if not 0 < options.restart < end:
-        raise MeasureError(f"restart {options.restart * 1e6:g} us lies outside the run")
+    range_a, range_b = split_at_restart(lockin.read_waveforms(folder / "function.dat", columns), options, "function")
 
     # Range B has its own 16-unit standalone bank, driven by vcfmb.
     errors, settles = [], []
-    parts = (("range a", segment(signals, 0.0, options.restart), "cfm"),
-             ("range b", segment(signals, options.restart, end), "cfmb"))
+    parts = (("range a", range_a, "cfm"), ("range b", range_b, "cfmb"))
     for label, part, bank in parts:
         errors.append(measure_range(part, options, label, bank))
         settle = lockin.settle_time(part["time"], part["v(vout)"], options.f0, options.chop_period,
@@ -69,7 +73,6 @@ def bench_function(folder, options):
         note(f"{label}: settle {settle * 1e6:.3f} us")
         settles.append(settle)
 
-    range_a = parts[0][1]
     start, stop = lockin.last_periods(range_a["time"], options.chop_period, options.release, 2)
     power = lockin.mean(range_a["time"], -range_a["i(vsupply)"] * range_a["v(vdd)"], start, stop)
     note(f"range a: supply {power * 1e3:.5g} mW")
@@ -121,15 +124,9 @@ def bench_startup(folder, options):
 
 def bench_dc_leak(folder, options):
     """Without DUT DC current from reset, then with 20 nA from a second reset at --restart."""
-    if options.restart is None:
-        raise MeasureError("dc_leak needs --restart, the time of the second reset")
     signals = lockin.read_waveforms(folder / "dc_leak.dat", ["v(vout)", "i(vsense)"])
-    end = signals["time"][-1]
-    if not 0 < options.restart < end:
-        raise MeasureError(f"restart {options.restart * 1e6:g} us lies outside the run")
     gains = []
-    for label, part in (("no leak", segment(signals, 0.0, options.restart)),
-                        ("20 nA", segment(signals, options.restart, end))):
+    for label, part in zip(("no leak", "20 nA"), split_at_restart(signals, options, "dc_leak")):
         time = part["time"]
         lockin.settle_check(time, part["v(vout)"], options.f0, options.chop_period, options.release)
         start, stop = lockin.last_periods(time, options.chop_period, options.release, 2)

@@ -70,4 +70,5 @@ The first whole `signoff run` of CI on this design (schematic, all three corners
 - `supply_tone` misses by 53 dB at every corner. The integrator input common mode follows VDD (see Design failures).
 - `zero_input` gave 1.78 to 8.70 mV over the 8 mismatch samples with 50 us runs. Its window of the last four chopper periods (18 to 50 us) held the transient of the lock-in loop after the release of `hold`, which reached 29 mV in one sample, while the last chopper period was below 0.5 mV in the two samples read. The bench now runs 74 us, and `signoff sim signoff/atalockin.toml zero_input --corner tt --samples 8` gives 0.11 to 0.47 mV.
 - `startup` has not settled 64 us after the supply ramp at any corner.
+- The `function` waveform at tt: in the last chopper period of range A VOUT swings from 0.40 to 0.79 V about a DC level of 0.597 V, 47 mV above VOCM, because of the servo's low DC gain. In range B it swings from 0.35 to 0.76 V, and its DC level still climbs from 0.544 to 0.554 V over the last two chopper periods, which the detrended phasor keeps out of the error. The supply draws 0.765 mA at tt. The largest time step is 5 ns.
 - `servo_loop` has cases without a unity crossing at slow_cold and fast_hot, where the +-50 nA DUT current saturates the 80:1 path.
