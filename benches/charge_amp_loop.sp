@@ -7,7 +7,7 @@ atalockin charge amplifier loop gain, both ranges, 0 and 10 pF source capacitanc
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
+xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES
 vhi hi 0 {vdd}
@@ -19,7 +19,7 @@ vrngb rngb 0 {vdd}
 xca iin amp vref03 fold1 fold2 ib_ca vdd 0 charge_amp
 vinj fb amp dc 0 ac 0
 iinj 0 amp dc 0 ac 0
-xcf iin fb vpark vocm rng rngb 0 cf_bank
+xcf iin fb vpark rng rngb 0 cf_bank
 cload fb 0 2p
 csource iin 0 {csource}
 .param csource=10p

@@ -8,7 +8,7 @@ atalockin input current noise at 1 MHz, range B, 10 pF source capacitance
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
+xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES
 vhi hi 0 {vdd}
@@ -16,7 +16,7 @@ vrng rng 0 {vdd}
 
 * CHARGE AMPLIFIER, RANGE B
 xca iin vout vref03 fold1 fold2 ib_ca vdd 0 charge_amp
-xcf iin vout vpark vocm rng 0 0 cf_bank
+xcf iin vout vpark rng 0 0 cf_bank
 cload vout 0 2p
 csource iin 0 10p
 iin_test 0 iin dc 0 ac 1

@@ -6,7 +6,7 @@ atalockin DC servo loop gain, both ranges, DUT DC current -50, 0 and +50 nA
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
+xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES
 vhi hi 0 {vdd}
@@ -18,7 +18,7 @@ vrngb rngb 0 {vdd}
 
 * AMPLIFIER AND FEEDBACK
 xca iin vout vref03 fold1 fold2 ib_ca vdd 0 charge_amp
-xcf iin vout vpark vocm rng rngb 0 cf_bank
+xcf iin vout vpark rng rngb 0 cf_bank
 cload vout 0 2p
 csource iin 0 10p
 idut iin 0 {leak}

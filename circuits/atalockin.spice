@@ -5,11 +5,11 @@ xdrv c0 c45 c90 c135 cch chold range lo0 lo0b lo45 lo45b lo90 lo90b lo135 lo135b
 + ch chb hold holdb rng rngb vdd vss drivers
 
 * BIAS
-xbias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd vss bias
+xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd vss bias
 
 * CHARGE AMPLIFIER
 xca iin vout vref03 fold1 fold2 ib_ca vdd vss charge_amp
-xcf iin vout vpark vocm rng rngb vss cf_bank
+xcf iin vout vpark rng rngb vss cf_bank
 
 * LOCK-IN LOOP
 * I uses the -45, 0 and +45 degree branches; -45 is the complement of 135.

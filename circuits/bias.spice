@@ -1,4 +1,4 @@
-.subckt bias ibias ib_ca ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd vss
+.subckt bias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd vss
 * REFERENCE
 * The NMOS copy into the PMOS unit is cascoded from the pin, which sits
 * 0.35 V above the diode. Uncascoded, its output conductance let the PMOS
@@ -16,6 +16,7 @@ xp3 ib_iq pd vdd vdd sg13_lv_pmos w=4u l=1u
 xp4 ib_ri pd vdd vdd sg13_lv_pmos w=4u l=1u
 xp5 ib_rq pd vdd vdd sg13_lv_pmos w=4u l=1u
 xp6 ib_sv pd vdd vdd sg13_lv_pmos w=4u l=1u
+xp11 ib_sa pd vdd vdd sg13_lv_pmos w=4u l=1u
 
 * VREF03
 * 10 uA in 30 kohm, then 500 kohm and 10 pF. The filter corner near 32 kHz
