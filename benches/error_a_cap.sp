@@ -3,6 +3,7 @@ atalockin loop error, range A, capacitive DUT
 .param f0=1meg release=2u restart=1 range_first=0 range_second=0 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=0 tone=0 tone_frequency=1.025meg
+.param range_time={restart}
 .include $ROOT/benches/lib/frame.sp
 
 .control
@@ -17,11 +18,11 @@ if $linked eq 0
   quit 1
 end
 
-save v(vout) i(vsense) v(cfm) i(vcfm)
+save v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)
 tran 5n 66u
 set wr_singlescale
 set wr_vecnames
-wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm)
+wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)
 rusage totcputime
 .endc
 .end

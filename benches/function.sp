@@ -4,6 +4,7 @@ atalockin function, bench RC DUT, range A then range B, each from reset
 .param f0=1meg release=2u restart=74u range_first=0 range_second=1 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.8 rdut=112.5k cdut=1.414p
 .param ramp=0 tone=0 tone_frequency=1.025meg
+.param range_time={restart}
 .include $ROOT/benches/lib/frame.sp
 
 .control
@@ -18,11 +19,11 @@ if $linked eq 0
   quit 1
 end
 
-save v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd)
+save v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd) v(xip.vocm)
 tran 5n 148u
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd)
+wrdata function.dat v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd) v(xip.vocm)
 rusage totcputime
 .endc
 .end

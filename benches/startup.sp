@@ -3,6 +3,7 @@ atalockin start-up from a supply ramp, range A
 .param f0=1meg release=12u restart=1 range_first=0 range_second=0 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=10u tone=0 tone_frequency=1.025meg
+.param range_time={restart}
 .include $ROOT/benches/lib/frame.sp
 
 .control

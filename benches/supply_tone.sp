@@ -3,6 +3,7 @@ atalockin supply tone, 20 mVpp at f0 + 25 kHz, range A
 .param f0=1meg release=2u restart=1 range_first=0 range_second=0 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=0 tone=0.01 tone_frequency=1.025meg
+.param range_time={restart}
 .include $ROOT/benches/lib/frame.sp
 
 .control

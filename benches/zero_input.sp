@@ -3,6 +3,7 @@ atalockin output at f0 with zero input, range A
 .param f0=1meg release=2u restart=1 range_first=0 range_second=0 leak_second=0
 .param stimulus_first=0 stimulus_second=0 rdut=79.58k cdut=1e-18
 .param ramp=0 tone=0 tone_frequency=1.025meg
+.param range_time={restart}
 .include $ROOT/benches/lib/frame.sp
 
 .control

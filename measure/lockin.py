@@ -206,23 +206,38 @@ def detrended_phasor(time, values, frequency, start, stop):
 
 
 def tone_phasors(time, values, frequencies, start, stop):
-    """Phasors of several tones fitted together over one window.
+    """Phasors of several tones fitted together over one window, with a DC level and a ramp.
 
     A strong tone leaks into a weak one through the interpolation between
-    samples, so every tone that matters must be listed. They are solved for jointly.
+    samples, and a drifting level leaks into every tone, so every tone that
+    matters is listed and all are solved for jointly with the DC and ramp terms.
+    The equations are the raw integral at each frequency, the mean and the
+    first moment about the window centre.
     """
     time = np.asarray(time, dtype=float)
-    angles = [2 * math.pi * frequency * time for frequency in frequencies]
-    rows, right = [], []
+    values = np.asarray(values, dtype=float)
+    centre = (start + stop) / 2
+    bases = []
     for frequency in frequencies:
-        integral = Integral(time, values, frequency)
-        raw = integral.raw(start, stop)[0]
-        responses = []
-        for angle in angles:
-            responses += [integral.raw(start, stop, np.cos(angle))[0], -integral.raw(start, stop, np.sin(angle))[0]]
-        rows += [[response.real for response in responses], [response.imag for response in responses]]
-        right += [raw.real, raw.imag]
-    solution = np.linalg.solve(np.array(rows), np.array(right))
+        angle = 2 * math.pi * frequency * time
+        bases += [np.cos(angle), -np.sin(angle)]
+    bases += [np.ones_like(time), time - centre]
+
+    integrals = [Integral(time, values, frequency) for frequency in frequencies]
+    flat = Integral(time, values, 0.0)
+    span = stop - start
+
+    def equations(samples):
+        rows = []
+        for integral in integrals:
+            raw = integral.raw(start, stop, samples)[0]
+            rows += [raw.real, raw.imag]
+        rows.append(flat.integral(start, stop, samples)[0].real / span)
+        rows.append(flat.integral(start, stop, samples * (time - centre))[0].real / span**2)
+        return rows
+
+    matrix = np.array([equations(base) for base in bases]).T
+    solution = np.linalg.solve(matrix, np.array(equations(values)))
     return [complex(solution[2 * k], solution[2 * k + 1]) for k in range(len(frequencies))]
 
 
@@ -249,33 +264,57 @@ def last_periods(time, chop_period, origin, count):
     return windows[0][0], windows[-1][1]
 
 
-def settle_check(time, values, f0, chop_period, origin, limit=2e-4):
-    """Fail unless the f0 phasors of the last two chopper periods agree within `limit`."""
+def settle_check(time, values, f0, chop_period, origin, limit=2e-4, floor=None):
+    """Fail unless the error left after the last chopper period, extrapolated from the last three, is within `limit`.
+
+    The phasor steps d1 and d2 between the last three chopper periods are taken
+    as a geometric tail of ratio r = |d2| / |d1|, whose remainder after the last
+    period is at most |d2| r / (1 - r). Steps below `floor` (default limit / 10)
+    are the ripple floor of a settled run and need no ratio. Returns the
+    remaining error relative to the last phasor.
+    """
+    floor = limit / 10 if floor is None else floor
     integral = Integral(time, values, f0)
-    (start1, stop1), (start2, stop2) = chopper_windows(time, chop_period, origin, 2)
-    first = complex(integral.detrended_phasor(start1, stop1)[0])
-    last = complex(integral.detrended_phasor(start2, stop2)[0])
+    windows = chopper_windows(time, chop_period, origin, 3)
+    phasors = [complex(integral.detrended_phasor(start, stop)[0]) for start, stop in windows]
+    last = phasors[-1]
     if last == 0:
         raise NotSettled("phasor of the last chopper period is zero")
-    drift = abs(first - last) / abs(last)
-    if drift > limit:
+    step1 = abs(phasors[1] - phasors[0]) / abs(last)
+    step2 = abs(phasors[2] - phasors[1]) / abs(last)
+    if max(step1, step2) <= floor:
+        remaining = step2
+    elif step2 >= step1:
+        remaining = math.inf
+    else:
+        ratio = step2 / step1
+        remaining = step2 * ratio / (1 - ratio)
+    if remaining > limit:
+        told = "still growing" if math.isinf(remaining) else f"{remaining * 100:.4f} % left"
         raise NotSettled(
-            f"not settled: last two chopper periods differ by {drift * 100:.4f} % "
-            f"(limit {limit * 100:g} %)")
-    return drift
+            f"not settled: last three chopper periods step by {step1 * 100:.4f} % and {step2 * 100:.4f} %, "
+            f"{told} (limit {limit * 100:g} %)")
+    return remaining
+
+
+def sliding_phasors(time, values, f0, chop_period, origin):
+    """Phasors of one-chopper-period windows stepping by one f0 period from origin, and their start times."""
+    integral = Integral(time, values, f0)
+    final_start, _ = chopper_windows(time, chop_period, origin, 1)[0]
+    steps = round((final_start - origin) * f0)
+    starts = origin + np.arange(steps + 1) / f0
+    return starts, integral.detrended_phasor(starts, starts + chop_period)
 
 
 def settle_time(time, values, f0, chop_period, origin, tolerance, magnitude=False):
     """Time from origin to the end of the first sliding window after which every window stays within tolerance.
 
     Windows are one chopper period long and step by one f0 period. The final
-    value comes from the last whole chopper period on the grid from origin.
+    value comes from the last whole chopper period on the grid from origin. A
+    time within two chopper periods of the end of the record is refused,
+    because the record cannot show that the output stays there.
     """
-    integral = Integral(time, values, f0)
-    final_start, final_stop = chopper_windows(time, chop_period, origin, 1)[0]
-    steps = round((final_start - origin) * f0)
-    starts = origin + np.arange(steps + 1) / f0
-    phasors = integral.detrended_phasor(starts, starts + chop_period)
+    starts, phasors = sliding_phasors(time, values, f0, chop_period, origin)
     final = phasors[-1]
     if final == 0:
         raise MeasureError("final phasor is zero")
@@ -285,7 +324,45 @@ def settle_time(time, values, f0, chop_period, origin, tolerance, magnitude=Fals
         deviation = np.abs(phasors - final) / abs(final)
     outside = np.nonzero(deviation > tolerance)[0]
     first_good = outside[-1] + 1 if len(outside) else 0
-    return float(starts[first_good] + chop_period - origin)
+    settled = float(starts[first_good] + chop_period)
+    end = starts[-1] + chop_period
+    if settled > end - 2 * chop_period + 1e-6 / f0:
+        raise NotSettled(
+            f"not settled: within {tolerance * 100:g} % only {(settled - origin) * 1e6:.3f} us after the origin, "
+            f"less than two chopper periods before the end of the record")
+    return settled - origin
+
+
+def loop_rotation(time, values, f0, chop_period, origin, start, upper=5e-2, lower=2e-3):
+    """Rotation and crossover of a first-order complex loop from its acquisition transient.
+
+    Sliding phasors after `start` approach the final one as exp(-s t), with
+    s = w_c exp(j theta) for a loop gain w_c exp(-j theta) / s. The windows
+    whose deviation lies between `lower` and `upper` are fitted with a straight
+    line in log magnitude and in unwrapped phase. Returns (theta in degrees,
+    crossover in Hz).
+    """
+    starts, phasors = sliding_phasors(time, values, f0, chop_period, origin)
+    final = phasors[-1]
+    if final == 0:
+        raise MeasureError("final phasor is zero")
+    error = (phasors - final) / final
+    size = np.abs(error)
+    keep = (starts >= start - 1e-6 / f0) & (size < upper) & (size > lower)
+    if keep.sum() < 3:
+        raise MeasureError(
+            f"fewer than three windows after {start * 1e6:g} us lie between {lower * 100:g} % "
+            f"and {upper * 100:g} % of the final phasor")
+    picked = np.nonzero(keep)[0]
+    if np.any(np.diff(picked) != 1):
+        raise MeasureError("the deviation leaves and re-enters the fitted band, so the tail is no single exponential")
+    t = starts[picked]
+    decay = -np.polyfit(t, np.log(size[picked]), 1)[0]
+    turn = -np.polyfit(t, np.unwrap(np.angle(error[picked])), 1)[0]
+    if decay <= 0:
+        raise MeasureError("the deviation does not decay")
+    theta = math.degrees(math.atan2(turn, decay))
+    return theta, math.hypot(decay, turn) / (2 * math.pi)
 
 
 # FIGURES

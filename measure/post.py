@@ -46,25 +46,26 @@ def measure_range(signals, options, label, bank="cfm"):
     time = signals["time"]
     f0, chop = options.f0, options.chop_period
 
-    drift = lockin.settle_check(time, signals["v(vout)"], f0, chop, options.release)
+    remaining = lockin.settle_check(time, signals["v(vout)"], f0, chop, options.release)
     start, stop = lockin.last_periods(time, chop, options.release, 2)
     vout = lockin.detrended_phasor(time, signals["v(vout)"], f0, start, stop)
     iin = lockin.detrended_phasor(time, signals["i(vsense)"], f0, start, stop)
     cf = lockin.capacitance(time, signals[drive], signals[branch], f0, start, stop)
     error, ratio = lockin.loop_error(vout, iin, cf, f0)
+    level = lockin.mean(time, signals["v(vout)"] - signals["v(xip.vocm)"], start, stop)
     note(f"{label}: error {error:.4f} %, phase {math.degrees(math.atan2(ratio.imag, ratio.real)):.3f} deg, "
          f"|G| {abs(vout / iin):.5g} V/A, Cf {cf.real * 1e12:.5g} pF, "
-         f"|Vout| {abs(vout) * 1e3:.5g} mV, drift {drift * 100:.5f} %")
+         f"|Vout| {abs(vout) * 1e3:.5g} mV, vout - vocm {level * 1e3:.3f} mV, left {remaining * 100:.5f} %")
     return error
 
 
 def bench_function(folder, options):
     """Range A from reset, then range B from a second reset at --restart, in one file."""
-    columns = ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)", "i(vcfmb)", "i(vsupply)", "v(vdd)"]
+    columns = ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)", "i(vcfmb)", "i(vsupply)", "v(vdd)", "v(xip.vocm)"]
     range_a, range_b = split_at_restart(lockin.read_waveforms(folder / "function.dat", columns), options, "function")
 
     # Range B has its own 16-unit standalone bank, driven by vcfmb.
-    errors, settles = [], []
+    errors, settles, margins = [], [], []
     parts = (("range a", range_a, "cfm"), ("range b", range_b, "cfmb"))
     for label, part, bank in parts:
         errors.append(measure_range(part, options, label, bank))
@@ -72,6 +73,11 @@ def bench_function(folder, options):
                                     options.release, 1e-3)
         note(f"{label}: settle {settle * 1e6:.3f} us")
         settles.append(settle)
+        hold_end = options.release + options.hold / options.f0
+        rotation, crossover = lockin.loop_rotation(part["time"], part["v(vout)"], options.f0,
+                                                   options.chop_period, options.release, hold_end)
+        note(f"{label}: lock-in rotation {rotation:.2f} deg, crossover {crossover * 1e-3:.2f} kHz")
+        margins.append(90 - abs(rotation))
 
     start, stop = lockin.last_periods(range_a["time"], options.chop_period, options.release, 2)
     power = lockin.mean(range_a["time"], -range_a["i(vsupply)"] * range_a["v(vdd)"], start, stop)
@@ -80,11 +86,13 @@ def bench_function(folder, options):
     figure("error_pct", lockin.worst(errors, "max"))
     figure("settle_us", lockin.worst(settles, "max") * 1e6)
     figure("supply_mw", power * 1e3)
+    figure("lockin_margin_deg", lockin.worst(margins, "min"))
 
 
 def bench_error(folder, options):
     bank = options.bank
-    signals = lockin.read_waveforms(folder / "error.dat", ["v(vout)", "i(vsense)", f"v({bank})", f"i(v{bank})"])
+    signals = lockin.read_waveforms(folder / "error.dat",
+                                    ["v(vout)", "i(vsense)", f"v({bank})", f"i(v{bank})", "v(xip.vocm)"])
     error = measure_range(signals, options, "error", bank)
     figure("error_pct", error)
 
@@ -124,7 +132,7 @@ def bench_startup(folder, options):
 
 def bench_dc_leak(folder, options):
     """Without DUT DC current from reset, then with 20 nA from a second reset at --restart."""
-    signals = lockin.read_waveforms(folder / "dc_leak.dat", ["v(vout)", "i(vsense)"])
+    signals = lockin.read_waveforms(folder / "dc_leak.dat", ["v(vout)", "i(vsense)", "v(xip.vocm)"])
     gains = []
     for label, part in zip(("no leak", "20 nA"), split_at_restart(signals, options, "dc_leak")):
         time = part["time"]
@@ -132,9 +140,35 @@ def bench_dc_leak(folder, options):
         start, stop = lockin.last_periods(time, options.chop_period, options.release, 2)
         vout = lockin.detrended_phasor(time, part["v(vout)"], options.f0, start, stop)
         iin = lockin.detrended_phasor(time, part["i(vsense)"], options.f0, start, stop)
+        level = lockin.mean(time, part["v(vout)"] - part["v(xip.vocm)"], start, stop)
         gains.append(lockin.gain(vout, iin))
-        note(f"{label}: |G| {abs(gains[-1]):.6g} V/A, phase {math.degrees(math.atan2(gains[-1].imag, gains[-1].real)):.3f} deg")
+        note(f"{label}: |G| {abs(gains[-1]):.6g} V/A, phase {math.degrees(math.atan2(gains[-1].imag, gains[-1].real)):.3f} deg, "
+             f"vout - vocm {level * 1e3:.3f} mV")
     figure("gain_shift_pct", abs(gains[1] / gains[0] - 1) * 100)
+
+
+def bench_range_change(folder, options):
+    """VOUT's DC level against VOCM after the hold that a range change without reset starts."""
+    if options.change is None:
+        raise MeasureError("range_change needs --change, the time of the RANGE edge")
+    signals = lockin.read_waveforms(folder / "range_change.dat", ["v(vout)", "v(xip.vocm)"])
+    time = signals["time"]
+    level = signals["v(vout)"] - signals["v(xip.vocm)"]
+    chop = options.chop_period
+    before_start, before_stop = lockin.chopper_windows(
+        time[time <= options.change + 1e-12], chop, options.release, 1)[0]
+    after_start, after_stop = lockin.last_periods(time, chop, options.release, 2)
+    # The synchroniser and the releasing edge add up to one f0 period to hold
+    hold_end = options.change + (options.hold + 1) / options.f0
+    if after_start < hold_end - 1e-6 / options.f0:
+        raise MeasureError(f"the window after the change starts at {after_start * 1e6:g} us, "
+                           f"before hold ends at {hold_end * 1e6:g} us")
+    before = lockin.mean(time, level, before_start, before_stop)
+    after = lockin.mean(time, level, after_start, after_stop)
+    note(f"vout - vocm: {before * 1e3:.3f} mV before the change, {after * 1e3:.3f} mV from "
+         f"{after_start * 1e6:.2f} to {after_stop * 1e6:.2f} us")
+    figure("dc_error_mv", abs(after) * 1e3)
+    figure("dc_step_mv", abs(after - before) * 1e3)
 
 
 BENCHES = {
@@ -144,6 +178,7 @@ BENCHES = {
     "zero_input": bench_zero_input,
     "startup": bench_startup,
     "dc_leak": bench_dc_leak,
+    "range_change": bench_range_change,
 }
 
 
@@ -162,6 +197,8 @@ def main(arguments=None):
     parser.add_argument("--bank", default="cfm", choices=["cfm", "cfmb"],
                         help="standalone Cf instance of the range: cfm (1 pF) or cfmb (8 pF)")
     parser.add_argument("--restart", type=float, help="time of the second reset in function and dc_leak")
+    parser.add_argument("--change", type=float, help="time of the RANGE edge in range_change")
+    parser.add_argument("--hold", type=float, default=16, help="f0 periods of hold after a release or a range change")
     options = parser.parse_args(arguments)
 
     folder = options.dir

@@ -118,11 +118,37 @@ def approach(time, tau, release=2e-6):
 
 
 def test_settle_check_passes_and_fails():
-    # Drift of the last two periods is 0.018 % for tau = 2.2 us and 0.025 % for 2.3 us
     time = grid(34e-6)
-    assert lockin.settle_check(time, approach(time, 2.2e-6), F0, CHOP, 2e-6) == pytest.approx(1.78e-4, rel=0.02)
+    assert lockin.settle_check(time, approach(time, 2.2e-6), F0, CHOP, 2e-6) < 1e-5
     with pytest.raises(NotSettled, match="not settled"):
-        lockin.settle_check(time, approach(time, 2.3e-6), F0, CHOP, 2e-6)
+        lockin.settle_check(time, approach(time, 6e-6), F0, CHOP, 2e-6)
+
+
+def slow_tail(time, tau=88e-6, left=2e-3):
+    # Amplitude still `left` short of its end at the end of the record
+    envelope = 1 - left * np.exp(-(time - time[-1]) / tau)
+    return 0.6 + envelope * 0.2 * np.cos(OMEGA * time + 0.3)
+
+
+def test_settle_check_catches_a_slow_tail():
+    # tau = 88 us, 0.2 % from its end: the last two chopper periods differ by
+    # only 0.018 %, but 0.21 % is still to come
+    time = grid(34e-6)
+    values = slow_tail(time)
+    first = lockin.detrended_phasor(time, values, F0, 18e-6, 26e-6)
+    last = lockin.detrended_phasor(time, values, F0, 26e-6, 34e-6)
+    assert abs(first - last) / abs(last) < 2e-4
+    with pytest.raises(NotSettled, match="left"):
+        lockin.settle_check(time, values, F0, CHOP, 2e-6)
+    # Averaged over the last window the tail is 0.2 % * (tau / 8 us) (exp(8 us / tau) - 1) short
+    assert lockin.settle_check(time, values, F0, CHOP, 2e-6, limit=1e-2, floor=1e-5) == pytest.approx(2.095e-3, rel=0.02)
+
+
+def test_settle_check_refuses_a_growing_output():
+    time = grid(34e-6)
+    values = 0.6 + 0.2 * (1 + 0.01 * time / 34e-6) ** 2 * np.cos(OMEGA * time)
+    with pytest.raises(NotSettled, match="growing"):
+        lockin.settle_check(time, values, F0, CHOP, 2e-6)
 
 
 def test_settle_time_exponential():
@@ -138,6 +164,49 @@ def test_ready_time_on_magnitude():
     time = grid(40e-6, points_per_period=100)
     ready = lockin.settle_time(time, approach(time, 2e-6, release=0), F0, CHOP, 0, 1e-2, magnitude=True)
     assert ready == pytest.approx(15e-6, abs=1e-9)
+
+
+def test_settle_time_near_the_end_is_refused():
+    # Within 0.1 % only 35 us after release in a record that ends 48 us after it
+    time = grid(50e-6, points_per_period=100)
+    with pytest.raises(NotSettled, match="two chopper periods"):
+        lockin.settle_time(time, approach(time, 4.2e-6), F0, CHOP, 2e-6, 1e-3)
+
+
+# LOCK-IN ROTATION
+
+def acquisition(time, rotation, crossover, start=18e-6):
+    rate = 2 * math.pi * crossover * np.exp(1j * math.radians(rotation))
+    error = 0.07 * np.exp(-np.clip(time - start, 0, None) * rate)
+    return 0.55 + tone(time, 0.2 * np.exp(0.4j) * (1 - error))
+
+
+@pytest.mark.parametrize("rotation", [25.0, -25.0, 50.0])
+def test_loop_rotation_known_answer(rotation):
+    time = grid(82e-6, points_per_period=100)
+    theta, crossover = lockin.loop_rotation(time, acquisition(time, rotation, 50e3), F0, CHOP, 2e-6, 18e-6)
+    assert theta == pytest.approx(rotation, abs=1.5)
+    assert crossover == pytest.approx(50e3, rel=0.05)
+
+
+def test_loop_rotation_needs_a_decay():
+    time = grid(82e-6, points_per_period=100)
+    with pytest.raises(MeasureError, match="fewer than three"):
+        lockin.loop_rotation(time, 0.55 + tone(time, 0.2), F0, CHOP, 2e-6, 18e-6)
+
+
+# SUPPLY TONE
+
+def test_weak_tone_on_a_ramp_beside_a_strong_one():
+    # 0.16 mV at 1.025 MHz next to 100 mV at f0 while the level drifts 10 mV in 16 us
+    time = grid(90e-6, points_per_period=200)
+    weak = 1.6e-4 * np.exp(0.4j)
+    values = 0.55 + 625.0 * time + tone(time, 0.1) + tone(time, weak, 1.025e6)
+    fitted = lockin.tone_phasors(time, values, [1.025e6, F0], 42e-6, 82e-6)
+    assert abs(fitted[0] / weak - 1) < 1e-3
+    assert abs(fitted[1] / 0.1 - 1) < 1e-6
+    plain = lockin.phasor(time, values, 1.025e6, 42e-6, 82e-6)
+    assert abs(plain / weak - 1) > 0.1
 
 
 # WORST OF
@@ -180,7 +249,7 @@ def test_bad_files_fail(tmp_path, text, message):
 
 # COMMAND LINE
 
-CASE_OPTIONS = ["--f0", "1e6", "--chop-period", "4e-6", "--release", "1e-6", "--restart", "17e-6"]
+CASE_OPTIONS = ["--f0", "1e6", "--chop-period", "4e-6", "--release", "1e-6", "--restart", "25e-6", "--hold", "0"]
 
 
 def test_post_function_on_cases():
@@ -194,10 +263,12 @@ def test_post_function_on_cases():
             continue
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"error_pct", "settle_us", "supply_mw"}
+    assert set(figures) == {"error_pct", "settle_us", "supply_mw", "lockin_margin_deg"}
     assert figures["error_pct"] == pytest.approx(1.3244, abs=0.005)
-    assert figures["settle_us"] == pytest.approx(9)
+    assert figures["settle_us"] == pytest.approx(11)
     assert figures["supply_mw"] == pytest.approx(1.8, rel=1e-3)
+    # Rotations of 30 and 20 degrees; the fast envelopes of the case leave a few degrees of bias
+    assert figures["lockin_margin_deg"] == pytest.approx(60, abs=4)
 
 
 def test_post_garbled_case_fails():
@@ -224,6 +295,7 @@ def test_post_error_unsettled_fails(tmp_path, capsys):
         "i(vsense)": tone(time, iin),
         "v(cfm)": 0.1 * np.sin(OMEGA * time),
         "i(vcfm)": -cf * 0.1 * OMEGA * np.cos(OMEGA * time),
+        "v(xip.vocm)": np.full_like(time, 0.6),
     })
     code, figures, captured = run_post(["error", "--dir", str(tmp_path)], capsys)
     assert code != 0 and not figures
@@ -260,6 +332,7 @@ def test_post_dc_leak(tmp_path, capsys):
             "time": time + offset,
             "v(vout)": 0.6 + tone(time, scale * iin / (1j * OMEGA * 1e-12)),
             "i(vsense)": 20e-9 * (scale != 1) + tone(time, iin),
+            "v(xip.vocm)": np.full_like(time, 0.6),
         })
     write_wrdata(tmp_path / "dc_leak.dat", {name: np.concatenate([part[name] for part in segments])
                                             for name in segments[0]})
@@ -316,3 +389,35 @@ def test_post_startup_still_moving_fails(tmp_path, capsys):
     code, figures, captured = run_post(["startup", "--dir", str(tmp_path)], capsys)
     assert code != 0 and not figures
     assert "not settled" in captured.err
+
+
+# RANGE CHANGE
+
+def range_change_file(path, before, after, stop=30e-6):
+    time = grid(stop, points_per_period=100)
+    level = np.where(time < 15e-6, before, after)
+    write_wrdata(path / "range_change.dat", {
+        "time": time,
+        "v(vout)": 0.55 + level + tone(time, 0.2),
+        "v(xip.vocm)": np.full_like(time, 0.55),
+    })
+
+
+@pytest.mark.parametrize("before, after", [(2e-3, -12e-3), (-12e-3, 2e-3)])
+def test_post_range_change(tmp_path, capsys, before, after):
+    range_change_file(tmp_path, before, after)
+    arguments = ["range_change", "--dir", str(tmp_path), "--f0", "2e6", "--chop-period", "4e-6", "--change", "13.5e-6"]
+    code, figures, _ = run_post(arguments, capsys)
+    assert code == 0
+    assert figures["dc_error_mv"] == pytest.approx(abs(after) * 1e3, abs=0.01)
+    assert figures["dc_step_mv"] == pytest.approx(14, abs=0.01)
+
+
+def test_post_range_change_needs_time_after_hold(tmp_path, capsys):
+    range_change_file(tmp_path, 0, 0, stop=22e-6)
+    code, figures, captured = run_post(["range_change", "--dir", str(tmp_path), "--f0", "2e6", "--chop-period",
+                                        "4e-6", "--change", "13.5e-6"], capsys)
+    assert code != 0 and not figures
+    assert "before hold ends" in captured.err
+    code, figures, captured = run_post(["range_change", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and "--change" in captured.err

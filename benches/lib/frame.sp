@@ -15,7 +15,9 @@ rclock clock_source clk4 50
 vreset reset_source 0 pwl(0 0 {release} 0 {release+1n} {vdd} {restart} {vdd} {restart+1n} 0
 + {restart+release} 0 {restart+release+1n} {vdd})
 rreset reset_source rst_n 50
-vrange range_source 0 pwl(0 {range_first*vdd} {restart} {range_first*vdd} {restart+1n} {range_second*vdd})
+* RANGE changes at {range_time}, which is {restart} unless a deck changes
+* the range without a reset.
+vrange range_source 0 pwl(0 {range_first*vdd} {range_time} {range_first*vdd} {range_time+1n} {range_second*vdd})
 rrange range_source range 50
 
 * DUT
