@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/atalockin.toml
 CORNER ?= tt
 
-.PHONY: all rtl sim bench unit test clean
+.PHONY: all rtl sim bench unit test mismatch crossings lockin_sweep clean
 
 all: rtl
 
@@ -19,6 +19,20 @@ sim: rtl
 
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# SWEEPS BEYOND CI
+# Results go into the design notes, misses too.
+mismatch: rtl
+	signoff sim $(CONFIG) zero_input --corner tt --samples 30 --out build/sweeps/mismatch
+
+CROSSING_BENCHES ?= charge_amp_loop integrator_loop servo_loop sense_amp remodulator_block error_a_res
+crossings: rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+		--corner ss_cold_fast_passives,ff_hot_low,ff_hot_low_slow_passives --out build/sweeps/crossings
+
+lockin_sweep: rtl
+	signoff sim benches/sweeps.toml lockin_sweep --corner tt,slow_cold,fast_hot \
+		--at f0=200k,2meg --at range_first=0,1 --out build/sweeps/lockin
 
 # TESTS AND SIGN-OFF
 unit:

@@ -171,6 +171,54 @@ def bench_range_change(folder, options):
     figure("dc_step_mv", abs(after - before) * 1e3)
 
 
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 2meg, 200k or 1.5e6."""
+    word = text.strip().lower()
+    for suffix in sorted(SPICE_SCALES, key=len, reverse=True):
+        if word.endswith(suffix):
+            try:
+                return float(word[: -len(suffix)]) * SPICE_SCALES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(word)
+    except ValueError:
+        raise MeasureError(f"'{text}' is not a SPICE number") from None
+
+
+def swept(options, name, environment):
+    """A value from the command line, else from the swept parameter that signoff exports."""
+    value = getattr(options, name)
+    if value is not None:
+        return value
+    if environment not in os.environ:
+        raise MeasureError(f"no --{name.replace('_', '-')} and no {environment}")
+    return spice_number(os.environ[environment])
+
+
+def bench_lockin_sweep(folder, options):
+    """Loop error, settling and lock-in margin of one range from reset at the run's f0."""
+    f0 = swept(options, "sweep_f0", "SIGNOFF_F0")
+    range_b = swept(options, "sweep_range", "SIGNOFF_RANGE_FIRST") > 0.5
+    bank = "cfmb" if range_b else "cfm"
+    swept_options = argparse.Namespace(**vars(options))
+    swept_options.f0, swept_options.chop_period = f0, 8 / f0
+    signals = lockin.read_waveforms(folder / "error.dat", ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)",
+                                                           "i(vcfmb)", "v(xip.vocm)"])
+    label = f"{f0 * 1e-6:g} MHz, range {'b' if range_b else 'a'}"
+    error = measure_range(signals, swept_options, label, bank)
+    settle = lockin.settle_time(signals["time"], signals["v(vout)"], f0, 8 / f0, options.release, 1e-3)
+    rotation, crossover = lockin.loop_rotation(signals["time"], signals["v(vout)"], f0, 8 / f0, options.release,
+                                               options.release + options.hold / f0)
+    note(f"{label}: lock-in rotation {rotation:.2f} deg, crossover {crossover * 1e-3:.2f} kHz")
+    figure("error_pct", error)
+    figure("settle_us", settle * 1e6)
+    figure("lockin_margin_deg", 90 - abs(rotation))
+
+
 BENCHES = {
     "function": bench_function,
     "error": bench_error,
@@ -179,6 +227,7 @@ BENCHES = {
     "startup": bench_startup,
     "dc_leak": bench_dc_leak,
     "range_change": bench_range_change,
+    "lockin_sweep": bench_lockin_sweep,
 }
 
 
@@ -199,6 +248,8 @@ def main(arguments=None):
     parser.add_argument("--restart", type=float, help="time of the second reset in function and dc_leak")
     parser.add_argument("--change", type=float, help="time of the RANGE edge in range_change")
     parser.add_argument("--hold", type=float, default=16, help="f0 periods of hold after a release or a range change")
+    parser.add_argument("--sweep-f0", type=float, help="f0 of lockin_sweep (default: $SIGNOFF_F0)")
+    parser.add_argument("--sweep-range", type=float, help="range of lockin_sweep, 0 or 1 (default: $SIGNOFF_RANGE_FIRST)")
     options = parser.parse_args(arguments)
 
     folder = options.dir

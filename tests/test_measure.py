@@ -421,3 +421,49 @@ def test_post_range_change_needs_time_after_hold(tmp_path, capsys):
     assert "before hold ends" in captured.err
     code, figures, captured = run_post(["range_change", "--dir", str(tmp_path)], capsys)
     assert code != 0 and "--change" in captured.err
+
+
+# LOCK-IN SWEEP
+
+def test_spice_numbers():
+    assert post.spice_number("2meg") == 2e6
+    assert post.spice_number("200k") == 2e5
+    assert post.spice_number("2m") == 2e-3
+    assert post.spice_number("1.5e6") == 1.5e6
+    with pytest.raises(MeasureError):
+        post.spice_number("2 MHz")
+
+
+def test_post_lockin_sweep_takes_f0_and_range_from_the_sweep(tmp_path, capsys, monkeypatch):
+    # Range B at 2 MHz, 0.4 % low and turned by 0.2 degree, rotation 30 degrees
+    f0, cf = 2e6, 8.1e-12
+    omega = 2 * math.pi * f0
+    time = grid(58e-6, points_per_period=200)
+    iin = 10e-6 * np.exp(0.3j)
+    final = 0.996 * np.exp(1j * math.radians(0.2)) * iin / (1j * omega * cf)
+    rate = 2 * math.pi * 50e3 * np.exp(1j * math.radians(30))
+    error = 0.07 * np.exp(-np.clip(time - 10e-6, 0, None) * rate)
+    write_wrdata(tmp_path / "error.dat", {
+        "time": time,
+        "v(vout)": 0.55 + np.real(final * (1 - error) * np.exp(1j * omega * time)),
+        "i(vsense)": np.real(iin * np.exp(1j * omega * time)),
+        "v(cfm)": 0.1 * np.sin(omega * time), "i(vcfm)": -1e-12 * 0.1 * omega * np.cos(omega * time),
+        "v(cfmb)": 0.1 * np.sin(omega * time), "i(vcfmb)": -cf * 0.1 * omega * np.cos(omega * time),
+        "v(xip.vocm)": np.full_like(time, 0.55),
+    })
+    monkeypatch.setenv("SIGNOFF_F0", "2meg")
+    monkeypatch.setenv("SIGNOFF_RANGE_FIRST", "1")
+    code, figures, _ = run_post(["lockin_sweep", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(abs(0.996 * np.exp(1j * math.radians(0.2)) - 1) * 100, abs=0.01)
+    assert figures["lockin_margin_deg"] == pytest.approx(60, abs=1.5)
+
+    monkeypatch.setenv("SIGNOFF_RANGE_FIRST", "0")
+    code, figures, _ = run_post(["lockin_sweep", "--dir", str(tmp_path)], capsys)
+    # The 1 pF bank against a loop that integrates on 8.1 pF
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(abs(0.996 * np.exp(1j * math.radians(0.2)) / 8.1 - 1) * 100, abs=0.01)
+
+    monkeypatch.delenv("SIGNOFF_F0")
+    code, figures, captured = run_post(["lockin_sweep", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and "SIGNOFF_F0" in captured.err
