@@ -2,33 +2,57 @@
 * INPUT PAIR
 xpair iin vref fold1 fold2 tail input_pair
 
-* BIAS FROM IB
-xnb ib ib vss vss sg13_lv_nmos w=4u l=1u            ; 10 uA reference, unit for the sinks
-xnp pd ib vss vss sg13_lv_nmos w=4u l=1u            ; 10 uA into the PMOS reference
-xpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u            ; PMOS unit, 10 uA
-xpc1 vcn pd vdd vdd sg13_lv_pmos w=4u l=0.5u          ; 10 uA into the NMOS cascode bias
-xnc1 vcn vcn vss vss sg13_lv_nmos w=1.5u l=2u   ; weak diode puts vcn near 0.53 V, folds near 0.22 V
-xnc2 vcp ib vss vss sg13_lv_nmos w=4u l=1u          ; 10 uA out of the PMOS cascode bias
-xpc2 vcp vcp vdd vdd sg13_lv_pmos w=1u l=1u         ; diode puts vcp near 0.37 V
+* NMOS REFERENCE
+* The replica cascode holds the unit's drain at the folding-node level, so
+* every sink copies exactly. The pin sits 0.15 V above vcn and biases the
+* second cascode of the diode side.
+xrn2 ib vcn vss rppd w=1u l=45u                        ; 12 kohm
+xrn vcn gn vss rppd w=1u l=60.9u                       ; 16 kohm
+xnrc gn vcn nr vss sg13_lv_nmos w=20u l=0.5u           ; folding-cascode replica, 10 uA
+xnr nr gn vss vss sg13_lv_nmos w=8u l=1u               ; sink unit
+
+* PMOS REFERENCE
+xnp1 np1 gn vss vss sg13_lv_nmos w=8u l=1u
+xnpc1 pd vcn np1 vss sg13_lv_nmos w=20u l=0.5u
+xpr pr pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2              ; PMOS unit, 10 uA
+xprc pd vcp pr vdd sg13_lv_pmos w=32u l=0.5u ng=4
+
+* PMOS CASCODE BIAS
+* vcp sits a cascode gate voltage below 15 kohm from vdd. Every PMOS unit then
+* has 0.15 V across it at any supply, and VOUT keeps its swing at 1.08 V.
+xnp2 np2 gn vss vss sg13_lv_nmos w=8u l=1u
+xnpc2 vcp vcn np2 vss sg13_lv_nmos w=20u l=0.5u
+xpcr vcp vcp ps vdd sg13_lv_pmos w=32u l=0.5u ng=4          ; cascode replica, 10 uA
+xrp ps vdd vdd rppd w=1u l=56.9u                       ; 15 kohm
 
 * TAIL
-* 300 uA, gate on the vdd-referred PMOS unit so a supply tone moves both together
-xtail tail pd vdd vdd sg13_lv_pmos w=108u l=0.5u ng=27  ; 27 units give 300 uA against the diode's lower Vsd
+xtail ts pd vdd vdd sg13_lv_pmos w=480u l=0.5u ng=60    ; 30 units, 300 uA
+xtailc tail vcp ts vdd sg13_lv_pmos w=960u l=0.5u ng=120
 
 * FOLDING SINKS
-* 240 uA each: 150 uA from the pair, 2 x 25 uA from the remodulators, 40 uA cascode
-xs1 fold1 ib vss vss sg13_lv_nmos w=96u l=1u ng=24   ; 24 units
-xs2 fold2 ib vss vss sg13_lv_nmos w=96u l=1u ng=24
+* 250 uA each: 150 uA from the pair, 2 x 30 uA from the remodulators, 40 uA
+* for the cascode branch
+xs1 fold1 gn vss vss sg13_lv_nmos w=200u l=1u ng=25
+xs2 fold2 gn vss vss sg13_lv_nmos w=200u l=1u ng=25
 
 * NMOS CASCODES
-xc1 vout vcn fold1 vss sg13_lv_nmos w=24u l=0.3u ng=4 ; output branch, 40 uA; wide for a low folding-node impedance
-xc2 dn vcn fold2 vss sg13_lv_nmos w=24u l=0.3u ng=4   ; mirror branch
+xc1 vout vcn fold1 vss sg13_lv_nmos w=80u l=0.5u ng=4   ; wide for a low folding-node impedance at f0
+xc2 dc vcn fold2 vss sg13_lv_nmos w=80u l=0.5u ng=4
+* The diode side follows vdd. Its second cascode keeps that swing off fold2,
+* whose sink would turn it into an offset current.
+xc3 dn ib dc vss sg13_lv_nmos w=80u l=0.5u ng=4
+
+* SUPPLY BALANCE
+* VOUT takes a supply tone through the drain and overlap capacitance of xq2,
+* while dn, which follows vdd, loses it through those of xc3. This capacitor
+* puts the same current into the diode side, where the mirror cancels it.
+xcb dc vdd cap_cmim w=9.8u l=9.8u                      ; 150 fF
 
 * PMOS CASCODE MIRROR
-xm1 pm1 dn vdd vdd sg13_lv_pmos w=32u l=1u ng=4     ; 40 uA, 4 units
-xm2 pm2 dn vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xq1 dn vcp pm1 vdd sg13_lv_pmos w=16u l=0.5u ng=2     ; low-voltage cascode, diode side
-xq2 vout vcp pm2 vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xm1 pm1 dn vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16        ; 4 units, 40 uA
+xm2 pm2 dn vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
+xq1 dn vcp pm1 vdd sg13_lv_pmos w=128u l=0.5u ng=16
+xq2 vout vcp pm2 vdd sg13_lv_pmos w=128u l=0.5u ng=16
 
 * WIRE ESTIMATES
 cw1 fold1 vss 10f
