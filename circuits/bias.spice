@@ -5,7 +5,7 @@
 xri ibias nr vss rppd w=0.5u l=67u                     ; 35 kohm
 xnr nr nr vss vss sg13_lv_nmos w=4u l=1u               ; 10 uA from the host
 xnp np nr vss vss sg13_lv_nmos w=4u l=1u
-xnc pd ibias np vss sg13_lv_nmos w=4u l=0.5u
+xnc pd ibias np vss sg13_lv_nmos w=4u l=2u  
 xpd ps pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2               ; PMOS unit, 10 uA
 xpdc pd pc ps vdd sg13_lv_pmos w=8u l=0.5u ng=2
 

@@ -4,24 +4,24 @@ xpair iin vref fold1 fold2 tail input_pair
 
 * NMOS REFERENCE
 * The replica cascode holds the unit's drain at the folding-node level, so
-* every sink copies exactly. The pin sits 0.15 V above vcn and biases the
+* every sink copies exactly. The pin sits 0.2 V above vcn and biases the
 * second cascode of the diode side.
-xrn2 ib vcn vss rppd w=1u l=45u                        ; 12 kohm
-xrn vcn gn vss rppd w=1u l=60.9u                       ; 16 kohm
-xnrc gn vcn nr vss sg13_lv_nmos w=20u l=0.5u           ; folding-cascode replica, 10 uA
-xnr nr gn vss vss sg13_lv_nmos w=8u l=1u               ; sink unit
+xrn2 ib vcn vss rppd w=1u l=76.9u                      ; 20 kohm
+xrn vcn gn vss rppd w=1u l=48.9u                       ; 13 kohm
+xnrc gn vcn nr vss sg13_lv_nmos w=40u l=0.5u ng=2           ; folding-cascode replica, 10 uA
+xnr nr gn vss vss sg13_lv_nmos w=16u l=1u               ; sink unit
 
 * PMOS REFERENCE
-xnp1 np1 gn vss vss sg13_lv_nmos w=8u l=1u
-xnpc1 pd vcn np1 vss sg13_lv_nmos w=20u l=0.5u
+xnp1 np1 gn vss vss sg13_lv_nmos w=16u l=1u
+xnpc1 pd vcn np1 vss sg13_lv_nmos w=40u l=1u ng=2
 xpr pr pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2              ; PMOS unit, 10 uA
 xprc pd vcp pr vdd sg13_lv_pmos w=32u l=0.5u ng=4
 
 * PMOS CASCODE BIAS
 * vcp sits a cascode gate voltage below 15 kohm from vdd. Every PMOS unit then
 * has 0.15 V across it at any supply, and VOUT keeps its swing at 1.08 V.
-xnp2 np2 gn vss vss sg13_lv_nmos w=8u l=1u
-xnpc2 vcp vcn np2 vss sg13_lv_nmos w=20u l=0.5u
+xnp2 np2 gn vss vss sg13_lv_nmos w=16u l=1u
+xnpc2 vcp vcn np2 vss sg13_lv_nmos w=40u l=1u ng=2
 xpcr vcp vcp ps vdd sg13_lv_pmos w=32u l=0.5u ng=4          ; cascode replica, 10 uA
 xrp ps vdd vdd rppd w=1u l=56.9u                       ; 15 kohm
 
@@ -32,12 +32,12 @@ xtailc tail vcp ts vdd sg13_lv_pmos w=960u l=0.5u ng=120
 * FOLDING SINKS
 * 250 uA each: 150 uA from the pair, 2 x 30 uA from the remodulators, 40 uA
 * for the cascode branch
-xs1 fold1 gn vss vss sg13_lv_nmos w=200u l=1u ng=25
-xs2 fold2 gn vss vss sg13_lv_nmos w=200u l=1u ng=25
+xs1 fold1 gn vss vss sg13_lv_nmos w=400u l=1u ng=25
+xs2 fold2 gn vss vss sg13_lv_nmos w=400u l=1u ng=25
 
 * NMOS CASCODES
-xc1 vout vcn fold1 vss sg13_lv_nmos w=80u l=0.5u ng=4   ; wide for a low folding-node impedance at f0
-xc2 dc vcn fold2 vss sg13_lv_nmos w=80u l=0.5u ng=4
+xc1 vout vcn fold1 vss sg13_lv_nmos w=160u l=0.5u ng=8   ; wide for a low folding-node impedance at f0
+xc2 dc vcn fold2 vss sg13_lv_nmos w=160u l=0.5u ng=8
 * The diode side follows vdd. Its second cascode keeps that swing off fold2,
 * whose sink would turn it into an offset current.
 xc3 dn ib dc vss sg13_lv_nmos w=80u l=0.5u ng=4
