@@ -5,7 +5,7 @@
 xri ibias nr vss rppd w=0.5u l=67u                     ; 35 kohm
 xnr nr nr vss vss sg13_lv_nmos w=4u l=1u               ; 10 uA from the host
 xnp np nr vss vss sg13_lv_nmos w=4u l=1u
-xnc pd ibias np vss sg13_lv_nmos w=4u l=2u  
+xnc pd ibias np vss sg13_lv_nmos w=4u l=0.5u
 xpd ps pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2               ; PMOS unit, 10 uA
 xpdc pd pc ps vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
@@ -34,14 +34,15 @@ xp11 d11 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xc11 ib_sa pc d11 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * VREF03
-* 5 uA in 60 kohm, then 1 Mohm and 10 pF. The filter current noise into 10 pF
-* leaves about 2 nV/rtHz at 1 MHz.
+* 5 uA in 60 kohm, then 1 Mohm and 15 pF. The noise falls with the product
+* of capacitance and time constant, and 15 us is as slow as start-up allows.
 xp7 d7 pd vdd vdd sg13_lv_pmos w=8u l=1u               ; half unit, 5 uA
 xc7 vr0 pc d7 vdd sg13_lv_pmos w=4u l=0.5u
 xr7 vr0 vss vss rppd w=1u l=236.6u                     ; 60 kohm
 xr7f vr0 vref03 vss rhigh w=0.5u l=310u                ; 1 Mohm
 xc7a vref03 vss cap_cmim w=57.7u l=57.7u               ; 5 pF
 xc7b vref03 vss cap_cmim w=57.7u l=57.7u               ; 5 pF
+xc7c vref03 vss cap_cmim w=57.7u l=57.7u               ; 5 pF
 
 * VPARK, VCM, VOCM
 xp8 d8 pd vdd vdd sg13_lv_pmos w=8u l=1u

@@ -46,7 +46,7 @@ xc3 dn ib dc vss sg13_lv_nmos w=80u l=0.5u ng=4
 * VOUT takes a supply tone through the drain and overlap capacitance of xq2,
 * while dn, which follows vdd, loses it through those of xc3. This capacitor
 * puts the same current into the diode side, where the mirror cancels it.
-xcb dc vdd cap_cmim w=9.8u l=9.8u                      ; 150 fF
+xcb dc vdd cap_cmim w=11.5u l=11.5u                    ; about 200 fF
 
 * PMOS CASCODE MIRROR
 xm1 pm1 dn vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16        ; 4 units, 40 uA
