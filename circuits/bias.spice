@@ -6,19 +6,19 @@ xri ibias nr vss rppd w=0.5u l=67u                     ; 35 kohm
 xnr nr nr vss vss sg13_lv_nmos w=4u l=1u               ; 10 uA from the host
 xnp np nr vss vss sg13_lv_nmos w=4u l=1u
 xnc pd ibias np vss sg13_lv_nmos w=4u l=0.5u
-xpd ps pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2               ; PMOS unit, 10 uA
-xpdc pd pc ps vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpd ps pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; PMOS unit, 10 uA, 8 um fingers like every copy
+xpdc pd pc ps vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; output cascode density
 
 * CASCODE BIAS
 * Every PMOS output is cascoded, so its drain follows vdd and no gate-drain
 * current of a supply tone reaches pd.
 xnq nq nr vss vss sg13_lv_nmos w=2u l=1u               ; 5 uA
 xnqc pc ibias nq vss sg13_lv_nmos w=2u l=0.5u
-xpq pc pc qs vdd sg13_lv_pmos w=4u l=0.5u              ; cascode replica
+xpq pc pc qs vdd sg13_lv_pmos w=4u l=0.5u              ; cascode replica at 5 uA
 xrq qs vdd vdd rppd w=1u l=156.7u                      ; 40 kohm, 0.2 V across every unit
 
 * BLOCK CURRENTS
-xp1 d1 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xp1 d1 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; 10 uA units, weak inversion below the 0.2 V drop
 xc1 ib_ca pc d1 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xp2 d2 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xc2 ib_ii pc d2 vdd sg13_lv_pmos w=8u l=0.5u ng=2
