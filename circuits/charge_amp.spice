@@ -7,8 +7,8 @@ xpair iin vref fold1 fold2 tail input_pair
 * every sink copies exactly. The pin sits 0.2 V above vcn and biases the
 * second cascode of the diode side.
 xrn2 ib vcn vss rppd w=1u l=76.9u                        ; 20 kohm
-xrn vcn gn vss rppd w=1u l=48.9u                         ; 13 kohm, sets the folding-node level
-xnrc gn vcn nr vss sg13_lv_nmos w=40u l=0.5u ng=2        ; folding-cascode replica, 10 uA
+xrn vcn gn vss rppd w=1u l=43u                           ; 11.5 kohm, sets the folding-node level
+xnrc gn vcn nr vss sg13_lv_nmos w=80u l=1u ng=4        ; folding-cascode replica, 10 uA
 xnr nr gn vss vss sg13_lv_nmos w=16u l=1u                ; sink unit, weak inversion for a low vdsat
 
 * PMOS REFERENCE
@@ -36,17 +36,17 @@ xs1 fold1 gn vss vss sg13_lv_nmos w=400u l=1u ng=25      ; 25 units
 xs2 fold2 gn vss vss sg13_lv_nmos w=400u l=1u ng=25
 
 * NMOS CASCODES
-xc1 vout vcn fold1 vss sg13_lv_nmos w=160u l=0.5u ng=8   ; replica density, low folding-node impedance at f0
-xc2 dc vcn fold2 vss sg13_lv_nmos w=160u l=0.5u ng=8
+xc1 vout vcn fold1 vss sg13_lv_nmos w=320u l=1u ng=16   ; replica density, long for gain, wide for a low folding-node impedance
+xc2 dc vcn fold2 vss sg13_lv_nmos w=320u l=1u ng=16
 * The diode side follows vdd. Its second cascode keeps that swing off fold2,
 * whose sink would turn it into an offset current.
-xc3 dn ib dc vss sg13_lv_nmos w=80u l=0.5u ng=4          ; half the width, little capacitance on dn
+xc3 dn ib dc vss sg13_lv_nmos w=160u l=1u ng=8          ; half the width, little capacitance on dn
 
 * SUPPLY BALANCE
 * VOUT takes a supply tone through the drain and overlap capacitance of xq2,
 * while dn, which follows vdd, loses it through those of xc3. This capacitor
 * puts the same current into the diode side, where the mirror cancels it.
-xcb dc vdd cap_cmim w=11.5u l=11.5u                      ; about 200 fF, best at tt, slow_cold and fast_hot
+xcb dc vdd cap_cmim w=13u l=13u                          ; about 250 fF, best at tt, slow_cold and fast_hot
 
 * PMOS CASCODE MIRROR
 xm1 pm1 dn vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16      ; 40 uA in weak inversion, vdsat near 0.14 V when hot
