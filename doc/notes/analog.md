@@ -8,46 +8,47 @@ The amplifier is a PMOS-input folded cascode with a single-ended output. The inp
 
 Every bias is set by a fixed drop instead of a diode from a rail:
 
-- The 10 uA on `ib` runs through 20 kohm to `vcn`, through 13 kohm to the sink gate, and down through a replica of the folding cascode into a sink unit. The replica holds the sink unit's drain at the folding-node level, so every sink copies exactly, and the folding nodes sit near 0.15 V at 1.08 V.
+- The 10 uA on `ib` runs through 20 kohm to `vcn`, through 11.5 kohm to the sink gate, and down through a replica of the folding cascode into a sink unit. The replica holds the sink unit's drain at the folding-node level, so every sink copies exactly, and the folding nodes sit near 0.17 V.
 - `vcp` sits one cascode gate voltage below 15 kohm from VDD that carries 10 uA. Every PMOS unit (tail, tail reference, output mirror) then has about 0.15 V across it at any supply, and the top of VOUT's swing is VDD less 0.15 V less one saturation voltage.
 - The mirror's diode side has a second NMOS cascode, biased from the `ib` pin 0.2 V above `vcn`. The diode follows VDD, and without it that swing reached `fold2` and turned into an offset current through the sink (see Design failures).
-- A MIM capacitor of about 200 fF from VDD to the node between the two diode-side cascodes balances the drain and overlap capacitance of the output cascode, which couples the supply into VOUT (see Design failures).
+- A MIM capacitor of about 250 fF from VDD to the node between the two diode-side cascodes balances the drain and overlap capacitance of the output cascode, which couples the supply into VOUT (see Design failures).
 
 Devices are in weak or moderate inversion so that the saturation voltages fit in 1.08 V. The output branch is checked at both ends of the 0.3 to 0.8 V swing with the servo replaced by an ideal one that sets VOUT (scratch `ca_sat`, bias block, amplifier, bank in range A, 10 pF source, both remodulators with static switches). The table gives vds - vdsat in mV, with vdsat as reported by the PSP model.
 
 | Device | slow_cold, 0.3 V | slow_cold, 0.8 V | ff, 85 C, 1.08 V, 0.3 V | ff, 85 C, 1.08 V, 0.8 V |
 |---|---|---|---|---|
-| sink `xs1` | 35 | 49 | 5 | 23 |
-| NMOS cascode `xc1` | 76 | 563 | 13 | 497 |
-| PMOS cascode `xq2` | 529 | 33 | 495 | 0 |
-| PMOS mirror `xm2` | 54 | 47 | 0 | -7 |
-| tail unit | 37 | 37 | -18 | -18 |
-| tail cascode | -17 | -16 | 130 | 131 |
+| sink `xs1` | 52 | 64 | 15 | 30 |
+| NMOS cascode `xc1` | 60 | 550 | 5 | 491 |
+| PMOS cascode `xq2` | 537 | 41 | 502 | 6 |
+| PMOS mirror `xm2` | 43 | 36 | -9 | -16 |
+| tail unit | 33 | 33 | -21 | -20 |
+| tail cascode | -10 | -9 | 134 | 135 |
 
-The PSP saturation voltage of these devices does not fall below about 0.14 V at 85 C even in weak inversion, so at ff, 85 C and 1.08 V the two PMOS devices need 0.29 V where the swing leaves 0.28 V. The top of the saturated swing there is about 0.79 V. The tail cascode is short of saturation by about 17 mV at slow_cold, where the tail node rises to 0.86 V, and the tail unit by about 18 mV at ff, 85 C, 1.08 V. Both still copy the reference, whose devices sit at the same voltages.
+The PSP saturation voltage of these devices does not fall below about 0.14 V at 85 C even in weak inversion, so at ff, 85 C and 1.08 V the two PMOS devices need 0.29 V where the swing leaves 0.28 V. The top of the saturated swing there is about 0.79 V, and the mirror is 9 mV short even at 0.3 V because the resistor that sets its drop is at its low corner. The tail cascode is short of saturation by about 10 mV at slow_cold, where the tail node rises to 0.86 V, and the tail unit by about 20 mV at ff, 85 C, 1.08 V. Both still copy the reference, whose devices sit at the same voltages.
 
-- Charge-amplifier loop, worst over both ranges and 0 and 10 pF source capacitance: 62.5 deg at tt and 67.6 deg at fast_hot, crossings from 5.4 MHz (range A, 10 pF) to 75 MHz (range B, 0 pF) (`charge_amp_loop`). At slow_cold the bench's operating point does not converge with the present DC servo, ngspice falls back to a transient operating point, and VREF03 behind its 15 us filter is left at 0.1 V, so range A shows no crossing. The same deck with the servo replaced by an ideal integrator converges and gives 60.3 deg, crossing at 89 MHz (scratch `loop_ideal_servo`, slow_cold).
-- Pair transconductance gm1 at 0.55 V out: 2.20 mS at tt, 2.48 mS at slow_cold, 2.06 mS at fast_hot and 2.04 mS at ff, 85 C, 1.08 V (scratch `ca_sat`).
+- Charge-amplifier loop, worst over both ranges and 0 and 10 pF source capacitance: 55.6 deg at tt and 60.3 deg at fast_hot, crossings from 5.3 MHz (range A, 10 pF) to 68 MHz (range B, 0 pF) (`charge_amp_loop`). At slow_cold the bench's operating point does not converge with the present DC servo, ngspice falls back to a transient operating point, and VREF03 behind its 15 us filter is left near 0.1 V, so range A shows no crossing (range B gives 53.4 deg). The same deck with the servo replaced by an ideal integrator converges and gives 53.8 deg, crossing at 80 MHz (scratch `loop_ideal_servo`, slow_cold).
+- Pair transconductance gm1 at 0.55 V out: 2.15 mS at tt, 2.43 mS at slow_cold, 2.02 mS at fast_hot and 2.01 mS at ff, 85 C, 1.08 V (scratch `ca_sat`).
+- Whole loop at tt with these blocks and the present sensing path and servo: `error_b_res` 0.034 %, `function` 0.270 % in range A and 0.042 % in range B, settled after 41 us, 0.940 mW. In the last chopper period VOUT swings from 0.38 to 0.78 V in range A and from 0.35 to 0.76 V in range B (`function` waveform).
 
 ### Supply paths
 
-Each path below was given its own supply with a 1 V AC tone at 1.025 MHz, all others held clean (scratch `supply_paths`, same netlist as `ca_sat`, range A, 10 pF source, `hold` high and switches static, so the lock-in loop is open). A path that uses a VDD-referred gate carries its own copy of that reference, so no path is the small difference of two large ones: the tail has its own `vcp` leg, and VREF03, `ib_ca` and the other bias outputs each come from their own copy of the bias block. The output tone is for the 10 mV of the specification's 20 mVpp. The input-referred figure divides by the gain from VREF03 to VOUT (10.3 at tt, 9.7 at slow_cold, 11.1 at fast_hot). The supply budget of the architecture (Budgets, Supply tone) allows each path a sixth of the 0.16 mV that 36 dB leaves at the output, about 27 uV, and the amplifier's own paths together -70 dB input-referred, which the lock-in loop divides by only 1.2 to 2.
+Each path below was given its own supply with a 1 V AC tone at 1.025 MHz, all others held clean (scratch `supply_paths`, same netlist as `ca_sat`, range A, 10 pF source, `hold` high and switches static, so the lock-in loop is open). A path that uses a VDD-referred gate carries its own copy of that reference, so no path is the small difference of two large ones: the tail has its own `vcp` leg, and VREF03, `ib_ca` and the other bias outputs each come from their own copy of the bias block. The output tone is for the 10 mV of the specification's 20 mVpp. The input-referred figure divides by the gain from VREF03 to VOUT (10.4 at tt, 9.7 at slow_cold, 11.3 at fast_hot). The supply budget of the architecture (Budgets, Supply tone) allows each path a sixth of the 0.16 mV that 36 dB leaves at the output, about 27 uV, and the amplifier's own paths together -70 dB input-referred, which the lock-in loop divides by only 1.2 to 2.
 
 Each cell gives the output tone and the input-referred rejection.
 
 | Path | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Amplifier tail and its reference | 6.0 uV, -84.8 dB | 6.6 uV, -83.3 dB | 9.3 uV, -81.6 dB |
-| Folding sinks and `vcn` (`ib_ca`) | 3.2 uV, -90.1 dB | 2.2 uV, -92.8 dB | 4.2 uV, -88.6 dB |
-| PMOS cascode bias and output mirror | 37.5 uV, -68.8 dB | 35.4 uV, -68.8 dB | 41.2 uV, -68.6 dB |
-| VREF03 | 8.3 uV, -81.9 dB | 6.8 uV, -83.1 dB | 11.4 uV, -79.8 dB |
-| Remodulators (2) | 5.8 uV, -85.0 dB | 6.9 uV, -82.9 dB | 6.5 uV, -84.7 dB |
-| Bias block, other outputs | 1.9 uV, -94.8 dB | 1.7 uV, -95.1 dB | 2.5 uV, -92.9 dB |
-| Amplifier own paths together | 40.4 uV, -68.2 dB | 37.3 uV, -68.3 dB | 48.0 uV, -67.3 dB |
-| Sum of the paths | 45.4 uV, -67.2 dB | 41.7 uV, -67.3 dB | 54.0 uV, -66.3 dB |
-| Whole block, one supply | 42.4 uV, -67.7 dB | 38.0 uV, -68.1 dB | 49.8 uV, -67.0 dB |
+| Amplifier tail and its reference | 3.7 uV, -89.0 dB | 4.8 uV, -86.1 dB | 5.1 uV, -86.9 dB |
+| Folding sinks and `vcn` (`ib_ca`) | 1.8 uV, -95.5 dB | 1.3 uV, -97.5 dB | 2.5 uV, -93.3 dB |
+| PMOS cascode bias and output mirror | 33.0 uV, -70.0 dB | 32.4 uV, -69.6 dB | 35.2 uV, -70.1 dB |
+| VREF03 | 8.4 uV, -81.9 dB | 6.8 uV, -83.1 dB | 11.6 uV, -79.8 dB |
+| Remodulators (2) | 5.5 uV, -85.6 dB | 7.5 uV, -82.3 dB | 5.1 uV, -87.0 dB |
+| Bias block, other outputs | 1.5 uV, -96.8 dB | 1.7 uV, -95.4 dB | 1.8 uV, -96.0 dB |
+| Amplifier own paths together | 29.1 uV, -71.1 dB | 28.1 uV, -70.8 dB | 33.3 uV, -70.6 dB |
+| Sum of the paths | 35.3 uV, -69.4 dB | 33.0 uV, -69.4 dB | 41.2 uV, -68.8 dB |
+| Whole block, one supply | 32.5 uV, -70.1 dB | 29.4 uV, -70.4 dB | 38.2 uV, -69.4 dB |
 
-The whole-block row is the same circuit with one supply. VREF03's own leg is below its -74 dB budget at every corner, and so is VREF03 as the input pair sees it, with the amplifier's own coupling through the reference device of the pair (-78.4 dB at tt, -75.0 dB at slow_cold, -78.2 dB at fast_hot). Against a sixth of 0.16 mV only the PMOS mirror group is over, at 35 to 41 uV. The amplifier's own paths together miss -70 dB by 1.7 to 2.7 dB. The mirror group is nearly flat from 1 kHz to 1 MHz once its capacitive part is balanced, and DC steps of the supply show it spread over the mirror, the diode-side cascodes and the sinks rather than in one device (scratch `supply_dc`). Longer cascodes, a longer output cascode and mirror, and a larger drop across the second cascode each moved it by less than 1 dB.
+The whole-block row is the same circuit with one supply. The amplifier's own paths together stay below -70 dB at every corner. The PMOS mirror group alone is above a sixth of 0.16 mV, at 32 to 35 uV, but it partly cancels against the tail and the remodulators. VREF03's own leg is below its -74 dB budget at every corner, and so is VREF03 as the input pair sees it, with the amplifier's own coupling through the reference device of the pair (-77.2 dB at tt, -74.7 dB at slow_cold, -76.9 dB at fast_hot). The figures are static and take no account of the sense amplifier, which sees VREF03 too.
 
 ## Feedback bank
 
@@ -70,7 +71,7 @@ The f0 current for a static 70 mV between the integrator outputs, with LO at 1 M
 | fast_hot | 32.2 uA | 475 uA/V | 443 mV |
 | ff, 85 C, 1.08 V | 31.6 uA | 466 uA/V | 206 mV |
 
-Range B at 2 MHz needs 30 uA at f0. The conversion compresses by about 4 % from 10 mV to 70 mV. gm_r follows gm1 because both pairs run in weak to moderate inversion from the same 10 uA. The ratio of the 10 mV conversion to gm1 is 0.224 at tt, 0.210 at slow_cold, 0.231 at fast_hot and 0.228 at ff, 85 C, 1.08 V, so it holds within 5 % of its typical value.
+Range B at 2 MHz needs 30 uA at f0. The conversion compresses by about 4 % from 10 mV to 70 mV. gm_r follows gm1 because both pairs run in weak to moderate inversion from the same 10 uA. The ratio of the 10 mV conversion to gm1 is 0.228 at tt, 0.215 at slow_cold, 0.235 at fast_hot and 0.232 at ff, 85 C, 1.08 V, so it holds within 6 % of its typical value.
 
 ## DC servo
 
@@ -101,11 +102,12 @@ The block draws about 33 uA besides its outputs and the host's 10 uA (scratch `c
 - **PMOS cascode in triode.** With vcp at 0.11 V the output cascode had 0.14 V across it. Fix: a 1.5/1 um diode puts vcp near 0.37 V.
 - **VOUT swing at low supply.** With `vcp` from that diode the mirror had about 0.35 V across it, and the saturated swing ended near vcp + |Vtp|, about 0.8 V at tt and 0.12 V lower at 1.08 V, while `function` reached 0.79 V at tt. Fix: `vcp` and the NMOS cascode gate are set by fixed resistor drops through cascode replicas, and the output branch runs in weak inversion (see Charge amplifier).
 - **Supply tone through the mirror's diode side.** The first cut with fixed drops gave 0.43 mV at the output for the 10 mV tone from the PMOS mirror group alone, -47.5 dB input-referred at tt (scratch `supply_paths`). The diode node follows VDD, the NMOS cascode below it passed 3 % of that to `fold2`, and the sink, close to its saturation voltage, turned it into 5 uA/V of offset current. Fix: a second cascode on the diode side, -64.5 dB.
-- **Capacitive supply imbalance at VOUT.** What remained was mostly in quadrature: the drain junction and gate overlap of the output cascode (about 70 fF to nodes that follow VDD) put the tone into VOUT, and the diode side lost it through the capacitance of its NMOS cascode. A capacitor from VDD to the node between the diode-side cascodes balances the two. Swept against the input-referred tone of the whole block at tt, slow_cold and fast_hot, about 200 fF was best at every corner (scratch `supply_paths`).
+- **Capacitive supply imbalance at VOUT.** What remained was mostly in quadrature: the drain junction and gate overlap of the output cascode (about 70 fF to nodes that follow VDD) put the tone into VOUT, and the diode side lost it through the capacitance of its NMOS cascode. A capacitor from VDD to the node between the diode-side cascodes balances the two. Swept against the input-referred tone of the whole block at tt, slow_cold and fast_hot, about 200 fF was best at every corner (scratch `supply_paths`), and about 250 fF after the cascodes were lengthened.
 - **VREF03 through the bias units.** The first VREF03 leg gave -74.7 dB at tt. Its PMOS unit (8/1 um at 10 uA) had 0.12 V across it against a saturation voltage of 0.19 V, so the 0.7 % lag of the cascode gate moved its current, and VREF03 before the filter moved by 12 mV/V. Fix: units of half the current density with 0.2 V across them, -81.9 dB at tt.
 - **Unequal fingers in the bias.** A 16 um single-finger PMOS unit against 8 um copies left every 5 uA output 3.6 % high, VREF03 and VCM at 0.315 V. In `charge_amp_loop` at fast_hot, range A, the present DC servo then railed VOUT at 1.32 V and the loop had no crossing. Fix: 8 um fingers throughout, VREF03 at 0.300 V, and `charge_amp_loop` at fast_hot is 67.6 deg. The present servo is that sensitive to the offset between VREF03 and VCM because of its low DC gain.
+- **Cascode gain.** With 0.5 um folding and diode-side cascodes the amplifier's own paths together were -66.6 to -68.2 dB. The mirror group was flat from 1 kHz to 1 MHz. DC steps of its supply (scratch `supply_dc`) showed `fold2` moving by 1.5 mV/V with the diode side, and the sinks, whose early voltage is near 1 V at that level, turning it into 0.35 uA/V against almost nothing on `fold1`. Fix: 1 um cascodes and replica at the same density, -70.6 to -71.1 dB. The larger folding-node capacitance took the worst loop margin at tt from 62.5 deg to 55.6 deg.
 - **Remodulator gain.** The first degenerated pair (16/0.5 um, 1.5 kohm) gave 22.9 uA at f0 for 70 mV at tt (scratch `remod_f0`). Fix: 32/0.5 um and 0.6 kohm, 33.1 uA.
-- **Loop bench operating point at slow_cold.** With the 15 pF VREF03 filter, `charge_amp_loop` at slow_cold lost its range-A crossing. The operating point of that bench does not converge with the present DC servo, and the transient operating point that ngspice falls back to ends with VREF03 still at 0.1 V, where the amplifier is railed. With an ideal servo integrator in its place the operating point converges and the margin is 60.3 deg (scratch `loop_ideal_servo`). This is open until the servo converges on its own.
+- **Loop bench operating point at slow_cold.** With the 15 pF VREF03 filter, `charge_amp_loop` at slow_cold lost its range-A crossing. The operating point of that bench does not converge with the present DC servo, and the transient operating point that ngspice falls back to ends with VREF03 still at 0.1 V, where the amplifier is railed. With an ideal servo integrator in its place the operating point converges and the margin is 53.8 deg (scratch `loop_ideal_servo`). This is open until the servo converges on its own.
 - **Loop error from switch charge at the demodulator.** With the real integrator the range-A loop error stayed at 0.6 % (2 pF integrating capacitors) to 1.2 % (1 pF). A current budget at IIN showed that the source capacitance carried 0.5 to 0.8 % of the DUT current, which means a residual of 120 to 180 uV at f0 on the summing node. Wider demodulator switches made it worse (1.2 to 1.5 %). Cause: in the break-before-make gap a branch node floats, the opening switch leaves its channel charge there, and that charge is dumped into the other integrator input at every LO edge. This DC current is nulled by the loop with a residual at f0. Fix: 200 fF on each branch node. The error dropped to 0.1 % with 1 pF integrating capacitors (scratch `exp_vi`, ideal clock sources, range A, resistive DUT).
 - **Harmonic folding.** With ideal clocks and ideal integrators the 7th and 9th harmonics of the remodulated current left about 0.1 % of error. Fix: the 3 MHz RC in each demodulator.
 - **Servo out of range.** The first servo (1:100, 50 kohm, a 4/1 um V to I device) could not reach +-50 nA at tt. The pair's tail sat near 0.43 V, so its output could not go below 0.45 V, and the V to I device conducted 1.3 uA there. Fix: a minimum-length V to I device with its higher threshold, 33 kohm, an 80:1 attenuator and an 80 nA source, which cover the +-50 nA cases of `servo_loop` at tt. The servo DC gain stays low: VOUT sits 0.11 V above VOCM with no DUT current and moves by about 0.27 V over +-50 nA (scratch `sv_op3` operating points before the source was raised to 80 nA).
