@@ -15,10 +15,10 @@ xpdc pd pc ps vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; output cascode density
 xnq nq nr vss vss sg13_lv_nmos w=2u l=1u               ; 5 uA
 xnqc pc ibias nq vss sg13_lv_nmos w=2u l=0.5u
 xpq pc pc qs vdd sg13_lv_pmos w=4u l=0.5u              ; cascode replica at 5 uA
-xrq qs vdd vdd rppd w=1u l=156.7u                      ; 40 kohm, 0.2 V across every unit
+xrq qs vdd vdd rppd w=1u l=156.7u                      ; 40 kohm, sets the drop across every unit
 
 * BLOCK CURRENTS
-xp1 d1 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; 10 uA units, weak inversion below the 0.2 V drop
+xp1 d1 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; 10 uA units, weak inversion to stay saturated
 xc1 ib_ca pc d1 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xp2 d2 pd vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xc2 ib_ii pc d2 vdd sg13_lv_pmos w=8u l=0.5u ng=2
