@@ -25,8 +25,9 @@ csource iin 0 {csource}
 .param csource=10p
 
 * LOADS ON THE SUMMING NODE AND FOLDING NODES
-xdi iin dip din 0 hi 0 hi 0 hi 0 demodulator
-xdq iin dqp dqn 0 hi 0 hi 0 hi 0 demodulator
+xsa iin vref03 sap san ib_sa vdd 0 sense_amp
+xdi sap san dip din 0 hi 0 hi 0 hi 0 demodulator
+xdq sap san dqp dqn 0 hi 0 hi 0 hi 0 demodulator
 xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator

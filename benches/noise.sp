@@ -22,8 +22,9 @@ csource iin 0 10p
 iin_test 0 iin dc 0 ac 1
 
 * LOCK-IN BLOCKS
-xdi iin dip din 0 hi hi 0 hi 0 0 demodulator
-xdq iin dqp dqn hi 0 0 hi 0 hi 0 demodulator
+xsa iin vref03 sap san ib_sa vdd 0 sense_amp
+xdi sap san dip din 0 hi hi 0 hi 0 0 demodulator
+xdq sap san dqp dqn hi 0 0 hi 0 hi 0 demodulator
 xii dip din oip oin hi 0 0 hi vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 0 hi vcm ib_iq vdd 0 chopper_integrator
 rfip oip dip 1g

@@ -12,9 +12,12 @@ xca iin vout vref03 fold1 fold2 ib_ca vdd vss charge_amp
 xcf iin vout vpark rng rngb vss cf_bank
 
 * LOCK-IN LOOP
-* I uses the -45, 0 and +45 degree branches; -45 is the complement of 135.
-xdi iin dip din lo135b lo135 lo0 lo0b lo45 lo45b vss demodulator
-xdq iin dqp dqn lo45 lo45b lo90 lo90b lo135 lo135b vss demodulator
+* The sense amplifier measures IIN against VREF03, and its outputs feed both
+* demodulators. I uses the -45, 0 and +45 degree branches; -45 is the
+* complement of 135.
+xsa iin vref03 sap san ib_sa vdd vss sense_amp
+xdi sap san dip din lo135b lo135 lo0 lo0b lo45 lo45b vss demodulator
+xdq sap san dqp dqn lo45 lo45b lo90 lo90b lo135 lo135b vss demodulator
 xii dip din oip oin ch chb hold holdb vcm ib_ii vdd vss chopper_integrator
 xiq dqp dqn oqp oqn ch chb hold holdb vcm ib_iq vdd vss chopper_integrator
 * The remodulators feed fold2 from their fold1 side, which closes the loop

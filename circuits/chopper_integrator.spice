@@ -69,8 +69,13 @@ xcca zca outn cap_cmim w=25.5u l=25.5u               ; 1 pF Miller
 xccb zcb outp cap_cmim w=25.5u l=25.5u
 
 * INTEGRATING CAPACITORS
-xcintp outp inp cap_cmim w=25.8u l=25.8u             ; 1 pF, lock-in crossover near 40 kHz
-xcintn outn inn cap_cmim w=25.8u l=25.8u
+* 8 pF each, two 4 pF units. The sense gain of about 10 is taken out here
+* rather than in the demodulator resistors, so that their noise referred to
+* IIN falls with it.
+xcintp1 outp inp cap_cmim w=51.6u l=51.6u            ; 4 pF
+xcintp2 outp inp cap_cmim w=51.6u l=51.6u
+xcintn1 outn inn cap_cmim w=51.6u l=51.6u
+xcintn2 outn inn cap_cmim w=51.6u l=51.6u
 cwip inp vss 5f                                      ; wire estimate
 cwin inn vss 5f                                      ; wire estimate
 cwop outp vss 5f                                     ; wire estimate

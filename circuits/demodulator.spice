@@ -1,35 +1,48 @@
-.subckt demodulator iin outp outn am amb ac acb ap apb vss
+.subckt demodulator inp inn outp outn am amb ac acb ap apb vss
 * Branch phases -45, 0 and +45 degrees weighted 1 : sqrt(2) : 1 in conductance
-* cancel the 3rd and 5th LO harmonics. The resistors sit on the iin side so
-* the switch gates kick the integrator's virtual ground, not iin.
-
-* HARMONIC FILTER
-* A 3 MHz pole ahead of the branches cuts the 7th and 9th harmonics of the
-* remodulated current that the weights do not remove.
-xrf iin f vss rhigh w=0.5u l=6u      ; 20 kohm
-xcf f vss cap_cmim w=42u l=42u       ; 2.65 pF
+* cancel the 3rd and 5th LO harmonics. A common mode on inp and inn reaches
+* both integrator inputs alike and cancels.
 
 * RESISTORS
-xrm f nm vss rhigh w=0.5u l=105u   ; 341 kohm, weight 1
-xrc f nc vss rhigh w=0.5u l=74.25u ; 241 kohm, weight sqrt(2) with the heads counted
-xrp f np vss rhigh w=0.5u l=105u   ; 341 kohm, weight 1
+* rppd like the sense amplifier loads, so the sense gain over these resistors,
+* and with it the lock-in crossover, does not follow the resistor corners.
+* The weight-1 resistors are two segments each to stay within 1 mm.
+xrmp1 inp nmpm vss rppd w=0.5u l=554.2u   ; 563 kohm in two, weight 1
+xrmp2 nmpm nmp vss rppd w=0.5u l=554.2u
+xrmn1 inn nmnm vss rppd w=0.5u l=554.2u
+xrmn2 nmnm nmn vss rppd w=0.5u l=554.2u
+xrcp inp ncp vss rppd w=0.5u l=783.8u     ; 398 kohm, weight sqrt(2) with the heads counted
+xrcn inn ncn vss rppd w=0.5u l=783.8u
+xrpp1 inp nppm vss rppd w=0.5u l=554.2u   ; 563 kohm in two, weight 1
+xrpp2 nppm npp vss rppd w=0.5u l=554.2u
+xrpn1 inn npnm vss rppd w=0.5u l=554.2u
+xrpn2 npnm npn vss rppd w=0.5u l=554.2u
 
-* STEERING SWITCHES
-* Minimum size: 4 kohm on is under 2 % of the branch, and the small channel
-* keeps the charge dumped at each edge low.
-xsm1 nm am outp vss sg13_lv_nmos w=0.5u l=0.13u
-xsm2 nm amb outn vss sg13_lv_nmos w=0.5u l=0.13u
-xsc1 nc ac outp vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2 nc acb outn vss sg13_lv_nmos w=0.5u l=0.13u
-xsp1 np ap outp vss sg13_lv_nmos w=0.5u l=0.13u
-xsp2 np apb outn vss sg13_lv_nmos w=0.5u l=0.13u
+* SWITCH QUADS
+* LO high sends the inp side to outp, LO low crosses the pair.
+xsm1 nmp am outp vss sg13_lv_nmos w=0.5u l=0.13u
+xsm2 nmn am outn vss sg13_lv_nmos w=0.5u l=0.13u
+xsm3 nmp amb outn vss sg13_lv_nmos w=0.5u l=0.13u
+xsm4 nmn amb outp vss sg13_lv_nmos w=0.5u l=0.13u
+xsc1 ncp ac outp vss sg13_lv_nmos w=0.5u l=0.13u
+xsc2 ncn ac outn vss sg13_lv_nmos w=0.5u l=0.13u
+xsc3 ncp acb outn vss sg13_lv_nmos w=0.5u l=0.13u
+xsc4 ncn acb outp vss sg13_lv_nmos w=0.5u l=0.13u
+xsp1 npp ap outp vss sg13_lv_nmos w=0.5u l=0.13u
+xsp2 npn ap outn vss sg13_lv_nmos w=0.5u l=0.13u
+xsp3 npp apb outn vss sg13_lv_nmos w=0.5u l=0.13u
+xsp4 npn apb outp vss sg13_lv_nmos w=0.5u l=0.13u
 
 * BRANCH NODE CAPACITORS
-* In the break-before-make gap a branch node floats, and the charge that the
-* opening switch leaves there is dumped into the other integrator input. With
-* 200 fF on each node the jump stays small. Without them the residual at the
-* summing node gave 0.6 to 1.2 % loop error in range A.
-xcnm nm vss cap_cmim w=11.5u l=11.5u   ; 200 fF
-xcnc nc vss cap_cmim w=11.5u l=11.5u
-xcnp np vss cap_cmim w=11.5u l=11.5u
+* A branch node floats in the break-before-make gap and then hands the charge
+* of the opening switch to the other integrator input. The two nodes of a
+* pair do this alike, so the charge lands as common mode. The capacitors stay
+* to hold each node near the virtual ground through the gap, which keeps the
+* differential part, set by switch mismatch, small.
+xcmp nmp vss cap_cmim w=11.5u l=11.5u   ; 200 fF
+xcmn nmn vss cap_cmim w=11.5u l=11.5u
+xccp ncp vss cap_cmim w=11.5u l=11.5u
+xccn ncn vss cap_cmim w=11.5u l=11.5u
+xcpp npp vss cap_cmim w=11.5u l=11.5u
+xcpn npn vss cap_cmim w=11.5u l=11.5u
 .ends demodulator
