@@ -10,7 +10,7 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
  10 pF        VREF03  |                  | I and Q currents                      |
              |                    [remodulator x2: switch quad -> PMOS pair]      |
              |                                  ^                                |
-             +--[demodulator x2: 3-phase, 1 : sqrt2 : 1]--[chopper_integrator x2] |
+             +--[sense_amp]==[demodulator x2, 1:sqrt2:1]==[chopper_integrator x2] |
              |                                                                  |
              +--<-- [dc_servo: Gm-C PI -> V to I -> 80:1 attenuator] <----------+
  CLK4, RST_N, RANGE --> [clockgen.sv in d_cosim] --> [drivers] --> LO 0/45/90/135, chop, hold
@@ -60,8 +60,9 @@ The model rows and the rows of the clock generator's OpenROAD flow have no bench
 | top level | `circuits/atalockin.spice` | the IP with its pins |
 | charge amplifier | `circuits/charge_amp.spice`, `circuits/input_pair.spice` | PMOS-input folded cascode, single-ended output, wells of the input pair on the tail |
 | feedback bank | `circuits/cf_bank.spice` | 2 + 14 units of 0.5 pF MIM, range-B T-switch with its shunt on VPARK |
-| demodulator (x2) | `circuits/demodulator.spice` | harmonic-reject switch mixer, branches at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
-| chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator, chopped OTA, SC CMFB, hold switches |
+| sense amplifier | `circuits/sense_amp.spice` | PMOS pair between IIN and VREF03, gain near 9 at 1 MHz, 3 MHz output pole, differential output at 0.3 V into both demodulators |
+| demodulator (x2) | `circuits/demodulator.spice` | fully differential harmonic-reject switch mixer, resistor pairs at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
+| chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator with 8 pF integrating capacitors, chopped OTA, SC CMFB, hold switches |
 | remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a PMOS pair on the folding nodes |
 | DC servo | `circuits/dc_servo.spice` | Gm-C PI integrator, V to I and subthreshold current attenuator on IIN |
 | bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |

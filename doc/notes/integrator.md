@@ -1,6 +1,6 @@
 # Chopper integrator
 
-The block is a fully differential active-RC integrator built around a two-stage Miller OTA. The input resistors belong to the demodulator. The block contains the two 1 pF integrating capacitors (outp to inp, outn to inn), the OTA, two choppers, a switched-capacitor CMFB and the hold switches. Current flowing into inp drives outp down.
+The block is a fully differential active-RC integrator built around a two-stage Miller OTA. The input resistors belong to the demodulator. The block contains the two integrating capacitors (outp to inp, outn to inn, 8 pF each in two 4 pF units), the OTA, two choppers, a switched-capacitor CMFB and the hold switches. Current flowing into inp drives outp down.
 
 - First stage: PMOS input pair (wells tied to the tail) folded into NMOS sinks, with NMOS and PMOS cascodes. The output nodes a1/a2 sit one PMOS gate voltage below vdd.
 - Second stage: PMOS common-source drivers with NMOS sinks. The outputs sit at 0.3 V, so the driver sees most of the supply. Miller compensation (1 pF with a 6 kOhm rppd nulling resistor) is placed across each driver, after the output chopper.
@@ -9,7 +9,7 @@ The block is a fully differential active-RC integrator built around a two-stage 
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| inp, inn | in | 0.25 to 0.35 V | virtual grounds, DC set by IIN through the demodulator resistors |
+| inp, inn | in | 0.25 to 0.35 V | virtual grounds, DC set by the sense amplifier outputs through the demodulator resistors |
 | outp, outn | out | 0.3 V CM, at least +-100 mV differential | to the remodulator |
 | ch, chb | in | 0 / vdd | chopper phases, break-before-make |
 | hold, holdb | in | 0 / vdd | hold (holdb is not used inside) |
@@ -24,7 +24,7 @@ We first characterised single devices at the three corners in scratch operating-
 - Input pair: 5 uA per side, W/L = 16/1 in weak to moderate inversion, gm1 of about 80 uS (gm/Id near 16).
 - First-stage gain: the NMOS cascode multiplies the sink resistance (about 200 kOhm at 10 uA) by its own gain of about 25, so Rout1 is near 5 MOhm and A1 is about 400. The PMOS cascode side is far higher.
 - Second stage: 15 uA per side. gm2 is about 180 uS and the output resistance about 100 kOhm, so A2 is about 18. The total is near 77 dB by hand, and the runs gave 81 to 84 dB (below).
-- Compensation: GBW = gm1 / (2 pi Cc) with Cc = 1 pF gives about 13 MHz. The feedback factor at high frequency is Cint / (Cint + Cin), about 0.9, so the loop should cross near 11 MHz. The output load is about 0.45 pF (integrating capacitor in series with the input capacitance, sense and refresh capacitors, the remodulator gates and wire). This puts the second pole near 60 MHz. Rz = 1.3 / gm2, about 6 kOhm, pushes the zero into the left half-plane.
+- Compensation: GBW = gm1 / (2 pi Cc) with Cc = 1 pF gives about 13 MHz. The feedback factor at high frequency is Cint / (Cint + Cin), about 0.9 with 2 pF and 0.98 with 8 pF, so the loop should cross near 11 MHz. The output load is about 0.45 pF (integrating capacitor in series with the input capacitance, sense and refresh capacitors, the remodulator gates and wire). This puts the second pole near 60 MHz. Rz = 1.3 / gm2, about 6 kOhm, pushes the zero into the left half-plane.
 - Headroom at 1.08 V: the pair source sits at about 0.8 V with a 0.3 V input, which leaves 0.28 V for the tail. The folding sinks sit at the NMOS diode voltage (0.34 to 0.45 V), so the pair keeps about 0.3 V across it at every corner.
 - Currents from vdd: 15 uA of bias branches, 10 uA tail, 10 uA CM tail, 5 uA of PMOS loads and 30 uA in the second stage, which is 70 uA. The 10 uA into `ib` comes from the bias block.
 
@@ -40,9 +40,9 @@ Note that the operating point needs one chopper phase high. With ch and chb both
 
 ## Loop-gain bench
 
-The loops cannot be cut at a port, because the OTA output, the integrating capacitors and the CMFB capacitors meet at outp inside the block. Every kit `cap_cmim` has a 55 mOhm lead resistor to an internal node (for example `x1.xcintp.1`). A voltage source placed across that resistor is, in effect, a series source in the capacitor branch. The bench places one across each capacitor fed by an output (integrating, sense, and both refresh sets) and drives each output with a current source. This cuts every path from the OTA output back to its inputs and to ctl. The refresh branches are cut behind their switch. The switch and the series source can be swapped because the node between them carries only a few fF of junction capacitance.
+The loops cannot be cut at a port, because the OTA output, the integrating capacitors and the CMFB capacitors meet at outp inside the block. Every kit `cap_cmim` has a 55 mOhm lead resistor to an internal node (for example `x1.xcintp1.1`). A voltage source placed across that resistor is, in effect, a series source in the capacitor branch. The bench places one across each capacitor fed by an output (both units of each integrating capacitor, sense, and both refresh sets) and drives each output with a current source. This cuts every path from the OTA output back to its inputs and to ctl. The refresh branches are cut behind their switch. The switch and the series source can be swapped because the node between them carries only a few fF of junction capacitance.
 
-Middlebrook's double injection gives the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). Here Tv = -vy / vx comes from the voltage run, and Ti = iy / ix from the current run, where ix is the current into the capacitor branches and iy the rest of the injected current. The differential loop is excited in antiphase on the two sides and the common-mode loop in phase. Each is run with the chopper static in both states and hold low. The margin at a crossing is 180 deg less the magnitude of the wrapped phase. Every crossing is printed, and the worst over all crossings and cases is reported. The differential loop has a second crossing near 50 Hz, where the input resistors take over from Cint and the phase is near +90 deg.
+Middlebrook's double injection gives the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2). Here Tv = -vy / vx comes from the voltage run, and Ti = iy / ix from the current run, where ix is the current into the capacitor branches and iy the rest of the injected current. The differential loop is excited in antiphase on the two sides and the common-mode loop in phase. Each is run with the chopper static in both states and hold low. The margin at a crossing is 180 deg less the magnitude of the wrapped phase. Every crossing is printed, and the worst over all crossings and cases is reported. The differential loop can have a second crossing at low frequency, where the input resistors take over from Cint and the phase is near +90 deg.
 
 With the phases static, ctl is DC-floating. The bench feeds it through a 1e12 H inductor from a behavioural source equal to the output common mode, which is the level that the running circuit reaches. The bench refuses to print the margin if ctl is more than 1 mV from the output common mode, if the common mode is more than 50 mV from 0.3 V, if any injection branch carries no current, or if a case has no crossing. A misnamed flattened node was tried on purpose and tripped these checks. Without them, ngspice would have created a new floating node without any message.
 
@@ -68,6 +68,17 @@ All figures come from the schematic. The loop figures were made by `signoff sim 
 | Supply current, vdd plus the 10 uA into ib (uA) | 78.8 | 77.2 | 79.9 | integrator_block |
 
 The table was made with 2 pF integrating capacitors. They were later cut to 1 pF to bring the lock-in crossover near 40 kHz. With 1 pF, `integrator_loop` at tt gives 87.9 deg (differential crossing 10.4 MHz, common-mode 2.23 MHz). The block-deck figures were not repeated with 1 pF.
+
+The integrating capacitors are now 8 pF, each made of two 4 pF units. The sense amplifier ahead of the demodulators has a gain near 9 at f0, and the capacitors take it out of the lock-in crossover, so that the noise of the demodulator resistors referred to IIN falls with the gain. The loop bench now feeds each input through 130 kohm of rppd from a 0.3 V source, which is one side of a demodulator with its switches static.
+
+| Figure (8 pF) | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| Differential loop crossing (MHz) | 11.8 | 12.3 | 11.4 | integrator_loop |
+| Differential phase margin (deg) | 83.0 | 80.4 | 78.5 | integrator_loop |
+| Common-mode loop crossing (MHz) | 2.20 | 2.20 | 2.20 | integrator_loop |
+| Common-mode phase margin (deg) | 89.1 | 88.8 | 88.2 | integrator_loop |
+
+The block-deck figures were not repeated with 8 pF.
 
 Both chopper states give the same margins, as expected from the symmetry. The CM spikes last about 10 ns and come from switch charge at the edges. In the same tt run the differential output steps by about 3 mV for a similar time. The integration slope with 5 nA per side was 1% below I/C at tt. At the slow and fast corners it moved by -10% and +12%, which follows the MIM capacitor corners.
 
