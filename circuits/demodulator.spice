@@ -7,16 +7,16 @@
 * rppd like the sense amplifier loads, so the sense gain over these resistors,
 * and with it the lock-in crossover, does not follow the resistor corners.
 * The weight-1 resistors are two segments each to stay within 1 mm.
-xrmp1 inp nmpm vss rppd w=0.5u l=554.2u   ; 563 kohm in two, weight 1
-xrmp2 nmpm nmp vss rppd w=0.5u l=554.2u
-xrmn1 inn nmnm vss rppd w=0.5u l=554.2u
-xrmn2 nmnm nmn vss rppd w=0.5u l=554.2u
-xrcp inp ncp vss rppd w=0.5u l=783.8u     ; 398 kohm, weight sqrt(2) with the heads counted
-xrcn inn ncn vss rppd w=0.5u l=783.8u
-xrpp1 inp nppm vss rppd w=0.5u l=554.2u   ; 563 kohm in two, weight 1
-xrpp2 nppm npp vss rppd w=0.5u l=554.2u
-xrpn1 inn npnm vss rppd w=0.5u l=554.2u
-xrpn2 npnm npn vss rppd w=0.5u l=554.2u
+xrmp1 inp nmpm vss rppd w=0.5u l=514.5u   ; 523 kohm in two, weight 1
+xrmp2 nmpm nmp vss rppd w=0.5u l=514.5u
+xrmn1 inn nmnm vss rppd w=0.5u l=514.5u
+xrmn2 nmnm nmn vss rppd w=0.5u l=514.5u
+xrcp inp ncp vss rppd w=0.5u l=727.6u     ; 370 kohm, weight sqrt(2) with the heads counted
+xrcn inn ncn vss rppd w=0.5u l=727.6u
+xrpp1 inp nppm vss rppd w=0.5u l=514.5u   ; 523 kohm in two, weight 1
+xrpp2 nppm npp vss rppd w=0.5u l=514.5u
+xrpn1 inn npnm vss rppd w=0.5u l=514.5u
+xrpn2 npnm npn vss rppd w=0.5u l=514.5u
 
 * SWITCH QUADS
 * LO high sends the inp side to outp, LO low crosses the pair.

@@ -19,8 +19,8 @@ C1 is two 0.5 pF units across IIN and VOUT. C7 is fourteen units from VOUT to no
 The sense amplifier measures IIN against VREF03 and drives both demodulators differentially, so no resistor of the lock-in loop touches IIN and the integrators' common mode cannot reach it. Within its band the lock-in loop now holds IIN at VREF03.
 
 - A PMOS pair (2 x 60/0.2 um, wells on the tail) takes 48 uA a side from a 100 uA tail. The IIN device drives `outn`, so `outp - outn` is in phase with v(iin) - v(vref03), and the loop keeps the sign it had when the demodulators took IIN itself.
-- PMOS cascodes with their gates on VSS hold the pair drains near 0.5 V. Without them the gate-drain capacitance of the pair saw the output swing, and the input capacitance was 156 fF instead of 90 fF (scratch `sa`, tt).
-- Each output carries 18 uA in a 16 kohm rppd to VSS and 30 uA in an NMOS sink. A resistor alone has to drop the 0.3 V output common mode at the whole side current, and the best gain it gave was 8.6 (scratch `sa`, tt, 10 kohm and no sink). The rppd is the material of the 30 kohm that sets VREF03, so the output common mode follows VREF03 over the resistor corners.
+- PMOS cascodes with their gates on VSS hold the pair drains near 0.5 V. Without them the gate-drain capacitance of the pair saw the output swing, and the input capacitance was 156 fF instead of 90 fF (scratch `sa`, tt, an earlier 80/0.13 um pair).
+- Each output carries 18 uA in a 16 kohm rppd to VSS and 30 uA in an NMOS sink. A resistor alone would have to drop the 0.3 V output common mode at the whole side current, about 6 kohm, and the gain would be near 4 with the gm of the pair. The rppd is the material of the 30 kohm that sets VREF03, so the output common mode follows VREF03 over the resistor corners.
 - Two anti-parallel 1.14 pF MIM capacitors across the outputs set the pole near 3 MHz, the harmonic filter ahead of the mixers. Facing opposite ways, they load both outputs with the same bottom plate.
 - The 10 uA on `ib_sa` enters a 30 kohm rppd in series with an NMOS diode. The copy into the VDD-referred PMOS unit is cascoded from `ib`, which sits 0.3 V above the diode.
 
@@ -84,7 +84,7 @@ The static `.noise` row (`noise`, 1.34 pA/rtHz at tt) cannot see these terms.
 `supply_tone` at tt gives 31.96 dB against the specification's 36 dB, from -16.8 dB with the resistor taps on IIN. What is left comes from the amplifier's and VREF03's own supply paths, and the amplifier's dominates.
 
 - With VREF03 replaced by an ideal source inside the IP, the output tone grew from 272 uV to 478 uV (scratch `st_ideal`, tt, 563 kohm resistors), so VREF03's tone partly cancels the amplifier's at tt.
-- An AC run in reset (`hold` high, switches static, scratch `hold_ac`, tt) shows IIN - VREF03 moving by 4.2 mV/V, -47.5 dB against the -70 dB that the plan gives the amplifier, and VREF03 by 2.3 mV/V, -53 dB against -74 dB.
+- An AC run in reset (`hold` high, switches static, scratch `hold_ac`, tt, earlier sizes of the sensing path) shows IIN - VREF03 moving by 4.2 mV/V, -47.5 dB against the -70 dB budgeted for the amplifier, and VREF03 by 2.3 mV/V, -53 dB against -74 dB.
 - The sense amplifier's own tone, -85 dB referred to its input at tt, adds about 7 uV at the output.
 - A lower crossover divides the amplifier's input-referred tone less. The same bench gave 34.6 dB at a crossover near 68 kHz, 32.5 dB at 55 kHz and 31.3 dB at 49 kHz (tt, earlier resistor values).
 
