@@ -12,9 +12,9 @@ vchb chb 0 0
 vhold hold 0 0
 vholdb holdb 0 {vdd}
 
-* DEMODULATOR SIDE, the three branches of one side (130 kOhm) and an on switch per input
-xrdp sense rdp 0 rppd w=0.5u l=256u
-xrdn sense rdn 0 rppd w=0.5u l=256u
+* DEMODULATOR SIDE, the three branches of one side (153 kOhm) and an on switch per input
+xrdp sense rdp 0 rppd w=0.5u l=301u
+xrdn sense rdn 0 rppd w=0.5u l=301u
 xmdp rdp vdd inp 0 sg13_lv_nmos w=1u l=0.13u
 xmdn rdn vdd inn 0 sg13_lv_nmos w=1u l=0.13u
 

@@ -69,14 +69,14 @@ All figures come from the schematic. The loop figures were made by `signoff sim 
 
 The table was made with 2 pF integrating capacitors. They were later cut to 1 pF to bring the lock-in crossover near 40 kHz. With 1 pF, `integrator_loop` at tt gives 87.9 deg (differential crossing 10.4 MHz, common-mode 2.23 MHz). The block-deck figures were not repeated with 1 pF.
 
-The integrating capacitors are now 8 pF, each made of two 4 pF units. The sense amplifier ahead of the demodulators has a gain near 9 at f0, and the capacitors take it out of the lock-in crossover, so that the noise of the demodulator resistors referred to IIN falls with the gain. The loop bench now feeds each input through 130 kohm of rppd from a 0.3 V source, which is one side of a demodulator with its switches static.
+The integrating capacitors are now 8 pF, each made of two 4 pF units. The sense amplifier ahead of the demodulators has a gain near 9 at f0, and the capacitors take it out of the lock-in crossover, so that the noise of the demodulator resistors referred to IIN falls with the gain. The loop bench now feeds each input through 153 kohm of rppd from a 0.3 V source, which is one side of a demodulator with its switches static.
 
 | Figure (8 pF) | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Differential loop crossing (MHz) | 11.8 | 12.3 | 11.4 | integrator_loop |
-| Differential phase margin (deg) | 83.0 | 80.4 | 78.5 | integrator_loop |
-| Common-mode loop crossing (MHz) | 2.20 | 2.20 | 2.20 | integrator_loop |
-| Common-mode phase margin (deg) | 89.1 | 88.8 | 88.2 | integrator_loop |
+| Differential loop crossing (MHz) | 11.8 | 12.4 | 11.5 | integrator_loop |
+| Differential phase margin (deg) | 82.8 | 80.2 | 78.2 | integrator_loop |
+| Common-mode loop crossing (MHz) | 2.21 | 2.21 | 2.21 | integrator_loop |
+| Common-mode phase margin (deg) | 89.2 | 88.8 | 88.2 | integrator_loop |
 
 The block-deck figures were not repeated with 8 pF.
 
