@@ -69,7 +69,7 @@ xcca zca outn cap_cmim w=25.5u l=25.5u               ; 1 pF Miller
 xccb zcb outp cap_cmim w=25.5u l=25.5u
 
 * INTEGRATING CAPACITORS
-* 8 pF each, two 4 pF units. The sense gain of about 10 is taken out here
+* 8 pF each, two 4 pF units. The sense gain, near 9, is taken out here
 * rather than in the demodulator resistors, so that their noise referred to
 * IIN falls with it.
 xcintp1 outp inp cap_cmim w=51.6u l=51.6u            ; 4 pF
