@@ -16,7 +16,7 @@ xtail tail pd vdd vdd sg13_lv_pmos w=80u l=2u ng=10   ; 100 uA, 10 units, long f
 * The IIN device drives outn, so outp - outn follows v(iin) - v(vref).
 * Flicker noise sets the input noise at 1 MHz. A wider pair adds input
 * capacitance on IIN faster than it removes that noise.
-xm1 d1 iin tail tail sg13_lv_pmos w=60u l=0.2u ng=8  ; 0.75 mS at 48 uA, wells on the tail
+xm1 d1 iin tail tail sg13_lv_pmos w=60u l=0.2u ng=8  ; 0.7 mS at 48 uA, wells on the tail
 xm2 d2 vref tail tail sg13_lv_pmos w=60u l=0.2u ng=8
 
 * CASCODES
