@@ -53,7 +53,7 @@ Each demodulator has three resistor pairs from `inp` and `inn` (the sense amplif
 
 The crossover is A 2.29 gm_r / (gm1 R C_int), where A is the sense gain at f0, R the weight-1 resistor and 2.29 = (4 sqrt2 / pi)(4 / pi) the conversion of the three-branch mixer and the square-wave remodulator. The integrating capacitors are 8 pF (see the integrator notes), so the gain of about 10 is taken out by C_int rather than by R, and the resistor noise referred to IIN falls with the gain.
 
-We measure the crossover from the settling of the `error_a_res` waveform after the release of `hold`. The phasor of VOUT over one chopper period, stepped by one f0 period, approaches its final value along a spiral. Its decay rate is the real part and its rotation rate the imaginary part of the closed-loop pole, so their magnitude is the crossover and their angle the rotation of the loop at f0.
+We measure the crossover from the settling of the `error_a_res` waveform after the release of `hold`. The phasor of VOUT over one chopper period, stepped by one f0 period, approaches its final value along a spiral. Its decay rate is the real part and its rotation rate the imaginary part of the closed-loop pole, so their magnitude is the crossover and their angle the rotation of the loop at f0. A scratch script fits both to the deviations between 0.02 % and 5 % with the detrended phasor of the measurement code. There is no `lockin_loop` bench yet.
 
 | Run | Crossover (kHz) | Rotation (deg) | Decay rate (kHz) | 0.02 % after the release of `hold` (us) | Window check (us) | Loop error |
 |---|---|---|---|---|---|---|
@@ -63,6 +63,8 @@ We measure the crossover from the settling of the `error_a_res` waveform after t
 | `error_a_res`, fast_hot | 53.6 | 22.7 | 49.5 | 21.7 from 17.0 % | 27 | 0.329 % |
 
 The time to 0.02 % follows from the decay rate and the deviation that the bare amplifier leaves at the release of `hold`. The window check is the end of the last chopper-period window that is still more than 0.02 % from the final phasor, which includes up to one chopper period of averaging. Each run passed the settle check of the post-processing.
+
+The `function` bench at tt gives 0.238 % in range A and 0.016 % in range B, a settling time of 38 us to 0.1 % from the release of reset, and 1.055 mW of supply power, of which the sense amplifier draws 0.14 mW.
 
 The sense gain, the rppd and the MIM capacitance move together over the corners. At slow_cold A/(R C_int) is 2 % above tt and at fast_hot 1 % below, from the gains in the table above and scratch runs of the resistors (rppd 16.2 kohm at wcs, -40 C and 13.6 kohm at bcs, 85 C, against 14.9 kohm) with the kit's MIM corners (+-10 %). The lower crossover at slow_cold therefore comes from the rest of the loop, gm_r/gm1 and the larger rotation.
 
