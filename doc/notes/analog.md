@@ -83,7 +83,7 @@ The static `.noise` row (`noise`, 1.34 pA/rtHz at tt) cannot see these terms.
 
 ### Supply tone
 
-`supply_tone` at tt gives 31.96 dB against the specification's 36 dB, from -16.8 dB with the resistor taps on IIN. What is left comes from the amplifier's and VREF03's own supply paths, and the amplifier's dominates.
+`supply_tone` gives 31.96 dB at tt, 29.27 dB at slow_cold and 29.46 dB at fast_hot against the specification's 36 dB, from -16.8 dB at tt with the resistor taps on IIN. What is left comes from the amplifier's and VREF03's own supply paths, and the amplifier's dominates.
 
 - With VREF03 replaced by an ideal source inside the IP, the output tone grew from 272 uV to 478 uV (scratch `st_ideal`, tt, 563 kohm resistors), so VREF03's tone partly cancels the amplifier's at tt.
 - An AC run in reset (`hold` high, switches static, scratch `hold_ac`, tt, earlier sizes of the sensing path) shows IIN - VREF03 moving by 4.2 mV/V, -47.5 dB against the -70 dB budgeted for the amplifier, and VREF03 by 2.3 mV/V, -53 dB against -74 dB.
