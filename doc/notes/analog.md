@@ -37,6 +37,8 @@ The `sense_amp` bench loads the amplifier with both demodulators, their switches
 | VDD tone at the output referred to the input, 1 MHz (dB) | -85.0 | -78.4 | -86.3 | below -74 |
 | Supply current with the 10 uA into `ib` (uA) | 116.5 | 111.4 | 120.0 | 120 |
 
+The sense amplifier on IIN lowers the charge amplifier's worst margin from 67.6 deg to 62.4 deg at tt (`charge_amp_loop`, range B without source capacitance, crossing near 68 MHz), and to 65.0 deg at slow_cold and 62.9 deg at fast_hot.
+
 The gain moves with the gm/Id of the pair over temperature and with the rppd load over the resistor corners. The demodulator resistors are rppd too, so the crossover term A/(R C_int) moves much less than the gain (see the lock-in loop below).
 
 The input noise misses the 5 nV/rtHz target by a factor of 2.5. At 1 MHz it is mostly flicker noise of the pair, about 11 nV/rtHz over a thermal floor near 6.5 nV/rtHz (scratch `sa`, noise from 10 kHz to 100 MHz, tt). The flicker noise of the sinks, the loads and the cascodes is negligible, which we checked by replacing each with an ideal element. Flicker noise falls only with gate area, which adds input capacitance about as fast. Over pairs from 24/0.4 to 160/0.13 um at tt, the noise at 0.1 pF never went below 12 nV/rtHz, and a longer channel gave slightly less noise per femtofarad than the minimum length (72/0.13 um: 13.6 nV/rtHz at 85 fF, 60/0.2 um: 12.5 nV/rtHz at 86 fF). More current lowers only the thermal part, and the budget is spent.
@@ -64,7 +66,7 @@ We measure the crossover from the settling of the `error_a_res` waveform after t
 
 The time to 0.02 % follows from the decay rate and the deviation that the bare amplifier leaves at the release of `hold`. The window check is the end of the last chopper-period window that is still more than 0.02 % from the final phasor, which includes up to one chopper period of averaging. Each run passed the settle check of the post-processing.
 
-The `function` bench at tt gives 0.238 % in range A and 0.016 % in range B, a settling time of 38 us to 0.1 % from the release of reset, and 1.055 mW of supply power, of which the sense amplifier draws 0.14 mW.
+`error_a_cap` and `error_b_cap` give 0.235 % and 0.019 % at tt. The `function` bench at tt gives 0.238 % in range A and 0.016 % in range B, a settling time of 38 us to 0.1 % from the release of reset, and 1.055 mW of supply power, of which the sense amplifier draws 0.14 mW.
 
 The sense gain, the rppd and the MIM capacitance move together over the corners. At slow_cold A/(R C_int) is 2 % above tt and at fast_hot 1 % below, from the gains in the table above and scratch runs of the resistors (rppd 16.2 kohm at wcs, -40 C and 13.6 kohm at bcs, 85 C, against 14.9 kohm) with the kit's MIM corners (+-10 %). The lower crossover at slow_cold therefore comes from the rest of the loop, gm_r/gm1 and the larger rotation.
 
