@@ -11,8 +11,6 @@ xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 
 * STATIC PHASES
 vhi hi 0 {vdd}
 vhold hold 0 {vdd}
-vservo_hold servo_hold 0 0
-vservo_holdb servo_holdb 0 {vdd}
 vrng rng 0 0
 vrngb rngb 0 {vdd}
 
@@ -31,9 +29,27 @@ xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv servo vout vocm servo_hold servo_holdb rng rngb ib_sv vdd 0 dc_servo
+* The servo's track switches stay open and its dump switches closed, as at
+* the operating point of a transient.
+xsv servo vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+
+* HOLD SAMPLER, AVERAGED
+* While hold is high the servo's sampler moves 2 Cs (VOUT - vg) into vg once
+* per f0 period. Here that is the resistor 1 / (2 Cs f0) at 1 MHz (4.07 Mohm
+* in range A, 505 kohm in range B) between VOUT and vg, switched in for the
+* hold cases. It leaves out the sampling delay of about 0.6 f0 period, which
+* costs about 11 deg at a crossover of f0/20.
+rsampler vout xsv.vg 1e18
 vinj iin servo dc 0 ac 0
 iinj 0 servo dc 0 ac 0
+
+* OPERATING POINT AID
+* The servo integrator has no DC path of its own, and the summing node has
+* none but the servo, so the DC loop gain is near 1e8 and gmin stepping alone
+* loses the solution in some cases at slow_cold. Each case is first solved
+* with 1 Gohm across the integrator, and then again with it at 1e18 ohm,
+* starting from that first solution.
+rhelp xsv.vg xsv.vi 1g
 
 .option method=gear reltol=1e-4
 
@@ -60,9 +76,21 @@ foreach range 0 1
       alter vrngb dc = $supply
     end
     if $mode = 1
-      alter vservo_hold dc = $supply
-      alter vservo_holdb dc = 0
+      if $range = 1
+        alter rsampler resistance = 505k
+      else
+        alter rsampler resistance = 4.07meg
+      end
     end
+
+    * operating point
+    op
+    alter rhelp resistance = 1e18
+    op
+    let vout_dc = v(vout)
+    let servo_dc = v(xsv.vi)
+    let vocm_dc = v(vocm)
+    echo "range $range, DUT DC $leak, hold $mode: vout $&vout_dc V, vocm $&vocm_dc V, servo integrator $&servo_dc V"
 
     * voltage injection
     alter vinj acmag = 1

@@ -1,64 +1,125 @@
-.subckt dc_servo iin vout vocm hold holdb rng rngb ib vdd vss
-* INPUT DIVIDER
-* Divides the output error by 10 so that the f0 ripple at the pair stays small.
-xra vout n1 vss rhigh w=0.5u l=280u          ; 900 kohm
-xrb n1 vocm vss rhigh w=0.5u l=31u           ; 100 kohm
-
+.subckt dc_servo iin vout vocm rng rngb track1 track1b track2 track2b dump dumpb ib vdd vss
 * BIAS FROM IB
 * The copy into the PMOS units is cascoded from the ib pin, 0.35 V above the
 * diode, so that the gate of the fixed source on iin follows a supply tone.
-xri ib nb vss rppd w=0.5u l=67u                 ; 35 kohm
-xnb nb nb vss vss sg13_lv_nmos w=4u l=1u        ; 10 uA reference
-xn5 n5 nb vss vss sg13_lv_nmos w=2u l=1u        ; 5 uA into the PMOS units
-xn5c pu ib n5 vss sg13_lv_nmos w=2u l=0.5u      ; cascode
-xpu pu pu vdd vdd sg13_lv_pmos w=100u l=2u ng=100  ; 100 units of 50 nA
-xn6 nu nu vss vss sg13_lv_nmos w=100u l=2u ng=100  ; 100 units of 50 nA
-xp6 nu pu vdd vdd sg13_lv_pmos w=100u l=2u ng=100  ; 5 uA into the NMOS units
+xri ib nb vss rppd w=0.5u l=67u                    ; 35 kohm
+xnb nb nb vss vss sg13_lv_nmos w=4u l=1u           ; 10 uA reference
+xn5 n5 nb vss vss sg13_lv_nmos w=1u l=1u           ; 2.5 uA into the PMOS units
+xn5c pu ib n5 vss sg13_lv_nmos w=1u l=0.5u         ; cascode
+xpu pu pu vdd vdd sg13_lv_pmos w=25u l=2u ng=25    ; 25 units of 100 nA
 
-* TAIL UNITS OF 5 NA
-xp7 nt pu vdd vdd sg13_lv_pmos w=10u l=2u ng=10     ; 500 nA
-xn7 nt nt vss vss sg13_lv_nmos w=100u l=2u ng=100  ; 100 units of 5 nA
+* LOW-PASS INPUT
+* Both continuous paths see VOUT through a 40 kHz pole, which leaves about
+* 8 mV of a full-scale f0 swing at the pair.
+xrl vout vf vss rhigh w=0.5u l=990u                ; 3.2 Mohm
+xcl vf vss cap_cmim w=28u l=28u                    ; 1.2 pF
 
-* TRANSCONDUCTOR
-* Weak inversion pair. The tail is 5 nA in range A and 40 nA in range B, so
-* the loop gain follows Cf, and ten times that while hold is high. The extra
-* tails are switched at their drains so that the integrator output does not
-* jump when hold is released.
-xt1 tail nt vss vss sg13_lv_nmos w=1u l=2u               ; 5 nA
-xt2 tb nt vss vss sg13_lv_nmos w=7u l=2u ng=7            ; 35 nA, range B
-xs2 tail rng tb vss sg13_lv_nmos w=1u l=0.13u
-xt3 th nt vss vss sg13_lv_nmos w=9u l=2u ng=9            ; 45 nA, hold
-xs3 tail hold th vss sg13_lv_nmos w=1u l=0.13u
-xt4 thb nt vss vss sg13_lv_nmos w=63u l=2u ng=63         ; 315 nA, hold in range B
-xs4 tail hold thm vss sg13_lv_nmos w=1u l=0.13u
-xs5 thm rng thb vss sg13_lv_nmos w=1u l=0.13u
-xm1 pl n1 tail vss sg13_lv_nmos w=2u l=0.5u              ; output side, inverting input
-xm2 pr vocm tail vss sg13_lv_nmos w=2u l=0.5u
-xl1 pl pr vdd vdd sg13_lv_pmos w=2u l=4u
-xl2 pr pr vdd vdd sg13_lv_pmos w=2u l=4u
+* PROPORTIONAL PAIR
+* Weak-inversion PMOS pair whose output current adds to the V-to-I current
+* ahead of the attenuator. An NMOS pair here would conduct backwards into the
+* attenuator diode once VOUT ran high, which latched the loop at its operating
+* point. The tail follows Cf (100 nA in range A, 800 nA in range B), so the
+* normal crossover is about the same in both ranges.
+xq1 na vf qt vdd sg13_lv_pmos w=4u l=1u
+xq2 qm vocm qt vdd sg13_lv_pmos w=4u l=1u
+xqm qm qm vss vss sg13_lv_nmos w=2u l=2u
+xqo na qm vss vss sg13_lv_nmos w=2u l=2u
+xqa qt pu vdd vdd sg13_lv_pmos w=1u l=2u           ; 100 nA
+xqb qb pu vdd vdd sg13_lv_pmos w=7u l=2u ng=7      ; 700 nA, range B
+xqs qt rngb qb vdd sg13_lv_pmos w=1u l=0.13u
 
-* PI NETWORK
-* 10 Mohm and 25 pF put the zero near 640 Hz, below the 2 kHz crossover of
-* normal operation. 0.15 pF across the network rolls the proportional path off
-* above 100 kHz so that little f0 current reaches iin.
-xrz pl nz vss rhigh w=0.5u l=3100u           ; 10 Mohm
-xcs nz vss cap_cmim w=129u l=129u            ; 25 pF
-xcp pl vss cap_cmim w=10u l=10u              ; 0.15 pF
+* INTEGRATOR AMPLIFIER
+* Two stages, 1 uA and 2 uA. The second stage is four times the load diode,
+* so the first stage sits balanced and the systematic offset stays small.
+xa1 oa vg at vss sg13_lv_nmos w=4u l=1u
+xa2 ob vocm at vss sg13_lv_nmos w=4u l=1u
+xat at nb vss vss sg13_lv_nmos w=0.4u l=1u         ; 1 uA
+xal oa oa vdd vdd sg13_lv_pmos w=2u l=1u
+xar ob oa vdd vdd sg13_lv_pmos w=2u l=1u
+xao vi ob vdd vdd sg13_lv_pmos w=8u l=1u           ; 2 uA
+xan vi nb vss vss sg13_lv_nmos w=0.8u l=1u
+xcc ob vi cap_cmim w=11.5u l=11.5u                 ; 0.2 pF Miller
+
+* INTEGRATOR FEEDBACK
+* Rz turns the charge packets of the sampling path into the proportional term
+* of the hold loop, and Cp spreads each packet over about 1 us. Rz stays in
+* circuit after hold, because shorting it at the release stepped vi by the
+* proportional term of the moment.
+xci1 vg nz cap_cmim w=74u l=74u                    ; 4 x 8.2 pF
+xci2 vg nz cap_cmim w=74u l=74u
+xci3 vg nz cap_cmim w=74u l=74u
+xci4 vg nz cap_cmim w=74u l=74u
+xrz nz vi vss rhigh w=0.5u l=772u                  ; 2.5 Mohm
+xcp vg vi cap_cmim w=16u l=16u                     ; 0.4 pF
+
+* NORMAL INPUT
+* 25.6 Mohm into 33 pF. With the attenuator this is the integral gain of
+* normal operation, about 6e-4 A/V/s at iin.
+xrn1 vf rn1 vss rhigh w=0.5u l=990u
+xrn2 rn1 rn2 vss rhigh w=0.5u l=990u
+xrn3 rn2 rn3 vss rhigh w=0.5u l=990u
+xrn4 rn3 rn4 vss rhigh w=0.5u l=990u
+xrn5 rn4 rn5 vss rhigh w=0.5u l=990u
+xrn6 rn5 rn6 vss rhigh w=0.5u l=990u
+xrn7 rn6 rn7 vss rhigh w=0.5u l=990u
+xrn8 rn7 vg vss rhigh w=0.5u l=990u
+
+* SLEW DIODES
+* Back-to-back diodes across the input resistor conduct only when the
+* filtered error exceeds about 0.3 V, as after a supply ramp, and then slew
+* the integrator at tens of mV/us. They carry no current at balance, so they
+* add no offset.
+xdf vf vf vg vss sg13_lv_nmos w=1u l=1u
+xdg vg vg vf vss sg13_lv_nmos w=1u l=1u
+
+* HOLD SAMPLING
+* C1 samples VOUT at 180 deg and C2 at 360 deg, each after a 45 deg track
+* window, and both are dumped into vg in the next 45 to 90 deg window. The
+* sum of two samples half a period apart holds no f0 nor any odd harmonic, so
+* the integrator moves once per period and never carries f0. The charge per
+* period does not depend on f0, so the hold crossover scales with f0. Range B
+* adds seven more units to each sampler for its 8 pF. The generator leaves
+* dump asserted at the operating point so that no sampler node floats there.
+* The range-B units are parked at vocm, not vss, because an off switch with
+* 0.55 V across it leaks nanoamperes at fast_hot, and 25.6 Mohm turns that
+* into tens of millivolts at VOUT.
+xc1 s1 vss cap_cmim w=9u l=9u                      ; 0.12 pF
+xc1b s1b vss cap_cmim w=24u l=24u                  ; 0.87 pF, range B
+xt1n vout track1 s1 vss sg13_lv_nmos w=1u l=0.13u
+xt1p vout track1b s1 vdd sg13_lv_pmos w=2u l=0.13u
+xd1n s1 dump vg vss sg13_lv_nmos w=1u l=0.13u
+xd1p s1 dumpb vg vdd sg13_lv_pmos w=2u l=0.13u
+xb1n s1 rng s1b vss sg13_lv_nmos w=2u l=0.13u
+xb1p s1 rngb s1b vdd sg13_lv_pmos w=4u l=0.13u
+xg1 s1b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u  ; parked at vocm in range A
+xc2 s2 vss cap_cmim w=9u l=9u
+xc2b s2b vss cap_cmim w=24u l=24u
+xt2n vout track2 s2 vss sg13_lv_nmos w=1u l=0.13u
+xt2p vout track2b s2 vdd sg13_lv_pmos w=2u l=0.13u
+xd2n s2 dump vg vss sg13_lv_nmos w=1u l=0.13u
+xd2p s2 dumpb vg vdd sg13_lv_pmos w=2u l=0.13u
+xb2n s2 rng s2b vss sg13_lv_nmos w=2u l=0.13u
+xb2p s2 rngb s2b vdd sg13_lv_pmos w=4u l=0.13u
+xg2 s2b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u
 
 * VOLTAGE TO CURRENT
-xvi pv pl sv vss sg13_lv_nmos w=0.5u l=0.13u            ; minimum length for the highest threshold, 0.7 uA at pl = 0.45 V
-xr1 sv vss vss rhigh w=0.5u l=10.3u          ; 33 kohm, 12 uA at pl = 1.1 V
+* 120 kohm of rppd. A narrow, long device lifts vi by its threshold, so the
+* integrator works mid-rail over the whole sink range.
+xvi pv vi sv vss sg13_lv_nmos w=0.5u l=2u
+xrv sv vss vss rppd w=0.5u l=236u                  ; 120 kohm
 xpv pv pv vdd vdd sg13_lv_pmos w=4u l=1u
 xpo na pv vdd vdd sg13_lv_pmos w=4u l=1u
 
 * CURRENT ATTENUATOR
-* 80 units to 1 in subthreshold sink 9 to 150 nA from iin against a fixed
-* 80 nA source whose gate is referred to vdd, which covers about +-70 nA at tt.
-xad na na vss vss sg13_lv_nmos w=80u l=2u ng=80
+* 16 units to 1 in weak inversion sink 50 to 250 nA from iin against a fixed
+* 150 nA source whose gate is referred to vdd.
+
+xad na na vss vss sg13_lv_nmos w=16u l=2u ng=16
 xao iin na vss vss sg13_lv_nmos w=1u l=2u
-xso iin pu vdd vdd sg13_lv_pmos w=2u l=2u      ; 2 units, 80 nA
+xso iin pu vdd vdd sg13_lv_pmos w=1.5u l=2u        ; 150 nA
 
 * WIRE ESTIMATES
-cw1 pl vss 5f
-cw2 n1 vss 5f
+cw1 vg vss 5f
+cw2 vi vss 5f
+cw3 vf vss 5f
 .ends dc_servo

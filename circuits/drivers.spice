@@ -1,4 +1,5 @@
-.subckt drivers lo0 lo45 lo90 lo135 ch hold range lo0o lo0b lo45o lo45b lo90o lo90b lo135o lo135b cho chb holdo holdb rng rngb vdd vss
+.subckt drivers lo0 lo45 lo90 lo135 ch hold range track1 track2 dump lo0o lo0b lo45o lo45b lo90o lo90b lo135o lo135b cho chb holdo holdb rng rngb
++ track1o track1b track2o track2b dumpo dumpb vdd vss
 
 * BREAK-BEFORE-MAKE PAIRS
 * Each output NOR takes the input and a copy delayed by one RC and squared by an
@@ -73,5 +74,14 @@ xhold_comp holdb hold vdd vss sg13g2_inv_1 $ smallest stage that gives sub-0.5 n
 xhold_true holdo holdb vdd vss sg13g2_inv_1
 xrange_comp rngb range vdd vss sg13g2_inv_1
 xrange_true rng rngb vdd vss sg13g2_inv_1
+
+* SERVO SAMPLER
+* The windows are 45 deg apart, so no gap is needed between them either.
+xtrack1_comp track1b track1 vdd vss sg13g2_inv_1
+xtrack1_true track1o track1b vdd vss sg13g2_inv_1
+xtrack2_comp track2b track2 vdd vss sg13g2_inv_1
+xtrack2_true track2o track2b vdd vss sg13g2_inv_1
+xdump_comp dumpb dump vdd vss sg13g2_inv_1
+xdump_true dumpo dumpb vdd vss sg13g2_inv_1
 
 .ends drivers

@@ -10,7 +10,10 @@ module clockgen (
     output logic lo90,
     output logic lo135,
     output logic chop,   // f0 / 8
-    output logic hold
+    output logic hold,
+    output logic track1, // servo sampler, 135 to 180 deg during hold
+    output logic track2, // servo sampler, 315 to 360 deg during hold
+    output logic dump    // servo sampler, 45 to 90 deg during hold
 );
 
     localparam int HOLD_CYCLES = 64;  // 16 f0 periods
@@ -20,6 +23,8 @@ module clockgen (
     logic [2:0] range_sync;
     logic [6:0] hold_count;
     logic       range_changed;
+    logic       track_enable;
+    logic       dump_enable;
 
     // QUADRATURE LO
     always_ff @(posedge clk4 or negedge rst_n)
@@ -80,5 +85,18 @@ module clockgen (
             else
                 hold_count <= hold_count + 7'd1;
         end
+
+    // SERVO SAMPLER
+    // Each window is the product of a retimed phase and a rising-edge phase,
+    // so its two ends fall on different clk4 edges. The enables change on
+    // rising edges only, where every window is closed or closing. Dumps start
+    // after two whole sample pairs and stop six edges before the release, so
+    // the servo's last charge packet has decayed when hold falls.
+    assign track_enable = hold && hold_count != 7'd0;
+    assign dump_enable  = hold && hold_count >= 7'd8 && hold_count <= 7'(HOLD_CYCLES - 7);
+
+    assign track1 = track_enable && lo135 && lo0;
+    assign track2 = track_enable && !lo135 && !lo0;
+    assign dump   = dump_enable && lo45 && !lo90;
 
 endmodule

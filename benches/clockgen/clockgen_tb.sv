@@ -6,7 +6,7 @@ module clockgen_tb;
     logic clk4 = 1'b0;
     logic rst_n = 1'b0;
     logic range = 1'b0;
-    logic lo0, lo45, lo90, lo135, chop, hold;
+    logic lo0, lo45, lo90, lo135, chop, hold, track1, track2, dump;
 
     real period = 250.0;  // clk4, ns
     int  failures = 0;
@@ -86,9 +86,48 @@ module clockgen_tb;
         lo0_rises_since_chop = 0;
     end
 
+    // SERVO SAMPLER
+    // Every window must sit at its place in the LO period and only within
+    // hold. The counts are cleared at each reset and read at the release.
+    int track1_count, track2_count, dump_count;
+
+    always @(negedge rst_n) begin
+        track1_count = 0;
+        track2_count = 0;
+        dump_count = 0;
+    end
+
+    always @(posedge track1) if (rst_n) begin
+        check(hold === 1'b1, "track1 rises outside hold");
+        check(lo0_seen && near($realtime - lo0_rise, 1.5 * period), "track1 does not rise at 135 deg");
+        track1_count++;
+    end
+    always @(negedge track1) if (rst_n && hold)
+        check(near($realtime - lo0_rise, 2.0 * period), "track1 does not fall at 180 deg");
+
+    always @(posedge track2) if (rst_n) begin
+        check(hold === 1'b1, "track2 rises outside hold");
+        check(lo0_seen && near($realtime - lo0_rise, 3.5 * period), "track2 does not rise at 315 deg");
+        track2_count++;
+    end
+    always @(negedge track2) if (rst_n && hold) begin
+        #0.001;
+        check(near($realtime - 0.001 - lo0_rise, 0.0) || !hold, "track2 does not fall at 360 deg");
+    end
+
+    always @(posedge dump) if (rst_n) begin
+        check(hold === 1'b1, "dump rises outside hold");
+        check(lo0_seen && near($realtime - lo0_rise, 0.5 * period), "dump does not rise at 45 deg");
+        check(!track1 && !track2, "dump overlaps a track window");
+        dump_count++;
+    end
+    always @(negedge dump) if (rst_n)
+        check(near($realtime - lo0_rise, 1.0 * period), "dump does not fall at 90 deg");
+
     // STEPS
     task automatic check_reset_values();
-        check({lo0, lo45, lo90, lo135, chop, hold} === 6'b000001, "outputs are not at their reset values");
+        check({lo0, lo45, lo90, lo135, chop, hold, track1, track2, dump} === 9'b000001000,
+              "outputs are not at their reset values");
     endtask
 
     // Counts rising clk4 edges until hold reaches the level given.
@@ -129,6 +168,9 @@ module clockgen_tb;
         edges_until_hold(1'b0, edges);
         check(edges == 65, $sformatf("hold after reset lasted %0d edges", edges));
         check(near(lo0_rise, $realtime - 0.001), "hold release is not on a lo0 rising edge");
+        check(track1_count == 16 && track2_count == 16,
+              $sformatf("hold after reset held %0d and %0d track windows", track1_count, track2_count));
+        check(dump_count == 13, $sformatf("hold after reset held %0d dumps", dump_count));
         run_lo(40);
 
         change_range(1'b1, 3);
