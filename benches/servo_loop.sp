@@ -35,8 +35,8 @@ xsv servo vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 
 * HOLD SAMPLER, AVERAGED
 * While hold is high the servo's sampler moves 2 Cs (VOUT - vg) into vg once
-* per f0 period. Here that is the resistor 1 / (2 Cs f0) at 1 MHz (4.07 Mohm
-* in range A, 505 kohm in range B) between VOUT and vg, switched in for the
+* per f0 period. Here that is the resistor 1 / (2 Cs f0) at 1 MHz (1 Mohm in
+* range A, 125 kohm in range B) between VOUT and vg, switched in for the
 * hold cases. It leaves out the sampling delay of about 0.6 f0 period, which
 * costs about 11 deg at a crossover of f0/20.
 rsampler vout xsv.vg 1e18
@@ -77,9 +77,9 @@ foreach range 0 1
     end
     if $mode = 1
       if $range = 1
-        alter rsampler resistance = 505k
+        alter rsampler resistance = 125k
       else
-        alter rsampler resistance = 4.07meg
+        alter rsampler resistance = 1meg
       end
     end
 

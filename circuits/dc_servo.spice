@@ -49,12 +49,12 @@ xci1 vg nz cap_cmim w=74u l=74u                    ; 4 x 8.2 pF
 xci2 vg nz cap_cmim w=74u l=74u
 xci3 vg nz cap_cmim w=74u l=74u
 xci4 vg nz cap_cmim w=74u l=74u
-xrz nz vi vss rhigh w=0.5u l=772u                  ; 2.5 Mohm
-xcp vg vi cap_cmim w=16u l=16u                     ; 0.4 pF
+xrz nz vi vss rhigh w=0.5u l=193u                  ; 625 kohm
+xcp vg vi cap_cmim w=32u l=32u                     ; 1.6 pF
 
 * NORMAL INPUT
-* 25.6 Mohm into 33 pF. With the attenuator this is the integral gain of
-* normal operation, about 6e-4 A/V/s at iin.
+* 25.6 Mohm into 33 pF, about 6e-4 A/V/s at iin with the attenuator. A
+* smaller integral gain needs a resistor or capacitor that cannot be drawn.
 xrn1 vf rn1 vss rhigh w=0.5u l=990u
 xrn2 rn1 rn2 vss rhigh w=0.5u l=990u
 xrn3 rn2 rn3 vss rhigh w=0.5u l=990u
@@ -66,9 +66,9 @@ xrn8 rn7 vg vss rhigh w=0.5u l=990u
 
 * SLEW DIODES
 * Back-to-back diodes across the input resistor conduct only when the
-* filtered error exceeds about 0.3 V, as after a supply ramp, and then slew
-* the integrator at tens of mV/us. They carry no current at balance, so they
-* add no offset.
+* filtered error exceeds about 0.3 V, as after a supply ramp. The low-pass
+* resistor then carries about 100 nA into vg, and through Rz that cuts the
+* sink off at once. They carry no current at balance, so they add no offset.
 xdf vf vf vg vss sg13_lv_nmos w=1u l=1u
 xdg vg vg vf vss sg13_lv_nmos w=1u l=1u
 
@@ -83,8 +83,8 @@ xdg vg vg vf vss sg13_lv_nmos w=1u l=1u
 * The range-B units are parked at vocm, not vss, because an off switch with
 * 0.55 V across it leaks nanoamperes at fast_hot, and 25.6 Mohm turns that
 * into tens of millivolts at VOUT.
-xc1 s1 vss cap_cmim w=9u l=9u                      ; 0.12 pF
-xc1b s1b vss cap_cmim w=24u l=24u                  ; 0.87 pF, range B
+xc1 s1 vss cap_cmim w=18.2u l=18.2u                ; 0.5 pF
+xc1b s1b vss cap_cmim w=48u l=48u                  ; 3.5 pF, range B
 xt1n vout track1 s1 vss sg13_lv_nmos w=1u l=0.13u
 xt1p vout track1b s1 vdd sg13_lv_pmos w=2u l=0.13u
 xd1n s1 dump vg vss sg13_lv_nmos w=1u l=0.13u
@@ -92,8 +92,8 @@ xd1p s1 dumpb vg vdd sg13_lv_pmos w=2u l=0.13u
 xb1n s1 rng s1b vss sg13_lv_nmos w=2u l=0.13u
 xb1p s1 rngb s1b vdd sg13_lv_pmos w=4u l=0.13u
 xg1 s1b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u  ; parked at vocm in range A
-xc2 s2 vss cap_cmim w=9u l=9u
-xc2b s2b vss cap_cmim w=24u l=24u
+xc2 s2 vss cap_cmim w=18.2u l=18.2u
+xc2b s2b vss cap_cmim w=48u l=48u
 xt2n vout track2 s2 vss sg13_lv_nmos w=1u l=0.13u
 xt2p vout track2b s2 vdd sg13_lv_pmos w=2u l=0.13u
 xd2n s2 dump vg vss sg13_lv_nmos w=1u l=0.13u
@@ -113,7 +113,6 @@ xpo na pv vdd vdd sg13_lv_pmos w=4u l=1u
 * CURRENT ATTENUATOR
 * 16 units to 1 in weak inversion sink 50 to 250 nA from iin against a fixed
 * 150 nA source whose gate is referred to vdd.
-
 xad na na vss vss sg13_lv_nmos w=16u l=2u ng=16
 xao iin na vss vss sg13_lv_nmos w=1u l=2u
 xso iin pu vdd vdd sg13_lv_pmos w=1.5u l=2u        ; 150 nA
