@@ -12,7 +12,7 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
              |                                  ^                                |
              +--[demodulator x2: 3-phase, 1 : sqrt2 : 1]--[chopper_integrator x2] |
              |                                                                  |
-             +--<-- [dc_servo: Gm-C PI -> V to I -> 80:1 attenuator] <----------+
+             +--<-- [dc_servo: PI integrator, LO sampler -> V to I -> 16:1] <---+
  CLK4, RST_N, RANGE --> [clockgen.sv in d_cosim] --> [drivers] --> LO 0/45/90/135, chop, hold
 ```
 
@@ -63,10 +63,10 @@ The model rows and the rows of the clock generator's OpenROAD flow have no bench
 | demodulator (x2) | `circuits/demodulator.spice` | harmonic-reject switch mixer, branches at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
 | chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator, chopped OTA, SC CMFB, hold switches |
 | remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a PMOS pair on the folding nodes |
-| DC servo | `circuits/dc_servo.spice` | Gm-C PI integrator, V to I and subthreshold current attenuator on IIN |
+| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 0 and 180 degrees of the LO while `hold` is high, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
 | bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
-| clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, RANGE synchroniser |
+| clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo sampler windows, RANGE synchroniser |
 
 The design notes in `doc/notes/` give the sizing, the runs behind each figure and every design failure met so far with its cause and fix. `doc/design_review.rst` keeps the review of the plan.
 

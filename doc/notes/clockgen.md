@@ -16,12 +16,16 @@ A 2-bit Johnson counter on rising CLK4 edges gives `lo0` and `lo90`. Retiming bo
 | `lo0`, `lo45`, `lo90`, `lo135` | out | LO phases at f0 |
 | `chop` | out | chopper at f0/8, edges on `lo0` rising edges |
 | `hold` | out | high in reset and for 16 f0 periods after release or a range change |
+| `track1`, `track2` | out | servo sampler, 135 to 180 and 315 to 360 degrees, during `hold` |
+| `dump` | out | servo sampler, 45 to 90 degrees, during `hold` from count 8 to 57 |
 
-Every output comes straight from a flop with an asynchronous reset. Yosys (`read_slang`, `synth`) maps the design to 20 flops.
+Three more outputs drive the DC servo's sampler while `hold` is high. `track1` is high from 135 to 180 degrees of the LO period and `track2` from 315 to 360 degrees, so the servo holds two samples of VOUT exactly half a period apart. `dump` is high from 45 to 90 degrees and moves both samples into the servo integrator. Each window is the product of one falling-edge phase and one rising-edge phase (`lo135 & lo0`, `!lo135 & !lo0`, `lo45 & !lo90`), so its two ends fall on different CLK4 edges and the windows never overlap. The enables come from `hold` and its count and change only on rising edges, where every window is closed or closing. The track windows run in every period of `hold` after the first edge. The dumps start at count 8, so that both capacitors hold a sample, and stop at count 57, so that the servo's last charge packet has decayed when `hold` falls. After reset that is 13 dumps in the 16 periods.
+
+The LO, chopper and `hold` outputs come straight from flops with an asynchronous reset, and the three sampler outputs from one AND gate each. Yosys (`read_slang`, `synth`) still maps the design to 20 flops. It has not been through the OpenROAD flow.
 
 ## Co-simulation
 
-`rtl/clockgen_cosim.sv` wraps the generator in one input vector and one output vector for `d_cosim`. The SPICE port lists map to these vectors MSB first, so `[clk4 rst_n range]` is `pins[2:0]`. The cell `clockgen` in `circuits/clockgen.spice` holds the input bridges (threshold vdd/2, 10 ps), the `d_cosim` instance (10 ps output delay) and the output bridges (0 to vdd, 100 ps edges).
+`rtl/clockgen_cosim.sv` wraps the generator in one input vector and one output vector of nine bits for `d_cosim`. The SPICE port lists map to these vectors MSB first, so `[clk4 rst_n range]` is `pins[2:0]`. The cell `clockgen` in `circuits/clockgen.spice` holds the input bridges (threshold vdd/2, 10 ps), the `d_cosim` instance (10 ps output delay) and the output bridges (0 to vdd, 100 ps edges).
 
 The compiled model is built with:
 
@@ -34,11 +38,11 @@ We found three things that every deck using the cell must respect:
 
 - signoff replaces `$ROOT` in a deck but not in a cell file, so the cell opens `clockgen.vvp` from the run folder. The deck links it there before the transient, as `benches/drivers_phases.sp` does in its control section.
 - With the file missing, `d_cosim` prints only a warning and ngspice then hangs. The same lines in the deck test the link and end the run with exit code 1.
-- `d_cosim` keeps its outputs low until Icarus first runs, which is after the operating point. The wrapper sends `hold` out inverted and a `d_inverter` in the cell restores it, so the operating point is solved with `hold` high. The other outputs are low in reset anyway.
+- `d_cosim` keeps its outputs low until Icarus first runs, which is after the operating point. The wrapper sends `hold` and `dump` out inverted and a `d_inverter` in the cell restores each, so the operating point is solved with `hold` high and the servo's sampling capacitors joined to its integrator input. With `dump` low there, those capacitors float between open switches and the operating point does not converge. The other outputs are low in reset anyway.
 
 ## Drivers
 
-Each of the five clocked pairs (four LO phases and the chopper) is gated by two `sg13g2_nor2_2` output stages. The true output is the NOR of the inverted input and a delayed inverted copy, and the complement is the NOR of the input and a delayed copy. Either output falls with the input and rises only once the delayed copy has followed, so both are low for about the delay around every edge.
+The three servo sampler outputs each get a complement from an `sg13g2_inv_1` and a true output from a second one, like `hold`, because their windows are 45 degrees apart. Each of the five clocked pairs (four LO phases and the chopper) is gated by two `sg13g2_nor2_2` output stages. The true output is the NOR of the inverted input and a delayed inverted copy, and the complement is the NOR of the input and a delayed copy. Either output falls with the input and rises only once the delayed copy has followed, so both are low for about the delay around every edge.
 
 Each delayed copy is one RC (`rppd` of about 18 kΩ into a `cap_cmim` of about 100 fF) squared by an `sg13g2_inv_1`. The rising-side RC hangs straight on the input pin and the falling-side RC on the input inverter. We chose `rppd` for its small temperature coefficient. With `rhigh` and a 15 fF capacitor the gap spread from 1.15 ns (fast_hot) to 3.5 ns (slow_cold) in scratch runs of one pair (schematic), against 1.31 to 2.62 ns with `rppd`. The x2 NOR keeps the rising edge through its series PMOS under 0.5 ns into 12 gates of 1 µm by 0.13 µm plus 30 fF. `hold` and RANGE need no gap, so each complement comes from an `sg13g2_inv_1` and the true output from a second one.
 
@@ -48,13 +52,13 @@ Each delayed copy is one RC (`rppd` of about 18 kΩ into a `cap_cmim` of about 1
 | output stages | `sg13g2_nor2_2` | 8 |
 | two delays | `rppd` w=0.5 µm l=34 µm, `cap_cmim` 8.2 µm by 8.2 µm | |
 
-The block holds 78 MOS devices, 10 resistors and 10 MIM capacitors.
+The block holds 90 MOS devices, 10 resistors and 10 MIM capacitors.
 
 Kit cells used: `sg13g2_inv_1`, `sg13g2_nor2_2`.
 
 ## Results
 
-All drivers figures are from the schematic (clockgen cell plus drivers, with the switch loads of `benches/drivers_phases.sp`). They come from scratch runs of that deck with the kit corner libraries (tt at 1.2 V and 27 °C, slow_cold as `mos_ss`, `res_wcs`, `cap_wcs` at 1.08 V and -40 °C, fast_hot as `mos_ff`, `res_bcs`, `cap_bcs` at 1.32 V and 85 °C), because `signoff/atalockin.toml` does not declare the bench. Gaps are taken at vdd/2 over eight rising and eight falling edges of every LO pair and three chopper edges. CPU time is the user time of one ngspice thread for the 18.5 µs run. The tt run ran alone and the two corners ran side by side, which can add some CPU time.
+The drivers figures below were taken before the three sampler outputs were added and have not been repeated since. All drivers figures are from the schematic (clockgen cell plus drivers, with the switch loads of `benches/drivers_phases.sp`). They come from scratch runs of that deck with the kit corner libraries (tt at 1.2 V and 27 °C, slow_cold as `mos_ss`, `res_wcs`, `cap_wcs` at 1.08 V and -40 °C, fast_hot as `mos_ff`, `res_bcs`, `cap_bcs` at 1.32 V and 85 °C), because `signoff/atalockin.toml` does not declare the bench. Gaps are taken at vdd/2 over eight rising and eight falling edges of every LO pair and three chopper edges. CPU time is the user time of one ngspice thread for the 18.5 µs run. The tt run ran alone and the two corners ran side by side, which can add some CPU time.
 
 | Figure | tt | slow_cold | fast_hot | Required |
 |---|---|---|---|---|
@@ -81,7 +85,7 @@ The Icarus benches run without corners:
 | `clockgen_bench` | `sh benches/clockgen/run.sh clockgen_tb failures` | `failures = 0` |
 | `clockgen_reset` | `sh benches/clockgen/run.sh clockgen_reset_tb unknown_outputs` | `unknown_outputs = 0` |
 
-The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all six outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
+The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. For the servo sampler it checks each edge of `track1`, `track2` and `dump` against `lo0`, that none rises outside `hold`, that no dump overlaps a track window, and that `hold` after reset holds 16 windows of each track and 13 dumps. Four mutated copies of the sampler logic (dump from `lo0` instead of `lo45`, dumps up to count 61, `track2` without its enable, `track1` from `lo90`) gave 162, 3, 282 and 207 failures. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all nine outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
 
 Both scripts write only under `build/clockgen/` and exit with 1 when compilation fails, the simulation fails or the closing figure line is missing. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles (10000 for the self-checking bench, which needs about 2000, and twice the 3000 test cycles for the reset test), so a hung wait ends the run without a time limit.
 
