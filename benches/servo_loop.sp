@@ -38,7 +38,7 @@ xsv servo vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 * per f0 period. Here that is the resistor 1 / (2 Cs f0) at 1 MHz (1 Mohm in
 * range A, 125 kohm in range B) between VOUT and vg, switched in for the
 * hold cases. It leaves out the sampling delay of about 0.6 f0 period, which
-* costs about 11 deg at a crossover of f0/20.
+* costs about 7 deg at the crossover of about f0/30.
 rsampler vout xsv.vg 1e18
 vinj iin servo dc 0 ac 0
 iinj 0 servo dc 0 ac 0

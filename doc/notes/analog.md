@@ -64,7 +64,13 @@ The operating points of the same runs give VOUT's DC. In range A it is within 1.
 
 The hold loop has not taken the 20 nA into its integral when `hold` ends, so about 16 nA leave with its proportional term. In normal operation the pair delivers at most 6 nA at IIN in range A and the integral gain moves the sink by about 0.1 nA/us at 0.2 V of error, so VOUT drifts for about 100 us. The case that the plan names (20 nA through `hold` and its release, VOUT near VOCM) therefore fails.
 
-`startup` (150 us, ramp of 10 us, release 2 us after it) gives no `ready_us` at tt: VOUT stays at the upper rail until about 40 us, while the servo's 150 nA lifts IIN from 0 V, then swings through VOCM and stays at the lower rail (0.04 V mean from 88 us to the end). The runs at slow_cold and fast_hot are listed in the table of runs below.
+`startup` (150 us, ramp of 10 us, release 2 us after it) does not start the IP at any corner. VOUT stays at the upper rail while the servo's 150 nA lifts IIN from 0 V, then swings through VOCM and stays at the lower rail to the end of the run. At fast_hot the bench prints `ready_us = 113`, but only because the 6.7 mV that is left at f0 on the railed output no longer changes, so that figure is not a start-up.
+
+| Corner | VOUT leaves the upper rail | VOUT's DC over the last 8 us | f0 amplitude there | Bench figure |
+|---|---|---|---|---|
+| tt | about 40 us | 0.044 V | 8.0 mV | not settled (4.84 %) |
+| slow_cold | about 60 us | 0.032 V | 14.9 mV | not settled (39.8 %) |
+| fast_hot | about 30 us | 0.069 V | 6.7 mV | 113 us, false |
 
 ### Open points
 
