@@ -20,11 +20,11 @@ if $linked eq 0
   quit 1
 end
 
-save v(vout)
+save v(vout) v(xip.vocm)
 tran 5n 150u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vout)
+wrdata startup.dat v(vout) v(xip.vocm)
 rusage totcputime
 .endc
 .end

@@ -121,10 +121,20 @@ def bench_zero_input(folder, options):
 
 
 def bench_startup(folder, options):
-    signals = lockin.read_waveforms(folder / "startup.dat", ["v(vout)"])
+    signals = lockin.read_waveforms(folder / "startup.dat", ["v(vout)", "v(xip.vocm)"])
+    time = signals["time"]
     # Without a settled final value every run would read as ready at its end.
-    lockin.settle_check(signals["time"], signals["v(vout)"], options.f0, options.chop_period,
-                        options.ramp_start, 1e-3)
+    lockin.settle_check(time, signals["v(vout)"], options.f0, options.chop_period, options.ramp_start, 1e-3)
+
+    # A railed output also stops changing, so the final state must be the working one.
+    start, stop = lockin.last_periods(time, options.chop_period, options.ramp_start, 1)
+    amplitude = abs(lockin.detrended_phasor(time, signals["v(vout)"], options.f0, start, stop))
+    level = lockin.mean(time, signals["v(vout)"] - signals["v(xip.vocm)"], start, stop)
+    note(f"final |Vout| {amplitude * 1e3:.4g} mV, vout - vocm {level * 1e3:.3f} mV")
+    if abs(amplitude / options.amplitude - 1) > 0.25 or abs(level) > 0.05:
+        raise MeasureError(
+            f"not working at the end: |Vout| {amplitude * 1e3:.4g} mV against {options.amplitude * 1e3:g} mV "
+            f"and vout - vocm {level * 1e3:.1f} mV")
     ready = lockin.settle_time(signals["time"], signals["v(vout)"], options.f0, options.chop_period,
                                options.ramp_start, 1e-2, magnitude=True)
     figure("ready_us", ready * 1e6)
@@ -243,6 +253,7 @@ def main(arguments=None):
     parser.add_argument("--tone", type=float, default=1.025e6)
     parser.add_argument("--window", type=float, default=80e-6)
     parser.add_argument("--ramp-start", type=float, default=0.0)
+    parser.add_argument("--amplitude", type=float, default=0.2, help="output amplitude that startup must reach")
     parser.add_argument("--bank", default="cfm", choices=["cfm", "cfmb"],
                         help="standalone Cf instance of the range: cfm (1 pF) or cfmb (8 pF)")
     parser.add_argument("--restart", type=float, help="time of the second reset in function and dc_leak")

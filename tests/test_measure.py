@@ -376,16 +376,29 @@ def test_settle_check_passes_a_settled_tone_on_a_drifting_level():
 def test_post_startup_ready_time(tmp_path, capsys):
     # Envelope time constant 3 us from 2 us: within 1 % after 2 + 3 ln(100) = 15.8 us
     time = grid(64e-6, points_per_period=60)
-    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": approach(time, 3e-6)})
+    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": approach(time, 3e-6),
+                                            "v(xip.vocm)": np.full_like(time, 0.6)})
     code, figures, _ = run_post(["startup", "--dir", str(tmp_path)], capsys)
     assert code == 0
     assert 15.8 < figures["ready_us"] < 15.8 + 8 + 1
 
 
+@pytest.mark.parametrize("level, amplitude", [(0.04, 6.7e-3), (0.6, 0.1), (0.52, 0.2)])
+def test_post_startup_railed_output_fails(tmp_path, capsys, level, amplitude):
+    # Settled but not working: at a rail, at half gain, or 80 mV off VOCM
+    time = grid(64e-6, points_per_period=60)
+    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": level + tone(time, amplitude),
+                                            "v(xip.vocm)": np.full_like(time, 0.6)})
+    code, figures, captured = run_post(["startup", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and not figures
+    assert "not working" in captured.err
+
+
 def test_post_startup_still_moving_fails(tmp_path, capsys):
     # A run that ends before the output settles must not read as ready at its end
     time = grid(64e-6, points_per_period=60)
-    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": approach(time, 30e-6)})
+    write_wrdata(tmp_path / "startup.dat", {"time": time, "v(vout)": approach(time, 30e-6),
+                                            "v(xip.vocm)": np.full_like(time, 0.6)})
     code, figures, captured = run_post(["startup", "--dir", str(tmp_path)], capsys)
     assert code != 0 and not figures
     assert "not settled" in captured.err
