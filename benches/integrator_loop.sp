@@ -12,9 +12,9 @@ vchb chb 0 0
 vhold hold 0 0
 vholdb holdb 0 {vdd}
 
-* DEMODULATOR SIDE, the three branches of one side (153 kOhm) and an on switch per input
-xrdp sense rdp 0 rppd w=0.5u l=301u
-xrdn sense rdn 0 rppd w=0.5u l=301u
+* DEMODULATOR SIDE, the three branches of one side (230 kOhm) and an on switch per input
+xrdp sense rdp 0 rppd w=0.5u l=451.5u
+xrdn sense rdn 0 rppd w=0.5u l=451.5u
 xmdp rdp vdd inp 0 sg13_lv_nmos w=1u l=0.13u
 xmdn rdn vdd inn 0 sg13_lv_nmos w=1u l=0.13u
 
@@ -41,16 +41,18 @@ lctl ctldc x1.ctl 1e12
 
 * LOOP BREAK
 * A series source sits across the 55 mOhm lead resistor inside every kit capacitor that the outputs feed
-* (both units of each integrating capacitor, sense and both refresh capacitors), and a current source
+* (every unit of each integrating capacitor, sense and both refresh capacitors), and a current source
 * drives each output.
 * The refresh capacitors are reached through their switch, which only adds a few fF of shunt at that node.
 vzip x1.xcintp1.1 outp dc 0 ac 0
 vzip2 x1.xcintp2.1 outp dc 0 ac 0
+vzip3 x1.xcintp3.1 outp dc 0 ac 0
 vzsp x1.xcsp.1 outp dc 0 ac 0
 vzap x1.xcrap.1 x1.rap1 dc 0 ac 0
 vzbp x1.xcrbp.1 x1.rbp1 dc 0 ac 0
 vzin x1.xcintn1.1 outn dc 0 ac 0
 vzin2 x1.xcintn2.1 outn dc 0 ac 0
+vzin3 x1.xcintn3.1 outn dc 0 ac 0
 vzsn x1.xcsn.1 outn dc 0 ac 0
 vzan x1.xcran.1 x1.ran1 dc 0 ac 0
 vzbn x1.xcrbn.1 x1.rbn1 dc 0 ac 0
@@ -103,16 +105,19 @@ foreach state 1 0
     * voltage injection
     alter vzip acmag = 1
     alter vzip2 acmag = 1
+    alter vzip3 acmag = 1
     alter vzsp acmag = 1
     alter vzap acmag = 1
     alter vzbp acmag = 1
     alter vzin acmag = 1
     alter vzin2 acmag = 1
+    alter vzin3 acmag = 1
     alter vzsn acmag = 1
     alter vzan acmag = 1
     alter vzbn acmag = 1
     alter vzin acphase = $phase_n
     alter vzin2 acphase = $phase_n
+    alter vzin3 acphase = $phase_n
     alter vzsn acphase = $phase_n
     alter vzan acphase = $phase_n
     alter vzbn acphase = $phase_n
@@ -126,11 +131,13 @@ foreach state 1 0
     * current injection
     alter vzip acmag = 0
     alter vzip2 acmag = 0
+    alter vzip3 acmag = 0
     alter vzsp acmag = 0
     alter vzap acmag = 0
     alter vzbp acmag = 0
     alter vzin acmag = 0
     alter vzin2 acmag = 0
+    alter vzin3 acmag = 0
     alter vzsn acmag = 0
     alter vzan acmag = 0
     alter vzbn acmag = 0
@@ -138,11 +145,11 @@ foreach state 1 0
     alter izn acmag = 1
     alter izn acphase = $phase_n
     ac dec 40 10 1g
-    let ixp = -(i(vzip) + i(vzip2) + i(vzsp) + i(vzap) + i(vzbp))
-    let ixn = -(i(vzin) + i(vzin2) + i(vzsn) + i(vzan) + i(vzbn))
+    let ixp = -(i(vzip) + i(vzip2) + i(vzip3) + i(vzsp) + i(vzap) + i(vzbp))
+    let ixn = -(i(vzin) + i(vzin2) + i(vzin3) + i(vzsn) + i(vzan) + i(vzbn))
     let ix = ixp + $polarity * ixn
     let ti = (2 - ix) / ix
-    let branch_int = mean(abs(i(vzip))) * mean(abs(i(vzin))) * mean(abs(i(vzip2))) * mean(abs(i(vzin2)))
+    let branch_int = mean(abs(i(vzip))) * mean(abs(i(vzin))) * mean(abs(i(vzip2))) * mean(abs(i(vzin2))) * mean(abs(i(vzip3))) * mean(abs(i(vzin3)))
     let branch_sense = mean(abs(i(vzsp))) * mean(abs(i(vzsn)))
     let branch_refresh = (mean(abs(i(vzap))) + mean(abs(i(vzbp)))) * (mean(abs(i(vzan))) + mean(abs(i(vzbn))))
     if (branch_int = 0) | (branch_sense = 0) | (branch_refresh = 0)

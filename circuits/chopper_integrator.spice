@@ -69,13 +69,15 @@ xcca zca outn cap_cmim w=25.5u l=25.5u               ; 1 pF Miller
 xccb zcb outp cap_cmim w=25.5u l=25.5u
 
 * INTEGRATING CAPACITORS
-* 8 pF each, two 4 pF units. The sense gain, near 9, is taken out here
+* 14.7 pF each, three 4.9 pF units. The sense gain, near 9, is taken out here
 * rather than in the demodulator resistors, so that their noise referred to
 * IIN falls with it.
-xcintp1 outp inp cap_cmim w=51.6u l=51.6u            ; 4 pF
-xcintp2 outp inp cap_cmim w=51.6u l=51.6u
-xcintn1 outn inn cap_cmim w=51.6u l=51.6u
-xcintn2 outn inn cap_cmim w=51.6u l=51.6u
+xcintp1 outp inp cap_cmim w=57.1u l=57.1u            ; 4.9 pF
+xcintp2 outp inp cap_cmim w=57.1u l=57.1u
+xcintp3 outp inp cap_cmim w=57.1u l=57.1u
+xcintn1 outn inn cap_cmim w=57.1u l=57.1u
+xcintn2 outn inn cap_cmim w=57.1u l=57.1u
+xcintn3 outn inn cap_cmim w=57.1u l=57.1u
 cwip inp vss 5f                                      ; wire estimate
 cwin inn vss 5f                                      ; wire estimate
 cwop outp vss 5f                                     ; wire estimate

@@ -6,17 +6,19 @@
 * RESISTORS
 * rppd like the sense amplifier loads, so the sense gain over these resistors,
 * and with it the lock-in crossover, does not follow the resistor corners.
-* The weight-1 resistors are two segments each to stay within 1 mm.
-xrmp1 inp nmpm vss rppd w=0.5u l=514.5u   ; 523 kohm in two, weight 1
-xrmp2 nmpm nmp vss rppd w=0.5u l=514.5u
-xrmn1 inn nmnm vss rppd w=0.5u l=514.5u
-xrmn2 nmnm nmn vss rppd w=0.5u l=514.5u
-xrcp inp ncp vss rppd w=0.5u l=727.6u     ; 370 kohm, weight sqrt(2) with the heads counted
-xrcn inn ncn vss rppd w=0.5u l=727.6u
-xrpp1 inp nppm vss rppd w=0.5u l=514.5u   ; 523 kohm in two, weight 1
-xrpp2 nppm npp vss rppd w=0.5u l=514.5u
-xrpn1 inn npnm vss rppd w=0.5u l=514.5u
-xrpn2 npnm npn vss rppd w=0.5u l=514.5u
+* Every resistor is two segments to stay within 1 mm.
+xrmp1 inp nmpm vss rppd w=0.5u l=771.8u   ; 785 kohm in two, weight 1
+xrmp2 nmpm nmp vss rppd w=0.5u l=771.8u
+xrmn1 inn nmnm vss rppd w=0.5u l=771.8u
+xrmn2 nmnm nmn vss rppd w=0.5u l=771.8u
+xrcp1 inp ncpm vss rppd w=0.5u l=545.7u   ; 555 kohm in two, weight sqrt(2) with the heads counted
+xrcp2 ncpm ncp vss rppd w=0.5u l=545.7u
+xrcn1 inn ncnm vss rppd w=0.5u l=545.7u
+xrcn2 ncnm ncn vss rppd w=0.5u l=545.7u
+xrpp1 inp nppm vss rppd w=0.5u l=771.8u   ; 785 kohm in two, weight 1
+xrpp2 nppm npp vss rppd w=0.5u l=771.8u
+xrpn1 inn npnm vss rppd w=0.5u l=771.8u
+xrpn2 npnm npn vss rppd w=0.5u l=771.8u
 
 * SWITCH QUADS
 * LO high sends the inp side to outp, LO low crosses the pair. Minimum size
