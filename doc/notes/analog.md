@@ -85,52 +85,61 @@ The input noise misses the 5 nV/rtHz target by a factor of 2.5. At 1 MHz it is m
 
 ## Demodulator
 
-Each demodulator has three resistor pairs from `inp` and `inn` (the sense amplifier outputs), of 523, 370 and 523 kohm (weights 1 : sqrt 2 : 1), at -45, 0 and +45 degrees (I) or 45, 90 and 135 degrees (Q). Each pair is commutated by a quad of minimum-size NMOS switches. With the LO high the `inp` resistor goes to `outp` and the `inn` resistor to `outn`, and with the LO low they are crossed. A common mode on `inp` and `inn` reaches both integrator inputs alike and cancels. The 20 kohm and 2.65 pF filter that sat on IIN was removed, because the sense amplifier's output pole does its work.
+Each demodulator has three resistor pairs from `inp` and `inn` (the sense amplifier outputs), of 785, 555 and 785 kohm (weights 1 : sqrt 2 : 1), at -45, 0 and +45 degrees (I) or 45, 90 and 135 degrees (Q). Each pair is commutated by a quad of minimum-size NMOS switches. With the LO high the `inp` resistor goes to `outp` and the `inn` resistor to `outn`, and with the LO low they are crossed. A common mode on `inp` and `inn` reaches both integrator inputs alike and cancels. The 20 kohm and 2.65 pF filter that sat on IIN was removed, because the sense amplifier's output pole does its work.
 
 - The resistors are rppd, like the sense amplifier loads, so that A/R does not follow the resistor corners. rhigh moved from -35 % (bcs, 85 C) to +45 % (wcs, -40 C) in a scratch run, against +-9 % for rppd.
-- The weight-1 resistors are made of two segments of 514.5 um, to stay within the 1 mm that the PCell draws. The ratio was set with the heads counted, 1.4145 in a scratch operating point at tt.
-- Each branch node keeps its 200 fF capacitor. In the break-before-make gap the two nodes of a pair both float, and the charge that their opening switches leave behind is handed to the opposite integrator inputs. The two charges are alike, so they arrive as common mode and the first-order error of the single-ended design cancels. What is left still matters: without the capacitors `error_a_res` gave 0.350 % against 0.260 % with them (scratch `nocap`, tt, 563 kohm resistors), so they stay.
+- Every resistor is two segments (771.8 um or 545.7 um), to stay within the 1 mm that the PCell draws. The ratio was set with the heads counted, 1.4145 in a scratch operating point at tt.
+- Each branch node keeps its 200 fF capacitor. In the break-before-make gap the two nodes of a pair both float, and the charge that their opening switches leave behind is handed to the opposite integrator inputs. The two charges are alike, so they arrive as common mode and the first-order error of the single-ended design cancels. What is left still matters: without the capacitors `error_a_res` gave 0.350 % against 0.260 % with them (scratch `nocap`, tt, 563 kohm resistors, the first amplifier), so they stay.
 
 ## Lock-in loop
 
-The crossover is A 2.29 gm_r / (gm1 R C_int), where A is the sense gain at f0, R the weight-1 resistor and 2.29 = (4 sqrt2 / pi)(4 / pi) the conversion of the three-branch mixer and the square-wave remodulator. The integrating capacitors are 8 pF (see the integrator notes), so the gain of about 10 is taken out by C_int rather than by R, and the resistor noise referred to IIN falls with the gain.
+The crossover is A 2.29 gm_r / (gm1 R C_int), where A is the sense gain at f0, R the weight-1 resistor and 2.29 = (4 sqrt2 / pi)(4 / pi) the conversion of the three-branch mixer and the square-wave remodulator. The integrating capacitors are 14.7 pF (see the integrator notes), so the gain of about 9 is taken out by C_int rather than by R, and the resistor noise referred to IIN falls with the gain.
 
-We measure the crossover from the settling of the `error_a_res` waveform after the release of `hold`. The phasor of VOUT over one chopper period, stepped by one f0 period, approaches its final value along a spiral. Its decay rate is the real part and its rotation rate the imaginary part of the closed-loop pole, so their magnitude is the crossover and their angle the rotation of the loop at f0. A scratch script fits both to the deviations between 0.02 % and 5 % with the detrended phasor of the measurement code. There is no `lockin_loop` bench yet.
+The `lockin_loop` row reads the crossover and the rotation from the acquisition after `hold` in both ranges of `function` (see the measurement notes). The figures below come from `signoff sim signoff/atalockin.toml function supply_tone error_b_cap --corner tt,slow_cold,fast_hot` on the schematic.
 
-| Run | Crossover (kHz) | Rotation (deg) | Decay rate (kHz) | 0.02 % after the release of `hold` (us) | Window check (us) | Loop error |
-|---|---|---|---|---|---|---|
-| `error_a_res`, tt | 52.6 | 26.3 | 47.2 | 22.2 from 14.3 % | 27 | 0.247 % |
-| `error_b_res`, tt | 52.0 | 22.1 | 48.2 | 20.9 from 11.1 % | 27 | 0.039 % |
-| `error_a_res`, slow_cold | 45.9 | 30.1 | 39.7 | 25.2 from 10.9 % | 30 | 0.163 % |
-| `error_a_res`, fast_hot | 53.6 | 22.7 | 49.5 | 21.7 from 17.0 % | 27 | 0.329 % |
+| Corner | Crossover A / B (kHz) | Rotation A / B (deg) | Margin (deg) | Settling to 0.1 % from reset (us) | Loop error A / B |
+|---|---|---|---|---|---|
+| tt | 50.0 / 52.3 | 31.5 / 27.3 | 58.5 | 40 | 0.102 / 0.072 % |
+| slow_cold | 47.6 / 48.5 | 34.3 / 31.5 | 55.7 | 40 | 0.090 / 0.162 % |
+| fast_hot | 49.6 / 52.8 | 28.4 / 23.5 | 61.6 | 40 | 0.092 / 0.071 % |
 
-The time to 0.02 % follows from the decay rate and the deviation that the bare amplifier leaves at the release of `hold`. The window check is the end of the last chopper-period window that is still more than 0.02 % from the final phasor, which includes up to one chopper period of averaging. Each run passed the settle check of the post-processing.
+The sense gain, the rppd and the MIM capacitance move together over the corners, so A/(R C_int) moves by only -1 % to +2 %. The spread that is left comes from gm_r/gm1 and the rotation.
 
-`error_a_cap` and `error_b_cap` give 0.235 % and 0.019 % at tt. The `function` bench at tt gives 0.238 % in range A and 0.016 % in range B, a settling time of 38 us to 0.1 % from the release of reset, and 1.055 mW of supply power, of which the sense amplifier draws 0.14 mW.
-
-The sense gain, the rppd and the MIM capacitance move together over the corners. At slow_cold A/(R C_int) is 2 % above tt and at fast_hot 1 % below, from the gains in the table above and scratch runs of the resistors (rppd 16.2 kohm at wcs, -40 C and 13.6 kohm at bcs, 85 C, against 14.9 kohm) with the kit's MIM corners (+-10 %). The lower crossover at slow_cold therefore comes from the rest of the loop, gm_r/gm1 and the larger rotation.
-
-With gm_r = 180 uS and gm1 = 3 mS the expression above gives 47 kHz at tt, against 52.6 kHz measured.
-
-In the lock-in band IIN carries the noise of the sensing path. At 1 MHz in range B (19 pF on IIN) the estimate at tt, with A = 8.8, w_c = 2 pi 52.6 kHz and C_int = 8 pF, is:
+In the lock-in band IIN carries the noise of the sensing path. Referred to IIN, the demodulator resistors give sqrt(4kTR)/A, which does not depend on C_int once R is chosen, and the current is that voltage times 2 pi f0 times the 19 pF on IIN in range B. At tt with A = 8.8 this estimate is:
 
 | Source | Referred to IIN (pA/rtHz) |
 |---|---|
-| Demodulator resistors, e^2 = 2.414 pi kT g_r / (A w_c C_int), g_r = (4/pi) gm_r/gm1 | 1.22 |
+| Demodulator resistors (785 kohm) | 1.49 |
 | Sense amplifier, 12.5 nV/rtHz | 1.50 |
 | VREF03 at the 3 nV/rtHz of its budget | 0.36 |
-| Sum of squares | 1.97 |
+| Sum of squares | 2.15 |
 
-The static `.noise` row (`noise`, 1.34 pA/rtHz at tt) cannot see these terms.
+This exceeds the 2 pA/rtHz that the plan holds the in-band estimate to. The resistors were raised from 523 kohm to keep the crossover in its window (see Design failures), and their term rose by sqrt(1.5). Keeping 523 kohm with 22 pF integrating capacitors would bring the sum back to 1.97 pA/rtHz at the cost of 30 pF more MIM per integrator. The static `.noise` row cannot see these terms.
+
+### Noise by device group
+
+`input_noise` (`noise`, range B, 10 pF, switches static) gives 1.37 pA/rtHz at tt, 1.21 at slow_cold and 1.49 at fast_hot. The split below comes from the same deck with `noise ... dec 1 1meg 1meg 1` and ngspice's per-device output, grouped by a scratch script (tt, not repeated in CI). The shares add in power.
+
+| Group | pA/rtHz | Share |
+|---|---|---|
+| amplifier input pair | 0.908 | 43.9 % |
+| amplifier folding sinks | 0.664 | 23.5 % |
+| amplifier cascodes and mirror | 0.461 | 11.3 % |
+| remodulators | 0.434 | 10.0 % |
+| DC servo | 0.343 | 6.2 % |
+| bias, other outputs | 0.245 | 3.2 % |
+| VREF03 path | 0.179 | 1.7 % |
+| amplifier bias, feedback bank, tail, sense amplifier | 0.067 | 0.3 % |
+
+The demodulators and integrators give nothing here, because the static switches leave the resistors facing virtual grounds that the integrators hold at DC.
 
 ### Supply tone
 
-`supply_tone` gives 31.96 dB at tt, 29.27 dB at slow_cold and 29.46 dB at fast_hot against the specification's 36 dB, from -16.8 dB at tt with the resistor taps on IIN. What is left comes from the amplifier's and VREF03's own supply paths, and the amplifier's dominates.
+`supply_tone` gives 42.8 dB at tt and 40.7 dB at slow_cold with the crossover above (same run). Before the crossover was lowered, when it sat near 138 kHz, the three corners gave 43.5, 41.2 and 44.4 dB (`signoff sim ... supply_tone --corner tt,slow_cold,fast_hot`), so the lower crossover costs less than 1 dB. The first design gave -16.8 dB at tt with the resistor taps on IIN.
 
-- With VREF03 replaced by an ideal source inside the IP, the output tone grew from 272 uV to 478 uV (scratch `st_ideal`, tt, 563 kohm resistors), so VREF03's tone partly cancels the amplifier's at tt.
-- An AC run in reset (`hold` high, switches static, scratch `hold_ac`, tt, earlier sizes of the sensing path) shows IIN - VREF03 moving by 4.2 mV/V, -47.5 dB against the -70 dB budgeted for the amplifier, and VREF03 by 2.3 mV/V, -53 dB against -74 dB.
+- The amplifier's own input-referred paths together are -71.1, -70.8 and -70.6 dB at the three corners (see Supply paths), and VREF03 as the input pair sees it is -77.2, -74.7 and -76.9 dB.
 - The sense amplifier's own tone, -85 dB referred to its input at tt, adds about 7 uV at the output.
-- A lower crossover divides the amplifier's input-referred tone less. The same bench gave 34.6 dB at a crossover near 68 kHz, 32.5 dB at 55 kHz and 31.3 dB at 49 kHz (tt, earlier resistor values).
+- With the first amplifier and the sensing path alone rebuilt, the tone was 31.96 dB at tt. The amplifier's paths then dominated, with IIN - VREF03 moving by -47.5 dB in an AC run in reset (scratch `hold_ac`).
 
 ## Remodulator
 
@@ -250,6 +259,8 @@ The block draws about 33 uA besides its outputs and the host's 10 uA (scratch `c
 - **Hold loop too slow for a DUT current step.** With 0.12 pF samplers and Rz = 2.5 Mohm the hold loop crossed near f0/20, but its zero sat near 2 kHz, so the integral part needed about 80 us to take over a step of DUT current. In `dc_leak` at tt the first run, without DC current, kept VOUT's DC within 2.5 mV of VOCM through the release. In the second run 20 nA arrived with the second reset, VOUT's DC fell by 80 mV during `hold`, fell again to 0.336 V after the release, when the proportional term of the hold loop left, and was still at 0.352 V at the end of the run. Fix: 0.5 pF samplers (4 pF in range B) and Rz = 625 kohm, the same proportional gain with four times the integral gain, which puts the zero near 8 kHz at 1 MHz.
 - **Summing node after a supply ramp.** IIN starts from 0 V after the ramp and only the servo's fixed source can lift it, with the sink off. In this design IIN also carries the integrator inputs through the demodulator resistors, and it rose at about 4.7 mV/us, so VOUT stays at the rail for about 40 us after the ramp (scratch `st`, tt). The bench `startup` runs 150 us for that reason.
 - **Simulation rate.** The first whole-loop transient ran at about 10 CPU-s per simulated us, against a plan of about 1. See the section below.
+
+- **Lock-in crossover at 138 kHz after the blocks were joined.** The sensing path was sized against the first remodulator (180 uS) and crossed near 52 kHz. With the degenerated remodulator, whose transconductance is 0.22 of gm1 so that it delivers 30 uA within +-70 mV, the first whole run of the joined blocks crossed at 120 to 139 kHz with 21 to 26 deg of rotation (`function` at tt, `lockin_loop` diagnostics). Fix: the demodulator resistors rose by 1.5 and the integrating capacitors by 1.84, from 8 pF to 14.7 pF. The crossover is now 47.6 to 52.8 kHz at the three corners.
 
 ## Simulation rate
 

@@ -1,6 +1,6 @@
 # Chopper integrator
 
-The block is a fully differential active-RC integrator built around a two-stage Miller OTA. The input resistors belong to the demodulator. The block contains the two integrating capacitors (outp to inp, outn to inn, 8 pF each in two 4 pF units), the OTA, two choppers, a switched-capacitor CMFB and the hold switches. Current flowing into inp drives outp down.
+The block is a fully differential active-RC integrator built around a two-stage Miller OTA. The input resistors belong to the demodulator. The block contains the two integrating capacitors (outp to inp, outn to inn, 14.7 pF each in three 4.9 pF units), the OTA, two choppers, a switched-capacitor CMFB and the hold switches. Current flowing into inp drives outp down.
 
 - First stage: PMOS input pair (wells tied to the tail) folded into NMOS sinks, with NMOS and PMOS cascodes. The output nodes a1/a2 sit one PMOS gate voltage below vdd.
 - Second stage: PMOS common-source drivers with NMOS sinks. The outputs sit at 0.3 V, so the driver sees most of the supply. Miller compensation (1 pF with a 6 kOhm rppd nulling resistor) is placed across each driver, after the output chopper.
@@ -24,7 +24,7 @@ We first characterised single devices at the three corners in scratch operating-
 - Input pair: 5 uA per side, W/L = 16/1 in weak to moderate inversion, gm1 of about 80 uS (gm/Id near 16).
 - First-stage gain: the NMOS cascode multiplies the sink resistance (about 200 kOhm at 10 uA) by its own gain of about 25, so Rout1 is near 5 MOhm and A1 is about 400. The PMOS cascode side is far higher.
 - Second stage: 15 uA per side. gm2 is about 180 uS and the output resistance about 100 kOhm, so A2 is about 18. The total is near 77 dB by hand, and the runs gave 81 to 84 dB (below).
-- Compensation: GBW = gm1 / (2 pi Cc) with Cc = 1 pF gives about 13 MHz. The feedback factor at high frequency is Cint / (Cint + Cin), about 0.9 with 2 pF and 0.98 with 8 pF, so the loop should cross near 11 MHz. The output load is about 0.45 pF (integrating capacitor in series with the input capacitance, sense and refresh capacitors, the remodulator gates and wire). This puts the second pole near 60 MHz. Rz = 1.3 / gm2, about 6 kOhm, pushes the zero into the left half-plane.
+- Compensation: GBW = gm1 / (2 pi Cc) with Cc = 1 pF gives about 13 MHz. The feedback factor at high frequency is Cint / (Cint + Cin), about 0.9 with 2 pF and 0.99 with 14.7 pF, so the loop should cross near 11 MHz. The output load is about 0.45 pF (integrating capacitor in series with the input capacitance, sense and refresh capacitors, the remodulator gates and wire). This puts the second pole near 60 MHz. Rz = 1.3 / gm2, about 6 kOhm, pushes the zero into the left half-plane.
 - Headroom at 1.08 V: the pair source sits at about 0.8 V with a 0.3 V input, which leaves 0.28 V for the tail. The folding sinks sit at the NMOS diode voltage (0.34 to 0.45 V), so the pair keeps about 0.3 V across it at every corner.
 - Currents from vdd: 15 uA of bias branches, 10 uA tail, 10 uA CM tail, 5 uA of PMOS loads and 30 uA in the second stage, which is 70 uA. The 10 uA into `ib` comes from the bias block.
 
@@ -78,7 +78,7 @@ The integrating capacitors are now 8 pF, each made of two 4 pF units. The sense 
 | Common-mode loop crossing (MHz) | 2.21 | 2.21 | 2.21 | integrator_loop |
 | Common-mode phase margin (deg) | 89.2 | 88.8 | 88.2 | integrator_loop |
 
-The block-deck figures were not repeated with 8 pF.
+The capacitors then went to 14.7 pF, three 4.9 pF units, and the demodulator resistors rose by 1.5, to bring the lock-in crossover back into its window after the remodulator was degenerated (see the analog notes). The loop bench now feeds each input through 230 kohm. `integrator_loop` gives 82.1 deg at tt, 79.6 deg at slow_cold and 77.2 deg at fast_hot (`signoff sim signoff/atalockin.toml integrator_loop --corner tt,slow_cold,fast_hot`). The block-deck figures were not repeated with 8 pF or 14.7 pF.
 
 Both chopper states give the same margins, as expected from the symmetry. The CM spikes last about 10 ns and come from switch charge at the edges. In the same tt run the differential output steps by about 3 mV for a similar time. The integration slope with 5 nA per side was 1% below I/C at tt. At the slow and fast corners it moved by -10% and +12%, which follows the MIM capacitor corners.
 
