@@ -18,28 +18,30 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn yet), from the whole `signoff run signoff/atalockin.toml` of CI on this design at the typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. The zero-input figures come from `signoff sim signoff/atalockin.toml zero_input --corner tt --samples 8` after that bench was lengthened to 74 us. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. The sign-off ends SIGNOFF OPEN: every row that is not met is listed with its figure and reason in `signoff/pending`.
+Every figure below comes from the schematic, since no layout has been drawn yet. They were made by `signoff sim signoff/atalockin.toml BENCH --corner tt,slow_cold,fast_hot` on the design as committed, one bench at a time, and the zero-input figures by the same command with `--samples 8`. The sign-off ends SIGNOFF OPEN, and every row that is not met is listed with its figure and reason in `signoff/pending`.
 
-| Row | Bench | Figure at tt | Limit | Other corners |
-|---|---|---|---|---|
-| function_typical | `function` (RC DUT, range A then B, each from reset) | 0.270 % (A), 0.039 % (B) | at most 1 % | fast_hot 0.659 %, slow_cold not settled |
-| loop_error_a_res | `error_a_res` | 0.226 % | at most 1 % | not settled at slow_cold and fast_hot |
-| loop_error_a_cap | `error_a_cap` | 0.251 % | at most 1 % | not settled at slow_cold and fast_hot |
-| loop_error_b_res | `error_b_res` | 0.035 % | at most 1 % | fast_hot 0.135 %, slow_cold not settled |
-| loop_error_b_cap | `error_b_cap` | 0.097 % | at most 1 % | fast_hot 0.049 %, slow_cold not settled |
-| lockin_settling | `function` | 40 us | at most 100 us | fast_hot 48 us, slow_cold not settled |
-| supply_power | `function` | 0.919 mW | at most 1.4 mW | |
-| supply_tone | `supply_tone` | -16.8 dB | at least 36 dB | missed at every corner |
-| zero_input_output | `zero_input`, 8 mismatch samples | 0.11 to 0.47 mV | at most 1 mV | |
-| input_noise | `noise` (.noise estimate, switches static) | 2.36 pA/rtHz | at most 2 pA/rtHz | |
-| charge_amp_stability | `charge_amp_loop` | 67.6 deg | at least 45 deg | 67.6 to 73.0 deg |
-| integrator_stability | `integrator_loop` | 87.9 deg | at least 45 deg | 85.6 deg worst |
-| servo_stability | `servo_loop` | 69.8 deg | at least 45 deg | saturated cases at slow_cold and fast_hot |
-| startup | `startup` | not settled in 64 us | at most 200 us | not settled |
-| clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | 0 | no corners |
-| clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | 0 | no corners |
+| Row | Bench | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.102 % | 0.162 % | 0.092 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | 0.114 % | 0.107 % | 0.101 % | at most 1 % |
+| loop_error_a_cap | `error_a_cap` | 0.100 % | 0.090 % | 0.089 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | 0.046 % | 0.133 % | 0.065 % | at most 1 % |
+| loop_error_b_cap | `error_b_cap` | 0.107 % | 0.195 % | 0.106 % | at most 1 % |
+| lockin_settling | `function` | 40 us | 40 us | 40 us | at most 100 us |
+| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 58.5 deg | 55.7 deg | 61.6 deg | at least 45 deg |
+| supply_power | `function` | 1.062 mW | | | at most 1.4 mW |
+| supply_tone | `supply_tone` | 42.8 dB | 40.7 dB | 44.3 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.008 to 0.092 mV | | | at most 1 mV |
+| input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz | 1.21 pA/rtHz | 1.49 pA/rtHz | at most 2 pA/rtHz |
+| charge_amp_stability | `charge_amp_loop` | 50.7 deg | 51.9 deg | 50.8 deg | at least 45 deg |
+| integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
+| servo_stability | `servo_loop` | 61.1 deg | 57.8 deg | 60.3 deg | at least 45 deg |
+| startup | `startup` | see `signoff/pending` | | | at most 200 us |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 3.7 mV | 28.2 mV | 17.5 mV | at most 20 mV |
+| clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
+| clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
 
-The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. A whole-loop transient runs at about 5.5 CPU-s per simulated microsecond at tt, and the whole sign-off took 44 minutes on 8 cores before the zero-input runs were lengthened.
+The loop-error rows give the worse of both ranges where a bench runs two. The `range_change` figures were made with the lock-in crossover near 138 kHz, before the demodulator resistors and integrating capacitors were scaled. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet.
 
 ## Pins
 
@@ -62,8 +64,8 @@ The model rows and the rows of the clock generator's OpenROAD flow have no bench
 | feedback bank | `circuits/cf_bank.spice` | 2 + 14 units of 0.5 pF MIM, range-B T-switch with its shunt on VPARK |
 | sense amplifier | `circuits/sense_amp.spice` | PMOS pair between IIN and VREF03, gain near 9 at 1 MHz, 3 MHz output pole, differential output at 0.3 V into both demodulators |
 | demodulator (x2) | `circuits/demodulator.spice` | fully differential harmonic-reject switch mixer, resistor pairs at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
-| chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator with 8 pF integrating capacitors, chopped OTA, SC CMFB, hold switches |
-| remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a PMOS pair on the folding nodes |
+| chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator with 14.7 pF integrating capacitors, chopped OTA, SC CMFB, hold switches |
+| remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a degenerated PMOS pair on the folding nodes, 30 uA peak within +-70 mV |
 | DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 0 and 180 degrees of the LO while `hold` is high, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
 | bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
@@ -85,5 +87,8 @@ The project needs these tools, which are on the development machines:
 | `make sim` | runs the `function` bench at tt |
 | `make bench BENCH=noise CORNER=slow_cold` | runs one bench at one corner |
 | `make test` | the unit tests of the measurement code, then `signoff run signoff/atalockin.toml` whole |
+| `make mismatch` | `zero_input` with 30 mismatch samples at tt |
+| `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
+| `make lockin_sweep` | the lock-in loop at 200 kHz and 2 MHz in both ranges at every corner (`benches/sweeps.toml`) |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.

@@ -135,7 +135,7 @@ The demodulators and integrators give nothing here, because the static switches 
 
 ### Supply tone
 
-`supply_tone` gives 42.8 dB at tt and 40.7 dB at slow_cold with the crossover above (same run). Before the crossover was lowered, when it sat near 138 kHz, the three corners gave 43.5, 41.2 and 44.4 dB (`signoff sim ... supply_tone --corner tt,slow_cold,fast_hot`), so the lower crossover costs less than 1 dB. The first design gave -16.8 dB at tt with the resistor taps on IIN.
+`supply_tone` gives 42.8 dB at tt, 40.7 dB at slow_cold and 44.3 dB at fast_hot with the crossover above (same run). Before the crossover was lowered, when it sat near 138 kHz, the three corners gave 43.5, 41.2 and 44.4 dB (`signoff sim ... supply_tone --corner tt,slow_cold,fast_hot`), so the lower crossover costs less than 1 dB. The first design gave -16.8 dB at tt with the resistor taps on IIN.
 
 - The amplifier's own input-referred paths together are -71.1, -70.8 and -70.6 dB at the three corners (see Supply paths), and VREF03 as the input pair sees it is -77.2, -74.7 and -76.9 dB.
 - The sense amplifier's own tone, -85 dB referred to its input at tt, adds about 7 uV at the output.
