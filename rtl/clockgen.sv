@@ -11,9 +11,9 @@ module clockgen (
     output logic lo135,
     output logic chop,   // f0 / 8
     output logic hold,
-    output logic track1, // servo sampler, 135 to 180 deg during hold
-    output logic track2, // servo sampler, 315 to 360 deg during hold
-    output logic dump    // servo sampler, 45 to 90 deg during hold
+    output logic track1, // servo sampler, 135 to 180 deg
+    output logic track2, // servo sampler, 315 to 360 deg
+    output logic dump    // servo sampler, 45 to 90 deg
 );
 
     localparam int HOLD_CYCLES = 64;  // 16 f0 periods
@@ -90,10 +90,11 @@ module clockgen (
     // Each window is the product of a retimed phase and a rising-edge phase,
     // so its two ends fall on different clk4 edges. The enables change on
     // rising edges only, where every window is closed or closing. Dumps start
-    // after two whole sample pairs and stop six edges before the release, so
-    // the servo's last charge packet has decayed when hold falls.
-    assign track_enable = hold && hold_count != 7'd0;
-    assign dump_enable  = hold && hold_count >= 7'd8 && hold_count <= 7'(HOLD_CYCLES - 7);
+    // after two whole sample pairs and then run on through the release of
+    // hold, because the servo keeps its sink current across the release only
+    // if its loop does not change there.
+    assign track_enable = hold_count != 7'd0;
+    assign dump_enable  = hold_count >= 7'd8;
 
     assign track1 = track_enable && lo135 && lo0;
     assign track2 = track_enable && !lo135 && !lo0;

@@ -87,8 +87,9 @@ module clockgen_tb;
     end
 
     // SERVO SAMPLER
-    // Every window must sit at its place in the LO period and only within
-    // hold. The counts are cleared at each reset and read at the release.
+    // Every window must sit at its place in the LO period and keep running
+    // after hold. The counts are cleared at each reset and read at the
+    // release and again after it.
     int track1_count, track2_count, dump_count;
 
     always @(negedge rst_n) begin
@@ -98,25 +99,22 @@ module clockgen_tb;
     end
 
     always @(posedge track1) if (rst_n) begin
-        check(hold === 1'b1, "track1 rises outside hold");
         check(lo0_seen && near($realtime - lo0_rise, 1.5 * period), "track1 does not rise at 135 deg");
         track1_count++;
     end
-    always @(negedge track1) if (rst_n && hold)
+    always @(negedge track1) if (rst_n)
         check(near($realtime - lo0_rise, 2.0 * period), "track1 does not fall at 180 deg");
 
     always @(posedge track2) if (rst_n) begin
-        check(hold === 1'b1, "track2 rises outside hold");
         check(lo0_seen && near($realtime - lo0_rise, 3.5 * period), "track2 does not rise at 315 deg");
         track2_count++;
     end
-    always @(negedge track2) if (rst_n && hold) begin
+    always @(negedge track2) if (rst_n) begin
         #0.001;
-        check(near($realtime - 0.001 - lo0_rise, 0.0) || !hold, "track2 does not fall at 360 deg");
+        check(near($realtime - 0.001 - lo0_rise, 0.0), "track2 does not fall at 360 deg");
     end
 
     always @(posedge dump) if (rst_n) begin
-        check(hold === 1'b1, "dump rises outside hold");
         check(lo0_seen && near($realtime - lo0_rise, 0.5 * period), "dump does not rise at 45 deg");
         check(!track1 && !track2, "dump overlaps a track window");
         dump_count++;
@@ -170,8 +168,14 @@ module clockgen_tb;
         check(near(lo0_rise, $realtime - 0.001), "hold release is not on a lo0 rising edge");
         check(track1_count == 16 && track2_count == 16,
               $sformatf("hold after reset held %0d and %0d track windows", track1_count, track2_count));
-        check(dump_count == 13, $sformatf("hold after reset held %0d dumps", dump_count));
+        check(dump_count == 14, $sformatf("hold after reset held %0d dumps", dump_count));
+        track1_count = 0;
+        track2_count = 0;
+        dump_count = 0;
         run_lo(40);
+        check(track1_count == 40 && track2_count == 40 && dump_count == 40,
+              $sformatf("40 LO periods after hold held %0d, %0d track windows and %0d dumps",
+                        track1_count, track2_count, dump_count));
 
         change_range(1'b1, 3);
         run_lo(20);

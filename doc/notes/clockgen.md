@@ -16,10 +16,10 @@ A 2-bit Johnson counter on rising CLK4 edges gives `lo0` and `lo90`. Retiming bo
 | `lo0`, `lo45`, `lo90`, `lo135` | out | LO phases at f0 |
 | `chop` | out | chopper at f0/8, edges on `lo0` rising edges |
 | `hold` | out | high in reset and for 16 f0 periods after release or a range change |
-| `track1`, `track2` | out | servo sampler, 135 to 180 and 315 to 360 degrees, during `hold` |
-| `dump` | out | servo sampler, 45 to 90 degrees, during `hold` from count 8 to 57 |
+| `track1`, `track2` | out | servo sampler, 135 to 180 and 315 to 360 degrees, from the second edge after reset or a range change |
+| `dump` | out | servo sampler, 45 to 90 degrees, from count 8 after reset or a range change |
 
-Three more outputs drive the DC servo's sampler while `hold` is high. `track1` is high from 135 to 180 degrees of the LO period and `track2` from 315 to 360 degrees, so the servo holds two samples of VOUT exactly half a period apart. `dump` is high from 45 to 90 degrees and moves both samples into the servo integrator. Each window is the product of one falling-edge phase and one rising-edge phase (`lo135 & lo0`, `!lo135 & !lo0`, `lo45 & !lo90`), so its two ends fall on different CLK4 edges and the windows never overlap. The enables come from `hold` and its count and change only on rising edges, where every window is closed or closing. The track windows run in every period of `hold` after the first edge. The dumps start at count 8, so that both capacitors hold a sample, and stop at count 57, so that the servo's last charge packet has decayed when `hold` falls. After reset that is 13 dumps in the 16 periods.
+Three more outputs drive the DC servo's sampler, in `hold` and after it. `track1` is high from 135 to 180 degrees of the LO period and `track2` from 315 to 360 degrees, so the servo holds two samples of VOUT exactly half a period apart. `dump` is high from 45 to 90 degrees and moves both samples into the servo integrator. Each window is the product of one falling-edge phase and one rising-edge phase (`lo135 & lo0`, `!lo135 & !lo0`, `lo45 & !lo90`), so its two ends fall on different CLK4 edges and the windows never overlap. The enables come from the hold count and change only on rising edges, where every window is closed or closing. The track windows run in every period after the first edge. The dumps start at count 8, so that both capacitors hold a sample, and then run on through the release of `hold`, which leaves the servo's loop unchanged there. After reset that is 14 dumps in the 16 periods of `hold`. A range change clears the count, so the dumps pause for two periods while the range-B units join or leave the samplers.
 
 The LO, chopper and `hold` outputs come straight from flops with an asynchronous reset, and the three sampler outputs from one AND gate each. Yosys (`read_slang`, `synth`) still maps the design to 20 flops. It has not been through the OpenROAD flow.
 
@@ -85,7 +85,7 @@ The Icarus benches run without corners:
 | `clockgen_bench` | `sh benches/clockgen/run.sh clockgen_tb failures` | `failures = 0` |
 | `clockgen_reset` | `sh benches/clockgen/run.sh clockgen_reset_tb unknown_outputs` | `unknown_outputs = 0` |
 
-The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. For the servo sampler it checks each edge of `track1`, `track2` and `dump` against `lo0`, that none rises outside `hold`, that no dump overlaps a track window, and that `hold` after reset holds 16 windows of each track and 13 dumps. Four mutated copies of the sampler logic (dump from `lo0` instead of `lo45`, dumps up to count 61, `track2` without its enable, `track1` from `lo90`) gave 162, 3, 282 and 207 failures. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all nine outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
+The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. For the servo sampler it checks each edge of `track1`, `track2` and `dump` against `lo0`, that no dump overlaps a track window, that `hold` after reset holds 16 windows of each track and 14 dumps, and that the 40 LO periods after the release hold 40 of each. Four mutated copies of the sampler logic (dump from `lo0` instead of `lo45`, dumps up to count 61, `track2` without its enable, `track1` from `lo90`) gave 162, 3, 282 and 207 failures with the earlier sampler that stopped at the release. For the present one, the earlier sampler, dumps from count 4, tracks without an enable and every window gated by `hold` gave 6, 3, 9 and 12 failures. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all nine outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
 
 Both scripts write only under `build/clockgen/` and exit with 1 when compilation fails, the simulation fails or the closing figure line is missing. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles (10000 for the self-checking bench, which needs about 2000, and twice the 3000 test cycles for the reset test), so a hung wait ends the run without a time limit.
 
