@@ -1,7 +1,7 @@
 atalockin DC servo loop gain, both ranges, DUT DC current -50, 0 and +50 nA
 * The loop is broken between the servo output and the summing node, and
-* measured by double injection, in normal operation and with the servo's hold
-* mode. The lock-in blocks sit on the summing node with hold high.
+* measured by double injection. The lock-in blocks sit on the summing node
+* with hold high.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -34,13 +34,13 @@ xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
 * the operating point of a transient.
 xsv servo vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 
-* HOLD SAMPLER, AVERAGED
-* While hold is high the servo's sampler moves 2 Cs (VOUT - vg) into vg once
-* per f0 period. Here that is the resistor 1 / (2 Cs f0) at 1 MHz (1 Mohm in
-* range A, 125 kohm in range B) between VOUT and vg, switched in for the
-* hold cases. It leaves out the sampling delay of about 0.6 f0 period, which
-* costs about 7 deg at the crossover of about f0/30.
-rsampler vout xsv.vg 1e18
+* SAMPLER, AVERAGED
+* The servo's sampler moves 2 Cs (VOUT - vg) into vg once per f0 period, in
+* hold and after it. Here that is the resistor 1 / (2 Cs f0) at 1 MHz
+* (1 Mohm in range A, 125 kohm in range B) between VOUT and vg. It leaves out
+* the sampling delay of about 0.6 f0 period, which costs about 7 deg at the
+* crossover of about f0/30.
+rsampler vout xsv.vg 1meg
 vinj iin servo dc 0 ac 0
 iinj 0 servo dc 0 ac 0
 
@@ -65,23 +65,17 @@ set missing = 0
 
 foreach range 0 1
   foreach leak -50n 0 50n
-  foreach mode 0 1
-    * reset reloads the netlist, so the range and mode go in after it
+    * reset reloads the netlist, so the range and sampler go in after it
     alterparam leak = $leak
     reset
     if $range = 1
       alter vrng dc = $supply
       alter vrngb dc = 0
+      alter rsampler resistance = 125k
     else
       alter vrng dc = 0
       alter vrngb dc = $supply
-    end
-    if $mode = 1
-      if $range = 1
-        alter rsampler resistance = 125k
-      else
-        alter rsampler resistance = 1meg
-      end
+      alter rsampler resistance = 1meg
     end
 
     * operating point
@@ -91,7 +85,7 @@ foreach range 0 1
     let vout_dc = v(vout)
     let servo_dc = v(xsv.vi)
     let vocm_dc = v(vocm)
-    echo "range $range, DUT DC $leak, hold $mode: vout $&vout_dc V, vocm $&vocm_dc V, servo integrator $&servo_dc V"
+    echo "range $range, DUT DC $leak: vout $&vout_dc V, vocm $&vocm_dc V, servo integrator $&servo_dc V"
 
     * voltage injection
     alter vinj acmag = 1
@@ -135,22 +129,21 @@ foreach range 0 1
     end
     let lowgain = mag[0]
     if crossings gt 0
-      echo "range $range, DUT DC $leak, hold $mode: $&crossings crossing(s), worst margin $&margin deg at $&fc Hz, $&lowgain dB at 1 Hz"
+      echo "range $range, DUT DC $leak: $&crossings crossing(s), worst margin $&margin deg at $&fc Hz, $&lowgain dB at 1 Hz"
       if margin lt $worst
         set worst = "$&margin"
       end
     else
-      echo "range $range, DUT DC $leak, hold $mode: no unity crossing, $&lowgain dB at 1 Hz"
+      echo "range $range, DUT DC $leak: no unity crossing, $&lowgain dB at 1 Hz"
       let count = $missing + 1
       set missing = "$&count"
     end
     let count = $cases + 1
     set cases = "$&count"
   end
-  end
 end
 
-if ($missing = 0) & ($cases = 12)
+if ($missing = 0) & ($cases = 6)
   echo "phase_margin_deg = $worst"
 else
   echo "phase margin not printed: $missing of $cases cases had no unity crossing"

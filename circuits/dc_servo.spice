@@ -42,9 +42,7 @@ xcc ob vi cap_cmim w=11.5u l=11.5u                 ; 0.2 pF Miller
 
 * INTEGRATOR FEEDBACK
 * Rz turns the charge packets of the sampling path into the proportional term
-* of the hold loop, and Cp spreads each packet over about 1 us. Rz stays in
-* circuit after hold, because shorting it at the release stepped vi by the
-* proportional term of the moment.
+* of the loop, and Cp spreads each packet over about 1 us.
 xci1 vg nz cap_cmim w=74u l=74u                    ; 4 x 8.2 pF
 xci2 vg nz cap_cmim w=74u l=74u
 xci3 vg nz cap_cmim w=74u l=74u
@@ -72,12 +70,14 @@ xrn8 rn7 vg vss rhigh w=0.5u l=990u
 xdf vf vf vg vss sg13_lv_nmos w=1u l=1u
 xdg vg vg vf vss sg13_lv_nmos w=1u l=1u
 
-* HOLD SAMPLING
+* SAMPLING
 * C1 samples VOUT at 180 deg and C2 at 360 deg, each after a 45 deg track
 * window, and both are dumped into vg in the next 45 to 90 deg window. The
 * sum of two samples half a period apart holds no f0 nor any odd harmonic, so
 * the integrator moves once per period and never carries f0. The charge per
-* period does not depend on f0, so the hold crossover scales with f0. Range B
+* period does not depend on f0, so the crossover scales with f0. The sampler
+* runs from the third LO period of hold onwards and does not stop at the
+* release, so the loop and its sink current do not change there. Range B
 * adds seven more units to each sampler for its 8 pF. The generator leaves
 * dump asserted at the operating point so that no sampler node floats there.
 * The range-B units are parked at vocm, not vss, because an off switch with
