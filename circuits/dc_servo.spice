@@ -41,17 +41,19 @@ xan vi nb vss vss sg13_lv_nmos w=0.8u l=1u
 xcc ob vi cap_cmim w=11.5u l=11.5u                 ; 0.2 pF Miller
 
 * INTEGRATOR FEEDBACK
-* Rz turns the charge packets of the sampling path into the proportional term
-* of the loop, and Cp spreads each packet over about 1 us.
-xci1 vg nz cap_cmim w=74u l=74u                    ; 4 x 8.2 pF
+* Rz turns the charge packets of the sampler into the proportional term of
+* the loop, and Cp spreads each packet over about 1 us. Ci has three units,
+* which put the zero near 10 kHz. With four, the slow closed-loop pole sat
+* near the 8 kHz zero, and VOUT's DC took about 24 us per time constant to
+* recover from a step of DUT current.
+xci1 vg nz cap_cmim w=74u l=74u                    ; 3 x 8.2 pF
 xci2 vg nz cap_cmim w=74u l=74u
 xci3 vg nz cap_cmim w=74u l=74u
-xci4 vg nz cap_cmim w=74u l=74u
 xrz nz vi vss rhigh w=0.5u l=193u                  ; 625 kohm
 xcp vg vi cap_cmim w=32u l=32u                     ; 1.6 pF
 
-* NORMAL INPUT
-* 25.6 Mohm into 33 pF, about 6e-4 A/V/s at iin with the attenuator. A
+* CONTINUOUS INPUT
+* 25.6 Mohm into 25 pF, about 8e-4 A/V/s at iin with the attenuator. A
 * smaller integral gain needs a resistor or capacitor that cannot be drawn.
 xrn1 vf rn1 vss rhigh w=0.5u l=990u
 xrn2 rn1 rn2 vss rhigh w=0.5u l=990u
