@@ -34,8 +34,8 @@ Every figure below comes from the schematic (no layout has been drawn yet), from
 | input_noise | `noise` (.noise estimate, switches static) | 2.36 pA/rtHz | at most 2 pA/rtHz | |
 | charge_amp_stability | `charge_amp_loop` | 67.6 deg | at least 45 deg | 67.6 to 73.0 deg |
 | integrator_stability | `integrator_loop` | 87.9 deg | at least 45 deg | 85.6 deg worst |
-| servo_stability | `servo_loop` | 69.8 deg | at least 45 deg | saturated cases at slow_cold and fast_hot |
-| startup | `startup` | not settled in 64 us | at most 200 us | not settled |
+| servo_stability | `servo_loop` | 58.0 deg | at least 45 deg | 56.0 deg at slow_cold and fast_hot |
+| startup | `startup` | 70 us | at most 200 us | 46 us at slow_cold, 75 us at fast_hot |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | 0 | no corners |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | 0 | no corners |
 
@@ -64,7 +64,7 @@ The model rows and the rows of the clock generator's OpenROAD flow have no bench
 | demodulator (x2) | `circuits/demodulator.spice` | fully differential harmonic-reject switch mixer, resistor pairs at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
 | chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator with 8 pF integrating capacitors, chopped OTA, SC CMFB, hold switches |
 | remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a PMOS pair on the folding nodes |
-| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 0 and 180 degrees of the LO while `hold` is high, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
+| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 180 and 360 degrees of every LO period from the third period after reset, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
 | bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
 | clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo sampler windows, RANGE synchroniser |

@@ -151,59 +151,55 @@ Range B at 2 MHz needs 30 uA at f0. The conversion compresses by about 4 % from 
 
 The servo holds VOUT's DC at VOCM by sinking the DUT's DC current from IIN. An integrator compares VOUT with VOCM, a V-to-I turns its output into a current of a few microamperes, and a 16:1 subthreshold attenuator sinks a sixteenth of it from IIN against a fixed 150 nA source whose gate is referred to VDD. The sink covers about 50 to 250 nA, which takes the DUT currents of +-50 nA at every corner with the integrator output between 0.35 and 0.85 V.
 
-- The integrator is a two-stage amplifier (1 uA and 2 uA) with 33 pF (four 8.2 pF MIM units) in series with Rz = 625 kohm as feedback, and 1.6 pF across both. Its input node sits at VOCM, so its DC gain is the amplifier's, and VOUT settles within a few millivolts of VOCM whatever the DUT current.
-- In normal operation VOUT reaches the integrator through a 40 kHz low-pass (3.2 Mohm, 1.2 pF) and 25.6 Mohm of rhigh in eight 1 mm segments. The same filtered VOUT drives a weak-inversion PMOS pair whose output current adds to the V-to-I current ahead of the attenuator. Its tail is 100 nA in range A and 800 nA in range B, so the proportional gain follows Cf.
+- The integrator is a two-stage amplifier (1 uA and 2 uA) with 24.6 pF (three 8.2 pF MIM units) in series with Rz = 625 kohm as feedback, and 1.6 pF across both. Its input node sits at VOCM, so its DC gain is the amplifier's, and VOUT settles within a few millivolts of VOCM whatever the DUT current.
+- Besides the sampler, VOUT reaches the integrator continuously through a 40 kHz low-pass (3.2 Mohm, 1.2 pF) and 25.6 Mohm of rhigh in eight 1 mm segments. The same filtered VOUT drives a weak-inversion PMOS pair whose output current adds to the V-to-I current ahead of the attenuator. Its tail is 100 nA in range A and 800 nA in range B, so the proportional gain follows Cf.
 - The V-to-I is a 0.5/2 um NMOS over 120 kohm of rppd. Its threshold puts the integrator output between about 0.35 V and 0.85 V over the whole sink range at every corner.
 - Two back-to-back MOS diodes across the input resistor conduct only when the filtered error exceeds about 0.3 V. After a supply ramp they pass about 100 nA into the integrator, which through Rz cuts the sink off at once.
 
-### Hold
+### Sampler
 
-While `hold` is high the generator runs the servo's sampler. Capacitor C1 tracks VOUT from 135 to 180 degrees of the LO period and C2 from 315 to 360 degrees, and both are dumped into the integrator input from 45 to 90 degrees of the next period (0.5 pF each, 4 pF in range B). The two samples are half a period apart, so their sum holds no f0 and no odd harmonic of f0, and the integrator output moves once a period by a step proportional to the averaged error, with no f0 in it. The charge per period is 2 Cs times the error whatever f0 is, so the hold loop crosses over at a fixed fraction of f0, about f0/30 in the averaged AC runs below. The continuous paths still pass what the 40 kHz low-pass leaves of f0, by the design values about 0.7 nA at IIN in range A and 6 nA in range B at full scale. Rz turns each charge packet into the proportional term of the hold loop and the 1.6 pF spreads it over about 1 us.
+The generator runs the servo's sampler from the third LO period after reset and does not stop it at the release of `hold`. Capacitor C1 tracks VOUT from 135 to 180 degrees of the LO period and C2 from 315 to 360 degrees, and both are dumped into the integrator input from 45 to 90 degrees of the next period (0.5 pF each, 4 pF in range B). The two samples are half a period apart, so their sum holds no f0 and no odd harmonic of f0, and the integrator output moves once a period by a step proportional to the averaged error, with no f0 in it. The charge per period is 2 Cs times the error whatever f0 is, so the loop crosses over at a fixed fraction of f0, about f0/30 in the averaged AC runs below. The continuous paths still pass what the 40 kHz low-pass leaves of f0, by the design values about 0.7 nA at IIN in range A and 6 nA in range B at full scale. Rz turns each charge packet into the proportional term of the loop and the 1.6 pF spreads it over about 1 us.
 
-We chose two samples per period instead of an integrate-and-dump pair clocked at f0/2. Both meet the same rules (no f0 on the sink, a crossover that scales with f0, no change of current scale at the release), and two samples need only three windows from the existing LO phases. The difference is that even harmonics of VOUT alias to DC in the samples, so VOUT's DC in `hold` can move by up to the amplitude of its second harmonic, which has not been measured.
+We chose two samples per period instead of an integrate-and-dump pair clocked at f0/2. Both meet the same rules (no f0 on the sink, a crossover that scales with f0, no change of current scale at the release), and two samples need only three windows from the existing LO phases. The difference is that even harmonics of VOUT alias to DC in the samples, so VOUT's DC can move by up to the amplitude of its second harmonic, which has not been measured.
 
-The integrator state carries across the release, because no switch changes the integrator's feedback or the attenuator. What does change is the proportional term of the hold loop, Rz times the average sampler current, which leaves with the last dump. It is about 0.33 uS times the averaged error in range A at 1 MHz, so it stays within 25 pA only when the error at the release is below about 80 uV. The dumps stop 1.75 LO periods before the release so that the last packet has decayed.
+Nothing in the servo changes at the release of `hold`, so its state and its sink current carry across it. An earlier cut stopped the dumps before the release, and the proportional term of the sampled loop (about 0.33 uS times the averaged error at IIN in range A) left with them (see Design failures). The loop of normal operation is therefore the sampled loop, with a crossover near 33 kHz at 1 MHz instead of the 200 Hz of the plan, and the continuous paths add to it only a little. The sampler's track switches load VOUT with 0.5 pF (4 pF in range B) for 45 degrees twice a period. That charge is drawn through the amplifier's output and not through Cf, so it does not enter the loop error to first order, but the loop-error benches have not been repeated with the sampler running.
 
 ### Results
 
-All figures are from the schematic. Loop figures come from `servo_loop` at each corner (`signoff sim signoff/atalockin.toml servo_loop --corner CORNER`), with both ranges, DUT DC currents of -50, 0 and +50 nA, and every operating point converged by Newton iteration. Normal is the servo as it runs after `hold`, and hold adds the averaged sampler (1 Mohm in range A, 125 kohm in range B, at 1 MHz).
+All figures are from the schematic. Loop figures come from `servo_loop` at each corner (`signoff sim signoff/atalockin.toml servo_loop --corner CORNER`), with both ranges, DUT DC currents of -50, 0 and +50 nA, the averaged sampler (1 Mohm in range A, 125 kohm in range B, at 1 MHz) in every case, and every operating point converged by Newton iteration.
 
-| Corner | Worst margin | Normal crossover, range A / B | Hold crossover, range A / B |
-|---|---|---|---|
-| tt | 60.0 deg (hold, range A, +50 nA) | 10.4 to 10.5 kHz / 8.2 to 8.4 kHz | 32 to 35 kHz / 32 to 36 kHz |
-| slow_cold | 57.8 deg (hold, range B, -50 nA) | 8.4 kHz / 6.6 to 6.7 kHz | 32 to 37 kHz / 32 to 38 kHz |
-| fast_hot | 59.3 deg (hold, range A, +50 nA) | 12.0 to 12.1 kHz / 9.1 kHz | 31 to 33 kHz / 31 to 33 kHz |
-
-The operating points of the same runs give VOUT's DC. In range A it is within 1.7 mV of VOCM at every corner and DUT current, and range B is within 2.2 mV.
-
-| Corner | VOCM | VOUT - VOCM at -50 nA | at 0 | at +50 nA | Integrator output over +-50 nA |
-|---|---|---|---|---|---|
-| tt | 0.5480 V | -0.49 mV | -0.36 mV | -0.21 mV | 0.80 to 0.48 V |
-| slow_cold | 0.5668 V | -0.73 mV | -0.59 mV | -0.43 mV | 0.84 to 0.49 V |
-| fast_hot | 0.5205 V | -1.65 mV | -1.52 mV | -1.38 mV | 0.74 to 0.45 V |
-
-`dc_leak` at tt (`signoff sim signoff/atalockin.toml dc_leak --corner tt`) gives no `gain_shift_pct`, because its second run has not settled. VOUT's DC, averaged over 4 us windows of its waveform:
-
-- Without DC current, from reset: within 1.2 mV of VOCM (0.548 V) before and after `hold`, and 3.8 mV below it for a few microseconds after the release. The output amplitude settles at 199.7 mV with |G| = 158.9 kV/A and -90.07 deg.
-- With 20 nA into IIN from the second reset (range A): VOUT's DC falls to 0.470 V during `hold` and has come back to 0.499 V at the release. After the release it falls again, to 0.351 V at the end of the run 70 us later, and the last two chopper periods still differ by 0.47 %.
-
-The hold loop has not taken the 20 nA into its integral when `hold` ends, so about 16 nA leave with its proportional term. In normal operation the pair delivers at most 6 nA at IIN in range A and the integral gain moves the sink by about 0.1 nA/us at 0.2 V of error, so VOUT drifts for about 100 us. The case that the plan names (20 nA through `hold` and its release, VOUT near VOCM) therefore fails.
-
-`startup` (150 us, ramp of 10 us, release 2 us after it) does not start the IP at any corner. VOUT stays at the upper rail while the servo's 150 nA lifts IIN from 0 V, then swings through VOCM and stays at the lower rail to the end of the run. At fast_hot the bench prints `ready_us = 113`, but only because the 6.7 mV that is left at f0 on the railed output no longer changes, so that figure is not a start-up.
-
-| Corner | VOUT leaves the upper rail | VOUT's DC over the last 8 us | f0 amplitude there | Bench figure |
+| Corner | Worst margin | Crossover, range A / B | VOUT - VOCM over +-50 nA | Integrator output over +-50 nA |
 |---|---|---|---|---|
-| tt | about 40 us | 0.044 V | 8.0 mV | not settled (4.84 %) |
-| slow_cold | about 60 us | 0.032 V | 14.9 mV | not settled (39.8 %) |
-| fast_hot | about 30 us | 0.069 V | 6.7 mV | 113 us, false |
+| tt | 58.0 deg (range A, +50 nA) | 34 to 37 kHz / 33 to 36 kHz | -0.49 to -0.20 mV | 0.80 to 0.49 V |
+| slow_cold | 56.0 deg (range B, -50 nA) | 34 to 39 kHz / 33 to 38 kHz | -0.77 to -0.46 mV | 0.86 to 0.51 V |
+| fast_hot | 56.0 deg (range A, +50 nA) | 33 to 36 kHz / 32 to 34 kHz | -0.30 to 0.00 mV | 0.79 to 0.44 V |
+
+With four units of Ci the same cases gave 60.0 deg at tt, 57.8 deg at slow_cold and 59.3 deg at fast_hot.
+
+`dc_leak` at tt (`signoff sim signoff/atalockin.toml dc_leak --corner tt`) gives `gain_shift_pct` = 0.012 %. VOUT's DC, averaged over 4 us windows of its waveform:
+
+- Without DC current, from reset: within 1.9 mV of VOCM (0.5517 V) from 24 us to the second reset. The output amplitude settles at 200.04 mV with |G| = 159.07 kV/A and -90.06 deg.
+- With 20 nA into IIN from the second reset (range A): VOUT's DC falls to 78 mV below VOCM during `hold` and is 27 mV below it in the window that starts at the release. It goes on rising through the release without a step, with a time constant near 20 us, and is 3.1 mV below VOCM at the end of the run. |G| = 159.08 kV/A and -90.05 deg.
+
+The sink current across the release was not probed, but the waveform shows no step there, and nothing in the servo changes at that moment.
+
+`startup` (150 us, ramp of 10 us, release 2 us after it) starts the IP at every corner. VOUT stays at the upper rail while the servo's 150 nA lifts IIN from 0 V, comes off it when IIN reaches VREF03, undershoots VOCM and returns at the rate of the sampled loop. The output amplitude is within 1 % of its final value before VOUT's DC has come back.
+
+| Corner | VOUT leaves the upper rail | Lowest DC (4 us windows) | Final amplitude | Final VOUT - VOCM | `ready_us` |
+|---|---|---|---|---|---|
+| tt | about 26 us | 0.247 V at 44 us | 199.9 mV | -3.8 mV | 70 |
+| slow_cold | about 28 us | 0.397 V at 52 us | 182.0 mV | -6.6 mV | 46 |
+| fast_hot | about 22 us | 0.127 V at 44 us | 221.9 mV | -0.9 mV | 75 |
+
+At fast_hot VOUT sits near the lower rail from about 36 to 48 us, and the lock-in loop then overshoots to 419 mV of amplitude at 60 us before it settles. At slow_cold VOUT's DC climbs back at a nearly constant 2.3 mV/us from 52 to 110 us. This looks like the integrator output crossing the range below the V-to-I threshold, where the sink does not move, but the servo nodes were not saved in that run. With four units of Ci, `startup` gave 71 us at tt, 47 us at slow_cold and 77 us at fast_hot.
 
 ### Open points
 
-- The normal crossover is 8.4 to 12.1 kHz in range A and 6.6 to 9.1 kHz in range B over the corners, not about 200 Hz. With the attenuator the V-to-I gain is about 0.5 uS at IIN, because the sink must span about 200 nA over the integrator's 0.5 V. A 200 Hz crossover with 45 deg in range A then needs an integral gain near 8e-7 A/V/s at IIN, that is 50 pS into 33 pF, or a 20 Gohm input resistor. Neither a resistor nor a transconductor that small can be drawn or biased here, so the integral gain is set by 25.6 Mohm of input resistor in eight 1 mm segments, and the proportional gain was raised until every case had well over 45 deg.
-- Start-up and a DUT current step are large-signal cases that the servo does not yet handle. The proportional term of normal operation saturates at 6 nA at IIN in range A, the integral moves the sink by about 0.1 nA/us, and during a long stay at a rail the integrator winds past its balance. A next cut should give the hold integral a zero near f0/60 (more sampler charge per period or a smaller Ci with a larger Rz) and give normal operation a proportional path with a current range of about 100 nA at IIN.
+- The crossover in normal operation is that of the sampled loop, near f0/30, against about 200 Hz in the plan. With the attenuator the V-to-I gain is about 0.5 uS at IIN, because the sink must span about 200 nA over the integrator's 0.5 V. A 200 Hz crossover with 45 deg in range A then needs an integral gain near 8e-7 A/V/s at IIN, that is 50 pS into 25 pF, or a 20 Gohm input resistor, which cannot be drawn. The sampled loop puts no f0 on the sink, but the loop-error, supply-tone, zero-input and noise benches have not been repeated with it running after `hold`.
+- After a supply ramp VOUT's DC undershoots VOCM by about 0.3 V at tt and reaches the lower rail at fast_hot, because the sampled loop cuts the sink off while VOUT is at the upper rail, and the sink has to come back from there once IIN reaches VREF03. A clamp on the integrator output at the low end of the sink range would shorten this.
 - The servo draws about 11 uA from VDD with no DUT current (2.5 uA into the PMOS units, 3 uA in the amplifier, 4.8 uA in the V-to-I and its mirror, the pair's tail), rising to about 13 uA at -50 nA, besides the 10 uA that the bias block sources into `ib`. This is an estimate from the design currents, not a simulated figure.
-- The averaged hold loop crosses near f0/30, not f0/20, so 16 periods of `hold` are about three of its time constants, and its integral settles more slowly still.
-- The hold loop cannot be shown by an AC run. `servo_loop` replaces the sampler by its average (a resistor of 1/(2 Cs f0) at 1 MHz) and leaves out the sampling delay of about 0.6 f0 period.
+- The sampled loop crosses near f0/30, not f0/20, so 16 periods of `hold` are about three of its time constants.
+- The sampled loop cannot be shown by an AC run. `servo_loop` replaces the sampler by its average (a resistor of 1/(2 Cs f0) at 1 MHz) and leaves out the sampling delay of about 0.6 f0 period.
 
 ## Bias
 
@@ -249,6 +245,8 @@ The block draws about 33 uA besides its outputs and the host's 10 uA (scratch `c
 - **Step at the release from shorting Rz.** A first cut shorted Rz in normal operation. After a supply ramp the hold loop was still far from balance at the release, and the short stepped the integrator output from 0.02 V to 0.46 V, which turned the sink back on (scratch `st`, startup deck with the servo nodes saved, tt). Fix: Rz stays in circuit, and the normal loop keeps its proportional term.
 - **Hold loop too slow for a DUT current step.** With 0.12 pF samplers and Rz = 2.5 Mohm the hold loop crossed near f0/20, but its zero sat near 2 kHz, so the integral part needed about 80 us to take over a step of DUT current. In `dc_leak` at tt the first run, without DC current, kept VOUT's DC within 2.5 mV of VOCM through the release. In the second run 20 nA arrived with the second reset, VOUT's DC fell by 80 mV during `hold`, fell again to 0.336 V after the release, when the proportional term of the hold loop left, and was still at 0.352 V at the end of the run. Fix: 0.5 pF samplers (4 pF in range B) and Rz = 625 kohm, the same proportional gain with four times the integral gain, which puts the zero near 8 kHz at 1 MHz.
 - **Summing node after a supply ramp.** IIN starts from 0 V after the ramp and only the servo's fixed source can lift it, with the sink off. In this design IIN also carries the integrator inputs through the demodulator resistors, and it rose at about 4.7 mV/us, so VOUT stays at the rail for about 40 us after the ramp (scratch `st`, tt). The bench `startup` runs 150 us for that reason.
+- **Latch at the lower rail after a supply ramp.** With the sampler stopped at the release of `hold`, VOUT left the upper rail about 30 us into `startup` at tt, when IIN caught up with VREF03, and then ran to the lower rail within 20 us and stayed there (scratch `st0`, the first 90 us of `startup` with the servo nodes saved, tt). While VOUT was high the hold loop had cut the sink to a few tens of nanoamperes, and after the release only the continuous paths were left, which move the sink by about 0.1 nA/us. The 150 nA source therefore kept lifting IIN, which passed VREF03 by 0.1 V within 40 us, the sense amplifier saturated and the I integrator ran to its rails (0 and 0.67 V), which pulled the folding nodes apart (0.03 and 0.39 V) while VOUT sat near 0.03 V. The servo integrator itself never reached a rail. Fix: the sampled loop keeps running after `hold`, so the sink comes back at the rate of the sampled loop once VOUT crosses VOCM (`startup`, 71 us at tt with four units of Ci).
+- **Sink current lost at the release of `hold`.** With the dumps stopped six edges before the release, the proportional term of the sampled loop left with the last packet. In `dc_leak` at tt, 20 nA from the second reset put VOUT's DC 50 mV low at the release, so about 16 nA of sink left with it, and VOUT's DC fell to 0.35 V. Fix: the sampler runs on after the release, so nothing in the servo changes there. The same run then showed VOUT's DC recovering from -79 mV with a time constant of about 24 us, the slow closed-loop pole near the 8 kHz zero, and the second part missed the settle check by a little (0.0227 % left against 0.02 %, `dc_leak`, tt, Ci of 33 pF). Fix: Ci of three units (24.6 pF), which puts the zero near 10 kHz.
 - **Simulation rate.** The first whole-loop transient ran at about 10 CPU-s per simulated us, against a plan of about 1. See the section below.
 
 ## Simulation rate
