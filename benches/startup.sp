@@ -1,7 +1,7 @@
 atalockin start-up from a supply ramp, range A
 * vdd ramps over 10 us, and the host releases RST_N 2 us after the ramp ends.
 * The summing node starts from 0 V and only the DC servo's 150 nA can lift
-* it, which takes about 40 us after the ramp, so the run lasts 150 us.
+* it, which takes tens of microseconds after the ramp, so the run lasts 150 us.
 .param f0=1meg release=12u restart=1 range_first=0 range_second=0 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=10u tone=0 tone_frequency=1.025meg
