@@ -35,8 +35,8 @@ Every figure below comes from the schematic, since no layout has been drawn yet.
 | input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz | 1.21 pA/rtHz | 1.49 pA/rtHz | at most 2 pA/rtHz |
 | charge_amp_stability | `charge_amp_loop` | 50.7 deg | 51.9 deg | 50.8 deg | at least 45 deg |
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
-| servo_stability | `servo_loop` | 61.1 deg | 57.8 deg | 60.3 deg | at least 45 deg |
-| startup | `startup` | see `signoff/pending` | | | at most 200 us |
+| servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.0 deg | at least 45 deg |
+| startup | `startup` | 70 us | 46 us | 75 us | at most 200 us |
 | range_change (own row) | `range_change`, A to B at 2 MHz without reset | 3.7 mV | 28.2 mV | 17.5 mV | at most 20 mV |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
@@ -66,7 +66,7 @@ The loop-error rows give the worse of both ranges where a bench runs two. The `r
 | demodulator (x2) | `circuits/demodulator.spice` | fully differential harmonic-reject switch mixer, resistor pairs at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
 | chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator with 14.7 pF integrating capacitors, chopped OTA, SC CMFB, hold switches |
 | remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a degenerated PMOS pair on the folding nodes, 30 uA peak within +-70 mV |
-| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 0 and 180 degrees of the LO while `hold` is high, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
+| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 180 and 360 degrees of every LO period from the third period after reset, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
 | bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
 | clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo sampler windows, RANGE synchroniser |
