@@ -28,8 +28,14 @@ xs3 mid rngb vpark vss sg13_lv_nmos w=2u l=0.13u      ; range A shunt, far from 
 
 * X KEEPER
 * x rests at VPARK in range A, the level that IIN gives it in range B, so C7
-* keeps its charge when the range changes. The keeper stays above 1 Mohm so
-* that x follows vout at f0 and C7 does not load the output.
-xk1 x rngb xk vss sg13_lv_nmos w=0.15u l=10u          ; two 10 um halves, the longest device the kit draws
-xk2 xk rngb vpark vss sg13_lv_nmos w=0.15u l=10u
+* keeps its charge when the range changes. x swings with vout at f0, and a
+* keeper of MOS channels alone rectifies that swing. With one, a change to
+* range B at slow_cold stepped VOUT's DC by about 43 mV. The keeper is
+* therefore a linear rhigh of about 13 Mohm behind a switch that drops
+* almost nothing.
+xk x rngb xk1 vss sg13_lv_nmos w=0.5u l=0.13u         ; off in range B
+xkr1 xk1 xk2 vss rhigh w=0.5u l=990u                  ; four segments within 1 mm, 90 us with C7
+xkr2 xk2 xk3 vss rhigh w=0.5u l=990u
+xkr3 xk3 xk4 vss rhigh w=0.5u l=990u
+xkr4 xk4 vpark vss rhigh w=0.5u l=990u
 .ends cf_bank

@@ -52,7 +52,7 @@ The whole-block row is the same circuit with one supply. The amplifier's own pat
 
 ## Feedback bank
 
-C1 is two 0.5 pF units across IIN and VOUT. C7 is fourteen units from VOUT to node X. In range B two series NMOS switches of 120/0.13 um join X to IIN. In range A their midpoint is shunted to VPARK by a small switch, and X is kept at VOCM by a 0.15/20 um device that leaves it above 1 Mohm, so C7 follows VOUT and does not load it. The bank is a block of its own at the top level, so the loop bench can break the amplifier loop between the amplifier output and the bank.
+C1 is two 0.5 pF units across IIN and VOUT. C7 is fourteen units from VOUT to node X. IIN and X sit on the top plates, which face away from the substrate and the routing below, and VOUT on the bottom plates. In range B two series NMOS switches of 120/0.13 um join X to IIN. In range A their midpoint is shunted to VPARK by a small switch, and X rests at VPARK (0.3 V) through a keeper of two 0.15/10 um devices in series, which leaves it above 1 Mohm, so C7 follows VOUT at f0 and does not load it. X sits at 0.3 V in both ranges, so C7 keeps its charge when the range changes and VOUT's DC does not move. The bank is a block of its own at the top level, so the loop bench can break the amplifier loop between the amplifier output and the bank.
 
 ## Sense amplifier
 
@@ -222,6 +222,37 @@ IBIAS enters an NMOS diode through 35 kohm and is mirrored, through a copy casco
 | VOCM | 0.552 V | 5 uA in 110 kohm, 2 pF |
 
 The block draws about 33 uA besides its outputs and the host's 10 uA (scratch `ca_sat`, tt). VREF03 noise at 1 MHz is 1.78 nV/rtHz at tt, 1.19 nV/rtHz at slow_cold and 2.68 nV/rtHz at fast_hot (scratch `vref_noise`, `.noise` of the bias block alone). It falls with the product of filter capacitance and time constant. With 10 pF it was 4.0 nV/rtHz at fast_hot, so the filter has 15 pF and a time constant of 15 us.
+
+## Sweeps beyond CI
+
+These runs are make targets outside CI. Their results are recorded here, misses too. All come from the schematic.
+
+### Crossings
+
+`make crossings` (`benches/crossings.toml`) ran each block's shortest bench at three crossings: ss at -40 C and 1.08 V with fast passives (`ss_cold_fast_passives`), ff at 85 C and 1.08 V with fast passives (`ff_hot_low`), and the same with slow passives (`ff_hot_low_slow_passives`). It ran on the design before the servo's sampler was kept running after `hold`. Every block works there and every row that these benches carry is met.
+
+| Bench | ss_cold_fast_passives | ff_hot_low | ff_hot_low_slow_passives |
+|---|---|---|---|
+| `charge_amp_loop` (deg) | 51.3 | 51.2 | 50.5 |
+| `integrator_loop` (deg) | 70.4 | 76.9 | 83.3 |
+| `servo_loop` (deg) | 61.8 | 60.6 | 61.0 |
+| `error_a_res` (%) | 0.084 | 0.098 | 0.127 |
+| `sense_amp` gain at 1 MHz, -3 dB (MHz) | 9.57, 3.50 | 7.44, 3.48 | 8.11, 2.58 |
+| `sense_amp` noise (nV/rtHz), VDD tone (dB) | 10.8, -78.9 | 13.9, -82.4 | 13.9, -79.7 |
+| `remodulator_block` peak current (uA), tail margin (mV) | 33.7, 130 | 31.6, 206 | 32.2, 198 |
+
+### Lock-in loop at 200 kHz and 2 MHz
+
+`make lockin_sweep` runs one range from reset at each f0 (`benches/lockin_sweep.sp`, capacitive DUT at full scale). Only tt was run.
+
+| f0, range | Loop error | Lock-in rotation, crossover | Result |
+|---|---|---|---|
+| 200 kHz, A | 0.823 % | not measured | the acquisition ends within one 40 us chopper window, so the fit has fewer than three windows and the script stops |
+| 200 kHz, B | 0.797 % | not measured | as above |
+| 2 MHz, A | 0.067 % at the end | 59.2 deg, 36.0 kHz (scratch fit) | not settled in 54 us: the last chopper periods step by 0.46 % and 0.29 % |
+| 2 MHz, B | 0.147 % at the end | 54.6 deg, 41.5 kHz (scratch fit) | not settled: 0.043 % left |
+
+At 2 MHz the rotation reaches 55 to 59 deg, so the margin is 31 to 35 deg, as the second review predicted. The fixed derotation that the plan keeps for this case (a cross-coupling of I into Q in the remodulators) is not built yet. At 200 kHz the loop error of 0.8 % is within the limit but four to eight times that at 1 MHz. We have not yet traced it.
 
 ## Design failures
 
