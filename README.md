@@ -37,11 +37,11 @@ Every figure below comes from the schematic, since no layout has been drawn yet.
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
 | servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.0 deg | at least 45 deg |
 | startup | `startup` | 70 us | 46 us | 75 us | at most 200 us |
-| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 3.7 mV | 28.2 mV | 17.5 mV | at most 20 mV |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.8 mV | 14.0 mV | 3.8 mV | at most 20 mV |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
 
-The loop-error rows give the worse of both ranges where a bench runs two. The `range_change` figures were made with the lock-in crossover near 138 kHz, before the demodulator resistors and integrating capacitors were scaled. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet.
+The loop-error rows give the worse of both ranges where a bench runs two. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet.
 
 ## Pins
 
