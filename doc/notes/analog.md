@@ -241,6 +241,10 @@ These runs are make targets outside CI. Their results are recorded here, misses 
 | `sense_amp` noise (nV/rtHz), VDD tone (dB) | 10.8, -78.9 | 13.9, -82.4 | 13.9, -79.7 |
 | `remodulator_block` peak current (uA), tail margin (mV) | 33.7, 130 | 31.6, 206 | 32.2, 198 |
 
+### Mismatch
+
+`make mismatch` (`zero_input` with 30 fixed-seed samples at tt) gave 0.008 to 0.284 mV at f0 with zero input, every sample within the specification's 1 mV, with a standard deviation of 0.067 mV. It ran on the design before the servo's sampler was kept running after `hold`. The eight samples of CI are the first eight of these seeds.
+
 ### Lock-in loop at 200 kHz and 2 MHz
 
 `make lockin_sweep` runs one range from reset at each f0 (`benches/lockin_sweep.sp`, capacitive DUT at full scale). Only tt was run.
