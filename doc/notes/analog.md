@@ -243,7 +243,7 @@ These runs are make targets outside CI. Their results are recorded here, misses 
 
 ### Mismatch
 
-`make mismatch` (`zero_input` with 30 fixed-seed samples at tt) gave 0.008 to 0.284 mV at f0 with zero input, every sample within the specification's 1 mV, with a standard deviation of 0.067 mV. It ran on the design before the servo's sampler was kept running after `hold`. The eight samples of CI are the first eight of these seeds.
+`make mismatch` (`zero_input` with 30 fixed-seed samples at tt) gave 0.008 to 0.284 mV at f0 with zero input, every sample within the specification's 1 mV, with a standard deviation of 0.067 mV. It ran on the design before the servo's sampler was kept running after `hold`.
 
 ### Lock-in loop at 200 kHz and 2 MHz
 
