@@ -171,7 +171,7 @@ The generator runs the servo's sampler from the third LO period after reset and 
 
 We chose two samples per period instead of an integrate-and-dump pair clocked at f0/2. Both meet the same rules (no f0 on the sink, a crossover that scales with f0, no change of current scale at the release), and two samples need only three windows from the existing LO phases. The difference is that even harmonics of VOUT alias to DC in the samples, so VOUT's DC can move by up to the amplitude of its second harmonic, which has not been measured.
 
-Nothing in the servo changes at the release of `hold`, so its state and its sink current carry across it. An earlier cut stopped the dumps before the release, and the proportional term of the sampled loop (about 0.33 uS times the averaged error at IIN in range A) left with them (see Design failures). The loop of normal operation is therefore the sampled loop, with a crossover near 33 kHz at 1 MHz instead of the 200 Hz of the plan, and the continuous paths add to it only a little. The sampler's track switches load VOUT with 0.5 pF (4 pF in range B) for 45 degrees twice a period. That charge is drawn through the amplifier's output and not through Cf, so it does not enter the loop error to first order, but the loop-error benches have not been repeated with the sampler running.
+Nothing in the servo changes at the release of `hold`, so its state and its sink current carry across it. An earlier cut stopped the dumps before the release, and the proportional term of the sampled loop (about 0.33 uS times the averaged error at IIN in range A) left with them (see Design failures). The loop of normal operation is therefore the sampled loop, with a crossover near 33 kHz at 1 MHz instead of the 200 Hz of the plan, and the continuous paths add to it only a little. The sampler's track switches load VOUT with 0.5 pF (4 pF in range B) for 45 degrees twice a period. That charge is drawn through the amplifier's output and not through Cf, so it does not enter the loop error to first order. The loop-error rows were met with the sampler running (see Sign-off of the joined blocks).
 
 ### Results
 
@@ -204,7 +204,7 @@ At fast_hot VOUT sits near the lower rail from about 36 to 48 us, and the lock-i
 
 ### Open points
 
-- The crossover in normal operation is that of the sampled loop, near f0/30, against about 200 Hz in the plan. With the attenuator the V-to-I gain is about 0.5 uS at IIN, because the sink must span about 200 nA over the integrator's 0.5 V. A 200 Hz crossover with 45 deg in range A then needs an integral gain near 8e-7 A/V/s at IIN, that is 50 pS into 25 pF, or a 20 Gohm input resistor, which cannot be drawn. The sampled loop puts no f0 on the sink, but the loop-error, supply-tone, zero-input and noise benches have not been repeated with it running after `hold`.
+- The crossover in normal operation is that of the sampled loop, near f0/30, against about 200 Hz in the plan. With the attenuator the V-to-I gain is about 0.5 uS at IIN, because the sink must span about 200 nA over the integrator's 0.5 V. A 200 Hz crossover with 45 deg in range A then needs an integral gain near 8e-7 A/V/s at IIN, that is 50 pS into 25 pF, or a 20 Gohm input resistor, which cannot be drawn. The sampled loop puts no f0 on the sink. The loop-error, supply-tone, zero-input and noise rows were all met with it running, in the sign-off of the joined blocks.
 - After a supply ramp VOUT's DC undershoots VOCM by about 0.3 V at tt and reaches the lower rail at fast_hot, because the sampled loop cuts the sink off while VOUT is at the upper rail, and the sink has to come back from there once IIN reaches VREF03. A clamp on the integrator output at the low end of the sink range would shorten this.
 - The servo draws about 11 uA from VDD with no DUT current (2.5 uA into the PMOS units, 3 uA in the amplifier, 4.8 uA in the V-to-I and its mirror, the pair's tail), rising to about 13 uA at -50 nA, besides the 10 uA that the bias block sources into `ib`. This is an estimate from the design currents, not a simulated figure.
 - The sampled loop crosses near f0/30, not f0/20, so 16 periods of `hold` are about three of its time constants.
@@ -307,6 +307,14 @@ The first whole-loop bench (`error_a_res`, 66 us, tt, first drivers with delay-c
 | 5 ns, 3e-3 | 188 | 5.5 | 20553 | 1.938 % |
 
 The benches now use a 5 ns limit with reltol 3e-3. Every LO edge starts two bursts of switching in the drivers (the edge and the end of the break-before-make gap), and the eight LO edges of each f0 period set most of the time points. The bench lengths were cut to fit: 50 us for each loop-error run from reset, both ranges of `function` in one 100 us run with a second reset at 50 us, a 40 us window for the supply tone and 50 us for each zero-input sample.
+
+## Sign-off of the joined blocks
+
+The whole `.ci/run` on a clean clone of the joined design, with an empty HOME, took 39 minutes on 8 cores and 16302 s (272 CPU-minutes) of user time, of which 2336 s of wall time was the spec check. It ended SIGNOFF OPEN with 19 of 23 rows met at every corner and the planted fault caught. The four rows left are the model's and the generator flow's, which have no bench yet. The README gives every figure.
+
+- The CPU time is above the 150 CPU-minutes that CI must stay under if a machine has only two cores, where the run would take over two hours. The run lengths were not trimmed after the lock-in loop was rebuilt. Acquisition now ends 40 us after reset (22 us after `hold`), and `startup` runs 150 us.
+- `dc_leak` did not settle at slow_cold (0.13 % left by the settle check), so its stretch row has no figure there.
+- Against the first sign-off, `supply_tone` went from -16.8 dB to 39.6 dB at the worst corner, `input_noise` from 2.36 to 1.37 pA/rtHz, and VOUT's DC moved from 47 mV above VOCM to within a few millivolts.
 
 ## First whole sign-off
 
