@@ -314,6 +314,7 @@ The whole `.ci/run` on a clean clone of the joined design, with an empty HOME, t
 
 - The CPU time is above the 150 CPU-minutes that CI must stay under if a machine has only two cores, where the run would take over two hours. The run lengths were not trimmed after the lock-in loop was rebuilt. Acquisition now ends 40 us after reset (22 us after `hold`), and `startup` runs 150 us.
 - `dc_leak` did not settle at slow_cold (0.13 % left by the settle check), so its stretch row has no figure there.
+- In the `function` waveform at tt VOUT swings from 0.352 to 0.750 V in the last chopper period of range A and from 0.352 to 0.759 V in range B, about VOCM at 0.552 V, with its DC 0.9 mV below VOCM in range A and 4.3 mV above it in range B. The largest time step is 5 ns.
 - Against the first sign-off, `supply_tone` went from -16.8 dB to 39.6 dB at the worst corner, `input_noise` from 2.36 to 1.37 pA/rtHz, and VOUT's DC moved from 47 mV above VOCM to within a few millivolts.
 
 ## First whole sign-off
