@@ -59,6 +59,17 @@ def measure_range(signals, options, label, bank="cfm"):
     return error
 
 
+def acquisition(signals, options, label):
+    """Settling time to 0.1 % from release, and the lock-in margin from the acquisition after hold."""
+    time, vout = signals["time"], signals["v(vout)"]
+    settle = lockin.settle_time(time, vout, options.f0, options.chop_period, options.release, 1e-3)
+    hold_end = options.release + options.hold / options.f0
+    rotation, crossover = lockin.loop_rotation(time, vout, options.f0, options.chop_period, options.release, hold_end)
+    note(f"{label}: settle {settle * 1e6:.3f} us, lock-in rotation {rotation:.2f} deg, "
+         f"crossover {crossover * 1e-3:.2f} kHz")
+    return settle, 90 - abs(rotation)
+
+
 def bench_function(folder, options):
     """Range A from reset, then range B from a second reset at --restart, in one file."""
     columns = ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)", "i(vcfmb)", "i(vsupply)", "v(vdd)", "v(xip.vocm)"]
@@ -69,15 +80,9 @@ def bench_function(folder, options):
     parts = (("range a", range_a, "cfm"), ("range b", range_b, "cfmb"))
     for label, part, bank in parts:
         errors.append(measure_range(part, options, label, bank))
-        settle = lockin.settle_time(part["time"], part["v(vout)"], options.f0, options.chop_period,
-                                    options.release, 1e-3)
-        note(f"{label}: settle {settle * 1e6:.3f} us")
+        settle, margin = acquisition(part, options, label)
         settles.append(settle)
-        hold_end = options.release + options.hold / options.f0
-        rotation, crossover = lockin.loop_rotation(part["time"], part["v(vout)"], options.f0,
-                                                   options.chop_period, options.release, hold_end)
-        note(f"{label}: lock-in rotation {rotation:.2f} deg, crossover {crossover * 1e-3:.2f} kHz")
-        margins.append(90 - abs(rotation))
+        margins.append(margin)
 
     start, stop = lockin.last_periods(range_a["time"], options.chop_period, options.release, 2)
     power = lockin.mean(range_a["time"], -range_a["i(vsupply)"] * range_a["v(vdd)"], start, stop)
@@ -135,7 +140,7 @@ def bench_startup(folder, options):
         raise MeasureError(
             f"not working at the end: |Vout| {amplitude * 1e3:.4g} mV against {options.amplitude * 1e3:g} mV "
             f"and vout - vocm {level * 1e3:.1f} mV")
-    ready = lockin.settle_time(signals["time"], signals["v(vout)"], options.f0, options.chop_period,
+    ready = lockin.settle_time(time, signals["v(vout)"], options.f0, options.chop_period,
                                options.ramp_start, 1e-2, magnitude=True)
     figure("ready_us", ready * 1e6)
 
@@ -220,13 +225,10 @@ def bench_lockin_sweep(folder, options):
                                                            "i(vcfmb)", "v(xip.vocm)"])
     label = f"{f0 * 1e-6:g} MHz, range {'b' if range_b else 'a'}"
     error = measure_range(signals, swept_options, label, bank)
-    settle = lockin.settle_time(signals["time"], signals["v(vout)"], f0, 8 / f0, options.release, 1e-3)
-    rotation, crossover = lockin.loop_rotation(signals["time"], signals["v(vout)"], f0, 8 / f0, options.release,
-                                               options.release + options.hold / f0)
-    note(f"{label}: lock-in rotation {rotation:.2f} deg, crossover {crossover * 1e-3:.2f} kHz")
+    settle, margin = acquisition(signals, swept_options, label)
     figure("error_pct", error)
     figure("settle_us", settle * 1e6)
-    figure("lockin_margin_deg", 90 - abs(rotation))
+    figure("lockin_margin_deg", margin)
 
 
 BENCHES = {
