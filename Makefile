@@ -33,6 +33,8 @@ crossings: rtl
 lockin_sweep: rtl
 	signoff sim benches/sweeps.toml lockin_sweep --corner tt,slow_cold,fast_hot \
 		--at f0=200k,2meg --at range_first=0,1 --out build/sweeps/lockin
+	signoff sim benches/sweeps.toml lockin_plant --corner tt,slow_cold,fast_hot \
+		--at f0=200k,1meg,2meg --at range_first=0,1 --out build/sweeps/plant
 
 # TESTS AND SIGN-OFF
 unit:

@@ -19,7 +19,7 @@ if $linked eq 0
 end
 
 save v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)
-tran 5n 66u
+tran 5n 58u
 set wr_singlescale
 set wr_vecnames
 wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)

@@ -1,7 +1,7 @@
 atalockin function, bench RC DUT, range A then range B, each from reset
 * R || C of 112.5 kohm and 1.414 pF take 1.257 uA at 45 degrees from 100 mV,
 * full scale in range A. Range B gets 800 mV for 8 times the current.
-.param f0=1meg release=2u restart=74u range_first=0 range_second=1 leak_second=0
+.param f0=1meg release=2u restart=66u range_first=0 range_second=1 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.8 rdut=112.5k cdut=1.414p
 .param ramp=0 tone=0 tone_frequency=1.025meg
 .param range_time={restart}
@@ -20,7 +20,7 @@ if $linked eq 0
 end
 
 save v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd) v(xip.vocm)
-tran 5n 148u
+tran 5n 132u
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd) v(xip.vocm)

@@ -19,7 +19,7 @@ if $linked eq 0
 end
 
 save v(vout) v(vdd)
-tran 5n 82u
+tran 5n 74u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_tone.dat v(vout) v(vdd)

@@ -21,9 +21,11 @@ xdq sap san dqp dqn lo45 lo45b lo90 lo90b lo135 lo135b vss demodulator
 xii dip din oip oin ch chb hold holdb vcm ib_ii vdd vss chopper_integrator
 xiq dqp dqn oqp oqn ch chb hold holdb vcm ib_iq vdd vss chopper_integrator
 * The remodulators feed fold2 from their fold1 side, which closes the loop
-* with negative feedback.
-xri oip oin fold2 fold1 lo0 lo0b ib_ri vdd vss remodulator
-xrq oqp oqn fold2 fold1 lo90 lo90b ib_rq vdd vss remodulator
+* with negative feedback. They run 45 degrees ahead of their demodulators
+* (I on the complement of 135, Q on 45), which is the fixed derotation: the
+* plant lags by about 5 deg at 200 kHz, 31 at 1 MHz and 58 at 2 MHz.
+xri oip oin fold2 fold1 lo135b lo135 ib_ri vdd vss remodulator
+xrq oqp oqn fold2 fold1 lo45 lo45b ib_rq vdd vss remodulator
 
 * DC SERVO
 xsv iin vout vocm rng rngb track1 track1b track2 track2b dump dumpb ib_sv vdd vss dc_servo

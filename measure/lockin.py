@@ -337,7 +337,8 @@ def loop_rotation(time, values, f0, chop_period, origin, start, upper=5e-2, lowe
     """Rotation and crossover of a first-order complex loop from its acquisition transient.
 
     Sliding phasors after `start` approach the final one as exp(-s t), with
-    s = w_c exp(j theta) for a loop gain w_c exp(-j theta) / s. The windows
+    s = w_c exp(-j theta) for a loop gain w_c exp(-j theta) / s, so a plant
+    that lags gives a positive theta. The windows
     whose deviation lies between `lower` and `upper` are fitted with a straight
     line in log magnitude and in unwrapped phase. Returns (theta in degrees,
     crossover in Hz).
@@ -361,8 +362,19 @@ def loop_rotation(time, values, f0, chop_period, origin, start, upper=5e-2, lowe
     turn = -np.polyfit(t, np.unwrap(np.angle(error[picked])), 1)[0]
     if decay <= 0:
         raise MeasureError("the deviation does not decay")
-    theta = math.degrees(math.atan2(turn, decay))
+    theta = -math.degrees(math.atan2(turn, decay))
     return theta, math.hypot(decay, turn) / (2 * math.pi)
+
+
+def plant_rotation(in_phase, quadrature):
+    """Rotation in degrees of the open lock-in plant, from the demodulated currents for an I drive alone.
+
+    Positive means the plant lags, the sign that loop_rotation gives the
+    closed loop's acquisition.
+    """
+    if in_phase == 0 and quadrature == 0:
+        raise MeasureError("both demodulated currents are zero")
+    return math.degrees(math.atan2(quadrature, in_phase))
 
 
 # FIGURES

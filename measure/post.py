@@ -231,6 +231,20 @@ def bench_lockin_sweep(folder, options):
     figure("lockin_margin_deg", margin)
 
 
+def bench_lockin_plant(folder, options):
+    """Rotation of the open lock-in plant at the run's f0, from the DC currents of both demodulators."""
+    f0 = swept(options, "sweep_f0", "SIGNOFF_F0")
+    signals = lockin.read_waveforms(folder / "plant.dat", ["i(vdip)", "i(vdin)", "i(vdqp)", "i(vdqn)"])
+    time = signals["time"]
+    start, stop = lockin.last_periods(time, 8 / f0, options.release, 2)
+    in_phase = lockin.mean(time, signals["i(vdip)"] - signals["i(vdin)"], start, stop)
+    quadrature = lockin.mean(time, signals["i(vdqp)"] - signals["i(vdqn)"], start, stop)
+    rotation = lockin.plant_rotation(in_phase, quadrature)
+    note(f"{f0 * 1e-6:g} MHz: I {in_phase * 1e9:.4g} nA, Q {quadrature * 1e9:.4g} nA")
+    figure("rotation_deg", rotation)
+    figure("lockin_margin_deg", 90 - abs(rotation))
+
+
 BENCHES = {
     "function": bench_function,
     "error": bench_error,
@@ -240,6 +254,7 @@ BENCHES = {
     "dc_leak": bench_dc_leak,
     "range_change": bench_range_change,
     "lockin_sweep": bench_lockin_sweep,
+    "lockin_plant": bench_lockin_plant,
 }
 
 
@@ -261,7 +276,7 @@ def main(arguments=None):
     parser.add_argument("--restart", type=float, help="time of the second reset in function and dc_leak")
     parser.add_argument("--change", type=float, help="time of the RANGE edge in range_change")
     parser.add_argument("--hold", type=float, default=16, help="f0 periods of hold after a release or a range change")
-    parser.add_argument("--sweep-f0", type=float, help="f0 of lockin_sweep (default: $SIGNOFF_F0)")
+    parser.add_argument("--sweep-f0", type=float, help="f0 of lockin_sweep and lockin_plant (default: $SIGNOFF_F0)")
     parser.add_argument("--sweep-range", type=float, help="range of lockin_sweep, 0 or 1 (default: $SIGNOFF_RANGE_FIRST)")
     options = parser.parse_args(arguments)
 

@@ -176,7 +176,7 @@ def test_settle_time_near_the_end_is_refused():
 # LOCK-IN ROTATION
 
 def acquisition(time, rotation, crossover, start=18e-6):
-    rate = 2 * math.pi * crossover * np.exp(1j * math.radians(rotation))
+    rate = 2 * math.pi * crossover * np.exp(-1j * math.radians(rotation))
     error = 0.07 * np.exp(-np.clip(time - start, 0, None) * rate)
     return 0.55 + tone(time, 0.2 * np.exp(0.4j) * (1 - error))
 
@@ -454,7 +454,7 @@ def test_post_lockin_sweep_takes_f0_and_range_from_the_sweep(tmp_path, capsys, m
     time = grid(58e-6, points_per_period=200)
     iin = 10e-6 * np.exp(0.3j)
     final = 0.996 * np.exp(1j * math.radians(0.2)) * iin / (1j * omega * cf)
-    rate = 2 * math.pi * 50e3 * np.exp(1j * math.radians(30))
+    rate = 2 * math.pi * 50e3 * np.exp(-1j * math.radians(30))
     error = 0.07 * np.exp(-np.clip(time - 10e-6, 0, None) * rate)
     write_wrdata(tmp_path / "error.dat", {
         "time": time,
@@ -480,3 +480,40 @@ def test_post_lockin_sweep_takes_f0_and_range_from_the_sweep(tmp_path, capsys, m
     monkeypatch.delenv("SIGNOFF_F0")
     code, figures, captured = run_post(["lockin_sweep", "--dir", str(tmp_path)], capsys)
     assert code != 0 and "SIGNOFF_F0" in captured.err
+
+
+# OPEN PLANT
+
+def plant_file(path, f0, in_phase, quadrature):
+    # Demodulated currents with LO ripple at f0 and a settling step in the first periods
+    time = grid(2e-6 + 48 / f0, points_per_period=100)
+    ripple = 40e-9 * np.sin(2 * math.pi * f0 * time)
+    start = np.clip(1 - time * f0 / 10, 0, None)
+    write_wrdata(path / "plant.dat", {
+        "time": time,
+        "i(vdip)": in_phase / 2 * (1 - start) + ripple, "i(vdin)": -in_phase / 2 * (1 - start) + ripple,
+        "i(vdqp)": quadrature / 2 * (1 - start) - ripple, "i(vdqn)": -quadrature / 2 * (1 - start) - ripple,
+    })
+
+
+@pytest.mark.parametrize("in_phase, quadrature, rotation", [(130e-9, 75e-9, 30.0), (130e-9, -75e-9, -30.0),
+                                                            (75e-9, 130e-9, 60.0)])
+def test_post_lockin_plant_known_rotation(tmp_path, capsys, monkeypatch, in_phase, quadrature, rotation):
+    monkeypatch.setenv("SIGNOFF_F0", "1meg")
+    plant_file(tmp_path, 1e6, in_phase, quadrature)
+    code, figures, _ = run_post(["lockin_plant", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert figures["rotation_deg"] == pytest.approx(rotation, abs=0.1)
+    assert figures["lockin_margin_deg"] == pytest.approx(90 - abs(rotation), abs=0.1)
+
+
+def test_post_lockin_plant_refuses_bad_input(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_F0", "1meg")
+    code, _, _ = run_post(["lockin_plant", "--dir", str(tmp_path)], capsys)
+    assert code != 0
+    plant_file(tmp_path, 1e6, 0.0, 0.0)
+    code, _, captured = run_post(["lockin_plant", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and "zero" in captured.err
+    (tmp_path / "plant.dat").write_text(" time  i(vdip)  i(vdin)\n 0 1 2\n")
+    code, _, _ = run_post(["lockin_plant", "--dir", str(tmp_path)], capsys)
+    assert code != 0

@@ -42,7 +42,7 @@ def function_case(seed, cf_actual, iin_amplitude, ratio, tau, rotation, supply_m
     vout_final = ratio * iin / (1j * omega * cf_actual)
     after = np.clip(time - RELEASE, 0, None)
     # The approach turns as it decays, as a lock-in loop with a rotation does
-    rate = (1 + 1j * math.tan(math.radians(rotation))) / tau
+    rate = (1 - 1j * math.tan(math.radians(rotation))) / tau
     envelope = 1 - np.exp(-after * rate)
     vout = 0.6 + np.real(vout_final * envelope * np.exp(1j * omega * time))
     vout += 2e-3 * np.cos(3 * omega * time)  # third harmonic

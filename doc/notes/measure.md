@@ -20,13 +20,14 @@ Windows lie on a grid of whole chopper periods counted from the release of reset
 | | | `settle_us` | Settling time, worse of both ranges |
 | | | `supply_mw` | Mean of −i(vsupply)·v(vdd), range A, last 2 chopper periods |
 | `error` | `error.dat` | `error_pct` | Loop error |
-| `supply_tone` | `supply_tone.dat` | `rejection_db` | 20 log10 of the tone at v(vdd) over the same frequency at v(vout), last 80 µs |
+| `supply_tone` | `supply_tone.dat` | `rejection_db` | 20 log10 of the tone at v(vdd) over the same frequency at v(vout), over the last `--window` (40 µs in the configuration) |
 | `zero_input` | `zero_input.dat` | `out_f0_mv` | Magnitude of v(vout) at f0 over the last 4 chopper periods |
 | `startup` | `startup.dat` | `ready_us` | Ready time after the supply ramp starts |
 | `dc_leak` | `dc_leak.dat`, no DC up to `--restart`, 20 nA after it | `gain_shift_pct` | \|G20/G0 − 1\| · 100, with G = Vout/Iin |
 | `function` | as above | `lockin_margin_deg` | 90° less the rotation of the acquisition, worse of both ranges |
 | `range_change` | `range_change.dat` | `dc_error_mv`, `dc_step_mv` | \|VOUT − VOCM\| after the change, and its change |
 | `lockin_sweep` | `error.dat` | `error_pct`, `settle_us`, `lockin_margin_deg` | as for `error` and `function`, at the swept f0 and range |
+| `lockin_plant` | `plant.dat` | `rotation_deg`, `lockin_margin_deg` | atan2(Q, I) of the demodulated currents of the open plant, and 90° less its magnitude |
 
 The loop error is |Vout · jωCf / Iin − 1| · 100 over the last 2 chopper periods. Iin is the phasor of i(vsense), the current leaving IIN into the DUT, and the ideal charge amplifier gives Vout = Iin/(jωCf). Cf is measured in the same file from the standalone MIM instance as −I(vcfm) / (jωV(cfm)), because the ngspice branch current of `vcfm` flows into its positive node from the capacitor. Range B has its own 16-unit instance on `vcfmb` (`--bank cfmb` for `error`).
 
@@ -38,7 +39,9 @@ Before `error`, `function`, `dc_leak` and `lockin_sweep` report anything, the se
 
 ## Lock-in loop margin
 
-The lock-in loop is a first-order loop in the complex envelope. With a loop gain w_c exp(−jθ)/s the error of the output phasor decays as exp(−s t) with s = w_c exp(jθ), so it turns as it decays. The margin is 90° − |θ|. We take θ and w_c from the acquisition after `hold` in each range of `function`. The sliding phasors after the end of `hold` (16 f0 periods after release) whose deviation from the final phasor lies between 0.2 % and 5 % are fitted with a straight line in log magnitude and in unwrapped phase. The band must hold at least three consecutive windows. `function` prints the worse margin of both ranges as `lockin_margin_deg` and the crossover of each range as a diagnostic. A window of one chopper period does not fully separate a fast envelope from its image at −f0, which biases θ by a few degrees when the crossover is a tenth of f0 or more.
+The lock-in loop is a first-order loop in the complex envelope. With a loop gain w_c exp(−jθ)/s the error of the output phasor decays as exp(−s t) with s = w_c exp(−jθ), so it turns as it decays, and a plant that lags gives a positive θ. The margin is 90° − |θ|. We take θ and w_c from the acquisition after `hold` in each range of `function`. The sliding phasors after the end of `hold` (16 f0 periods after release) whose deviation from the final phasor lies between 0.2 % and 5 % are fitted with a straight line in log magnitude and in unwrapped phase. The band must hold at least three consecutive windows. `function` prints the worse margin of both ranges as `lockin_margin_deg` and the crossover of each range as a diagnostic. A window of one chopper period does not fully separate a fast envelope from its image at −f0, which biases θ by a few degrees when the crossover is a tenth of f0 or more.
+
+The open plant gives the same angle directly at any f0. `lockin_plant` leaves the integrators out, drives the I remodulator with a fixed 30 mV and the Q remodulator with none, and ends the demodulator outputs in sources at VCM. The script takes the mean differential current of each demodulator over the last two chopper periods, and the rotation is atan2(Q, I), positive where the plant lags. This is the only way to read the margin at 200 kHz, where one chopper period (40 µs) is longer than the whole acquisition.
 
 ## Range change
 
@@ -52,7 +55,7 @@ Lines that start with `#` are diagnostics (per-range error, phase, gain, Cf, dri
 
 ## Command lines
 
-`signoff` runs each script from the project root with `SIGNOFF_DIR` set to the run folder. The defaults are f0 = 1 MHz, a chopper period of 8 µs, release at 2 µs, a tone at 1.025 MHz, an 80 µs tone window and a ramp start at 0. The configuration sets `--restart 74e-6` for `function` and `dc_leak`, `--window 40e-6` for `supply_tone` and `--bank cfmb` for the range-B error benches.
+`signoff` runs each script from the project root with `SIGNOFF_DIR` set to the run folder. The defaults are f0 = 1 MHz, a chopper period of 8 µs, release at 2 µs, a tone at 1.025 MHz, an 80 µs tone window and a ramp start at 0. The configuration sets `--restart 66e-6` for `function` and `dc_leak`, `--window 40e-6` for `supply_tone` and `--bank cfmb` for the range-B error benches.
 
 ```
 python3 -m measure.post function
