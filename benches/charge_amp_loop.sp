@@ -4,6 +4,10 @@ atalockin charge amplifier loop gain, both ranges, 0 and 10 pF source capacitanc
 * summing node as loads with their switches static and hold high, and the DC
 * servo runs in normal operation.
 
+* LEVELS ABOVE THE LEAVES
+* The leaf cells come from the configuration, drawn where they are drawn.
+.include $ROOT/circuits/charge_amp.spice
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -4,6 +4,10 @@ atalockin lock-in plant at f0, open loop
 * sources at VCM. The DC currents of the two demodulators then give the
 * rotation of the plant from remodulator to demodulator. The blocks are wired
 * as in circuits/atalockin.spice, which this deck must follow.
+
+* LEVELS ABOVE THE LEAVES
+* The leaf cells come from the configuration, drawn where they are drawn.
+.include $ROOT/circuits/charge_amp.spice
 .param f0=1meg range_first=0 drive=0.03
 .param release=2u
 .csparam stop_time={release + 8/f0*(2 + 4)}

@@ -5,6 +5,10 @@ atalockin input current noise at 1 MHz, range B, 10 pF source capacitance
 * at 1 MHz, and the remodulator inputs sit at vcm so that the static switches
 * close no DC loop. Their noise into the folding nodes is kept.
 
+* LEVELS ABOVE THE LEAVES
+* The leaf cells come from the configuration, drawn where they are drawn.
+.include $ROOT/circuits/charge_amp.spice
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u

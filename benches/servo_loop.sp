@@ -3,6 +3,10 @@ atalockin DC servo loop gain, both ranges, DUT DC current -50, 0 and +50 nA
 * measured by double injection. The lock-in blocks sit on the summing node
 * with hold high.
 
+* LEVELS ABOVE THE LEAVES
+* The leaf cells come from the configuration, drawn where they are drawn.
+.include $ROOT/circuits/charge_amp.spice
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u

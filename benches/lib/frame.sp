@@ -1,3 +1,8 @@
+* LEVELS ABOVE THE LEAVES
+* The leaf cells come from the configuration, drawn where they are drawn.
+.include $ROOT/circuits/atalockin.spice
+.include $ROOT/circuits/charge_amp.spice
+
 * SUPPLY AND HOST
 * The supply ramps from zero when {ramp} is set and carries a tone of
 * {tone} amplitude at {tone_frequency}.
