@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/atalockin.toml
 CORNER ?= tt
 
-.PHONY: all rtl sim bench unit test mismatch crossings lockin_sweep clean
+.PHONY: all rtl layout sim bench unit test mismatch crossings lockin_sweep clean
 
 all: rtl
 
@@ -12,6 +12,13 @@ rtl: build/clockgen/clockgen.vvp
 build/clockgen/clockgen.vvp: rtl/clockgen.sv rtl/clockgen_cosim.sv
 	mkdir -p build/clockgen
 	iverilog -g2012 -o $@ rtl/clockgen_cosim.sv rtl/clockgen.sv
+
+# LAYOUT
+# The drawn leaves of the core, into build/gds, and their pictures into doc.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LEAVES ?= input_pair,cf_bank,demodulator
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd cells=$(LEAVES)
 
 # SIMULATION
 sim: rtl
