@@ -105,6 +105,22 @@ The `lockin_loop` row reads the crossover and the rotation from the acquisition 
 
 The sense gain, the rppd and the MIM capacitance move together over the corners, so A/(R C_int) moves by only -1 % to +2 %. The spread that is left comes from gm_r/gm1 and the rotation.
 
+### Derotation
+
+The plant from remodulator to demodulator lags by about 5 deg at 200 kHz, 31 deg at 1 MHz and 58 deg at 2 MHz (`lockin_plant` at tt with the remodulators on the demodulators' own phases). The lag grows with f0 because it comes from the sense amplifier's 3 MHz pole, the amplifier's phase at f0 and the LO retiming. The remodulators therefore run 45 deg ahead of their demodulators, I on the complement of `lo135` and Q on `lo45`. In terms of the fundamental this is the fixed cross-coupling cos 45 I + sin 45 Q that the plan keeps for this case, made by the LO timing alone, with no device and no current added. The rotation then stays within 45 deg from 200 kHz to 2 MHz at every corner. `make lockin_sweep` (open plant, positive where the plant lags) gave:
+
+| f0 | tt A / B (deg) | slow_cold A / B (deg) | fast_hot A / B (deg) |
+|---|---|---|---|
+| 200 kHz | -38.8 / -39.6 | -38.3 / -38.9 | -39.4 / -40.4 |
+| 1 MHz | -12.7 / -16.7 | | |
+| 2 MHz | 15.5 / 7.7 | 18.7 / 12.0 | 11.0 / 2.2 |
+
+The worst margin is 49.6 deg (200 kHz, fast_hot, range B). At 1 MHz the closed-loop fit of `function` at tt agrees: 12.2 and 13.9 deg (the open plant 12.7 and 16.7), and a margin of 76.2 deg against 58.5 deg before. The same runs without the advance gave 31.1 deg at 1 MHz and 58.5 deg at 2 MHz, so the advance takes off 44 deg. Settling from reset fell from 40 to 38 us at tt.
+
+The loop error in range B of `function` rose with the advance, from 0.140 % to 0.245 % at tt and from 0.189 % to 0.285 % at slow_cold (`signoff sim signoff/atalockin.toml function --corner tt,slow_cold`). `error_a_cap` at tt stayed at 0.091 %. Each remodulator now switches on the edges of one branch of the other channel's demodulator, where before its edges fell between them, which may let its switching charge reach the other channel. We have not confirmed this.
+
+The advance was tried the other way first (I on `lo45`, Q on `lo135`): at 2 MHz the loop then turned by about 100 deg and `lockin_sweep` found 4.2 % still left at the end of the run.
+
 In the lock-in band IIN carries the noise of the sensing path. Referred to IIN, the demodulator resistors give sqrt(4kTR)/A, which does not depend on C_int once R is chosen, and the current is that voltage times 2 pi f0 times the 19 pF on IIN in range B. At tt with A = 8.8 this estimate is:
 
 | Source | Referred to IIN (pA/rtHz) |
@@ -229,34 +245,38 @@ These runs are make targets outside CI. Their results are recorded here, misses 
 
 ### Crossings
 
-`make crossings` (`benches/crossings.toml`) ran each block's shortest bench at three crossings: ss at -40 C and 1.08 V with fast passives (`ss_cold_fast_passives`), ff at 85 C and 1.08 V with fast passives (`ff_hot_low`), and the same with slow passives (`ff_hot_low_slow_passives`). It ran on the design before the servo's sampler was kept running after `hold`. Every block works there and every row that these benches carry is met.
+`make crossings` (`benches/crossings.toml`) ran each block's shortest bench at three crossings: ss at -40 C and 1.08 V with fast passives (`ss_cold_fast_passives`), ff at 85 C and 1.08 V with fast passives (`ff_hot_low`), and the same with slow passives (`ff_hot_low_slow_passives`). It ran on the present design with the derotated remodulators, with `-j 2` (the Makefile's target runs the same list). Every block works there and every row that these benches carry is met.
 
 | Bench | ss_cold_fast_passives | ff_hot_low | ff_hot_low_slow_passives |
 |---|---|---|---|
 | `charge_amp_loop` (deg) | 51.3 | 51.2 | 50.5 |
 | `integrator_loop` (deg) | 70.4 | 76.9 | 83.3 |
-| `servo_loop` (deg) | 61.8 | 60.6 | 61.0 |
-| `error_a_res` (%) | 0.084 | 0.098 | 0.127 |
+| `servo_loop` (deg) | 57.7 | 56.3 | 58.4 |
+| `error_a_res` (%) | 0.137 | 0.168 | 0.147 |
 | `sense_amp` gain at 1 MHz, -3 dB (MHz) | 9.57, 3.50 | 7.44, 3.48 | 8.11, 2.58 |
 | `sense_amp` noise (nV/rtHz), VDD tone (dB) | 10.8, -78.9 | 13.9, -82.4 | 13.9, -79.7 |
 | `remodulator_block` peak current (uA), tail margin (mV) | 33.7, 130 | 31.6, 206 | 32.2, 198 |
 
 ### Mismatch
 
-`make mismatch` (`zero_input` with 30 fixed-seed samples at tt) gave 0.008 to 0.284 mV at f0 with zero input, every sample within the specification's 1 mV, with a standard deviation of 0.067 mV. It ran on the design before the servo's sampler was kept running after `hold`.
+`make mismatch` (`zero_input` with 30 fixed-seed samples at tt) gave 0.0066 to 0.208 mV at f0 with zero input, every sample within the specification's 1 mV, with a standard deviation of 0.049 mV. It ran on the present design with the derotated remodulators. The run before the servo's sampler was kept running after `hold` gave 0.008 to 0.284 mV.
 
 ### Lock-in loop at 200 kHz and 2 MHz
 
-`make lockin_sweep` runs one range from reset at each f0 (`benches/lockin_sweep.sp`, capacitive DUT at full scale). Only tt was run.
+`make lockin_sweep` runs one range from reset at each f0 (`benches/lockin_sweep.sp`, capacitive DUT at full scale) and the open plant of the table above. The closed-loop runs, with the derotated remodulators, gave:
 
-| f0, range | Loop error | Lock-in rotation, crossover | Result |
+| f0, range | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 200 kHz, A | 0.823 % | not measured | the acquisition ends within one 40 us chopper window, so the fit has fewer than three windows and the script stops |
-| 200 kHz, B | 0.797 % | not measured | as above |
-| 2 MHz, A | 0.067 % at the end | 59.2 deg, 36.0 kHz (scratch fit) | not settled in 54 us: the last chopper periods step by 0.46 % and 0.29 % |
-| 2 MHz, B | 0.147 % at the end | 54.6 deg, 41.5 kHz (scratch fit) | not settled: 0.043 % left |
+| 200 kHz, A | 0.831 % | 0.450 % | 1.550 % |
+| 200 kHz, B | 0.737 % | 0.386 % | 1.300 % |
+| 2 MHz, A | 0.276 %, 34 us, 71.1 deg | 0.248 %, 34.5 us, 67.9 deg | 0.313 %, 33.5 us, 75.4 deg |
+| 2 MHz, B | 0.251 %, 31 us, 80.8 deg | 0.359 %, 31.5 us, 75.9 deg | 0.214 %, 30 us, 86.0 deg |
 
-At 2 MHz the rotation reaches 55 to 59 deg, so the margin is 31 to 35 deg, as the second review predicted. The fixed derotation that the plan keeps for this case (a cross-coupling of I into Q in the remodulators) is not built yet. At 200 kHz the loop error of 0.8 % is within the limit but four to eight times that at 1 MHz. We have not yet traced it.
+Each cell gives the loop error, the settling time from reset and the margin of the acquisition fit. At 200 kHz the script prints the loop error and then stops, because one chopper period (40 us) is longer than the whole acquisition and the fit has fewer than three windows. The open plant gives the margin there instead. Before the derotation the 2 MHz runs did not settle within the run.
+
+At 200 kHz the loop error is 1.55 % at fast_hot in range A, above the 1 % that the specification sets at 1 MHz. The error is in magnitude (VOUT 0.4 to 1.5 % high, within 0.26 deg of the ideal phase) in both ranges, so it is no leak across Cf. We have not traced it yet. It is listed in the pending list.
+
+In `function` at slow_cold VOUT's mean sits 26 mV below VOCM in range B, 64 us after the second reset. It was 27.6 mV before the derotation and the shorter run. We have not traced it either.
 
 ## Design failures
 
