@@ -22,27 +22,27 @@ Every figure below comes from the schematic, since no layout has been drawn yet.
 
 | Row | Bench | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.140 % | 0.189 % | 0.154 % | at most 1 % |
-| loop_error_a_res | `error_a_res` | 0.087 % | 0.067 % | 0.067 % | at most 1 % |
-| loop_error_a_cap | `error_a_cap` | 0.090 % | 0.062 % | 0.093 % | at most 1 % |
-| loop_error_b_res | `error_b_res` | 0.092 % | 0.147 % | 0.124 % | at most 1 % |
-| loop_error_b_cap | `error_b_cap` | 0.198 % | 0.202 % | 0.228 % | at most 1 % |
-| lockin_settling | `function` | 40 us | 40 us | 40 us | at most 100 us |
-| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 59.4 deg | 55.3 deg | 63.8 deg | at least 45 deg |
+| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.245 % | 0.285 % | 0.246 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | 0.135 % | 0.132 % | 0.166 % | at most 1 % |
+| loop_error_a_cap | `error_a_cap` | 0.093 % | 0.096 % | 0.099 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | 0.227 % | 0.254 % | 0.251 % | at most 1 % |
+| loop_error_b_cap | `error_b_cap` | 0.292 % | 0.297 % | 0.328 % | at most 1 % |
+| lockin_settling | `function` | 38 us | 37 us | 39 us | at most 100 us |
+| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 76.0 deg | 79.1 deg | 74.6 deg | at least 45 deg |
 | supply_power | `function` | 1.062 mW | | | at most 1.4 mW |
-| supply_tone | `supply_tone` | 40.2 dB | 39.6 dB | 41.2 dB | at least 36 dB |
-| zero_input_output | `zero_input`, 8 mismatch samples | 0.048 to 0.126 mV | | | at most 1 mV |
+| supply_tone | `supply_tone` | 40.7 dB | 40.7 dB | 40.3 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.033 to 0.208 mV | | | at most 1 mV |
 | input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz | | | at most 2 pA/rtHz |
 | charge_amp_stability | `charge_amp_loop` | 50.7 deg | 51.9 deg | 50.8 deg | at least 45 deg |
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
 | servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.2 deg | at least 45 deg |
-| startup | `startup` | 74 us | 52 us | 91 us | at most 200 us |
-| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.2 mV | 14.0 mV | 4.1 mV | at most 20 mV |
-| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.013 % | not settled | 0.0001 % | at most 1 % |
+| startup | `startup` | 77 us | 53 us | 82 us | at most 200 us |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.2 mV | 13.7 mV | 4.0 mV | at most 20 mV |
+| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.013 % | not settled (0.049 % left) | 0.0006 % | at most 1 % |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
 
-The loop-error rows give the worse of both ranges where a bench runs two. The planted fault `vref03_filter_on_wrong_node` was caught by `input_noise` in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 39 minutes on 8 cores and 272 CPU-minutes of user time.
+The loop-error rows give the worse of both ranges where a bench runs two. The planted fault `vref03_filter_on_wrong_node` was caught by `input_noise` in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 31 minutes on 8 cores and 224 CPU-minutes of user time.
 
 ## Pins
 

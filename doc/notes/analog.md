@@ -95,19 +95,19 @@ Each demodulator has three resistor pairs from `inp` and `inn` (the sense amplif
 
 The crossover is A 2.29 gm_r / (gm1 R C_int), where A is the sense gain at f0, R the weight-1 resistor and 2.29 = (4 sqrt2 / pi)(4 / pi) the conversion of the three-branch mixer and the square-wave remodulator. The integrating capacitors are 14.7 pF (see the integrator notes), so the gain of about 9 is taken out by C_int rather than by R, and the resistor noise referred to IIN falls with the gain.
 
-The `lockin_loop` row reads the crossover and the rotation from the acquisition after `hold` in both ranges of `function` (see the measurement notes). The figures below come from `signoff sim signoff/atalockin.toml function supply_tone error_b_cap --corner tt,slow_cold,fast_hot` on the schematic.
+The `lockin_loop` row reads the crossover and the rotation from the acquisition after `hold` in both ranges of `function` (see the measurement notes). The figures below come from the `function` runs of the last whole CI run (`.ci/run` on a clean clone), on the schematic, with the derotated remodulators. A negative rotation means that the loop leads, because the 45 deg advance is more than the plant's lag at 1 MHz.
 
 | Corner | Crossover A / B (kHz) | Rotation A / B (deg) | Margin (deg) | Settling to 0.1 % from reset (us) | Loop error A / B |
 |---|---|---|---|---|---|
-| tt | 50.0 / 52.3 | 31.5 / 27.3 | 58.5 | 40 | 0.102 / 0.072 % |
-| slow_cold | 47.6 / 48.5 | 34.3 / 31.5 | 55.7 | 40 | 0.090 / 0.162 % |
-| fast_hot | 49.6 / 52.8 | 28.4 / 23.5 | 61.6 | 40 | 0.092 / 0.071 % |
+| tt | 49.7 / 49.1 | -12.2 / -14.0 | 76.0 | 38 | 0.107 / 0.245 % |
+| slow_cold | 47.1 / 45.3 | -9.6 / -11.0 | 79.1 | 37 | 0.099 / 0.285 % |
+| fast_hot | 48.9 / 48.8 | -15.3 / -15.4 | 74.6 | 39 | 0.129 / 0.246 % |
 
 The sense gain, the rppd and the MIM capacitance move together over the corners, so A/(R C_int) moves by only -1 % to +2 %. The spread that is left comes from gm_r/gm1 and the rotation.
 
 ### Derotation
 
-The plant from remodulator to demodulator lags by about 5 deg at 200 kHz, 31 deg at 1 MHz and 58 deg at 2 MHz (`lockin_plant` at tt with the remodulators on the demodulators' own phases). The lag grows with f0 because it comes from the sense amplifier's 3 MHz pole, the amplifier's phase at f0 and the LO retiming. The remodulators therefore run 45 deg ahead of their demodulators, I on the complement of `lo135` and Q on `lo45`. In terms of the fundamental this is the fixed cross-coupling cos 45 I + sin 45 Q that the plan keeps for this case, made by the LO timing alone, with no device and no current added. The rotation then stays within 45 deg from 200 kHz to 2 MHz at every corner. `make lockin_sweep` (open plant, positive where the plant lags) gave:
+The plant from remodulator to demodulator lags by about 5 deg at 200 kHz, 31 deg at 1 MHz and 58 deg at 2 MHz (`lockin_plant` at tt with the remodulators on the demodulators' own phases). The lag grows with f0 because it comes from the sense amplifier's 3 MHz pole, the amplifier's phase at f0 and the LO retiming. The remodulators therefore run 45 deg ahead of their demodulators, I on the complement of `lo135` and Q on `lo45`. In terms of the fundamental this is the fixed cross-coupling cos 45 I + sin 45 Q that the plan keeps for this case, made by the LO timing alone, with no device and no current added. The rotation then stays within 45 deg from 200 kHz to 2 MHz at every corner in both ranges, at 1 MHz by the closed-loop fit. `make lockin_sweep` (open plant, positive where the plant lags) gave:
 
 | f0 | tt A / B (deg) | slow_cold A / B (deg) | fast_hot A / B (deg) |
 |---|---|---|---|
@@ -115,9 +115,9 @@ The plant from remodulator to demodulator lags by about 5 deg at 200 kHz, 31 deg
 | 1 MHz | -12.7 / -16.7 | | |
 | 2 MHz | 15.5 / 7.7 | 18.7 / 12.0 | 11.0 / 2.2 |
 
-The worst margin is 49.6 deg (200 kHz, fast_hot, range B). At 1 MHz the closed-loop fit of `function` at tt agrees: 12.2 and 13.9 deg (the open plant 12.7 and 16.7), and a margin of 76.2 deg against 58.5 deg before. The same runs without the advance gave 31.1 deg at 1 MHz and 58.5 deg at 2 MHz, so the advance takes off 44 deg. Settling from reset fell from 40 to 38 us at tt.
+The worst margin is 49.6 deg (200 kHz, fast_hot, range B). At 1 MHz only tt was run on the open plant. The closed-loop fit of `function` agrees there, with -12.2 and -14.0 deg against the open plant's -12.7 and -16.7 deg, and gives the other corners in the table above. The margin at tt is 76.0 deg against 58.5 deg before. The same runs without the advance gave 31.1 deg at 1 MHz and 58.5 deg at 2 MHz, so the advance takes off 44 deg. Settling from reset fell from 40 to 38 us at tt.
 
-The loop error in range B of `function` rose with the advance, from 0.140 % to 0.245 % at tt and from 0.189 % to 0.285 % at slow_cold (`signoff sim signoff/atalockin.toml function --corner tt,slow_cold`). `error_a_cap` at tt stayed at 0.091 %. Each remodulator now switches on the edges of one branch of the other channel's demodulator, where before its edges fell between them, which may let its switching charge reach the other channel. We have not confirmed this.
+The loop error in range B of `function` rose with the advance, from 0.140 % to 0.245 % at tt and from 0.189 % to 0.285 % at slow_cold (`signoff sim signoff/atalockin.toml function --corner tt,slow_cold`). `error_a_cap` at tt stayed at 0.091 %. Over the three corners of the whole CI run, the worst figure of `error_b_cap` rose from 0.228 % to 0.328 %, of `error_b_res` from 0.147 % to 0.254 % and of `error_a_res` from 0.087 % to 0.166 %, while `error_a_cap` stayed below 0.1 %. Each remodulator now switches on the edges of one branch of the other channel's demodulator, where before its edges fell between them, which may let its switching charge reach the other channel. We have not confirmed this.
 
 The advance was tried the other way first (I on `lo45`, Q on `lo135`): at 2 MHz the loop then turned by about 100 deg and `lockin_sweep` found 4.2 % still left at the end of the run.
 
