@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/atalockin.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout sim bench unit test mismatch crossings lockin_sweep clean
+.PHONY: all rtl layout pictures sim bench unit test mismatch crossings lockin_sweep clean
 
 all: rtl
 
@@ -14,11 +14,15 @@ build/clockgen/clockgen.vvp: rtl/clockgen.sv rtl/clockgen_cosim.sv
 	iverilog -g2012 -o $@ rtl/clockgen_cosim.sv rtl/clockgen.sv
 
 # LAYOUT
-# The drawn leaves of the core, into build/gds, and their pictures into doc.
+# The drawn leaves of the core into build/gds. The pictures in doc are
+# committed and remade by make pictures.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LEAVES ?= input_pair,cf_bank,demodulator
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd cells=$(LEAVES)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd cells=$(LEAVES) -rd pictures=0
+
+pictures:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd cells=$(LEAVES) -rd pictures=1
 
 # SIMULATION
 sim: rtl
@@ -47,8 +51,11 @@ lockin_sweep: rtl
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: rtl unit
-	signoff run $(CONFIG)
+# Every configuration in signoff runs whole, and a failed one fails the target
+# after the others have run.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: rtl layout unit
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
