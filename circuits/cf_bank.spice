@@ -34,8 +34,11 @@ xs3 mid rngb vpark vss sg13_lv_nmos w=2u l=0.13u      ; range A shunt, far from 
 * therefore a linear rhigh of about 13 Mohm behind a switch that drops
 * almost nothing.
 xk x rngb xk1 vss sg13_lv_nmos w=0.5u l=0.13u         ; off in range B
-xkr1 xk1 xk2 vss rhigh w=0.5u l=990u                  ; four segments within 1 mm, 90 us with C7
-xkr2 xk2 xk3 vss rhigh w=0.5u l=990u
-xkr3 xk3 xk4 vss rhigh w=0.5u l=990u
-xkr4 xk4 vpark vss rhigh w=0.5u l=990u
+* Each segment is drawn as 22 legs of 44.35 um with 21 bends, so l is one
+* leg as the PCell takes it. The model's length, 22 l plus 0.677 um a bend,
+* is 989.9 um, the 990 um of a straight segment.
+xkr1 xk1 xk2 vss rhigh w=0.5u l=44.35u b=21            ; four segments within 1 mm, 90 us with C7
+xkr2 xk2 xk3 vss rhigh w=0.5u l=44.35u b=21
+xkr3 xk3 xk4 vss rhigh w=0.5u l=44.35u b=21
+xkr4 xk4 vpark vss rhigh w=0.5u l=44.35u b=21
 .ends cf_bank

@@ -59,6 +59,10 @@ class Leaf:
     def box(self, layer_name, x1, y1, x2, y2, datatype=0):
         self.top.shapes(self.layer(layer_name, datatype)).insert(pya.DBox(x1, y1, x2, y2))
 
+    def region(self, layer_name, region):
+        """A pya.Region (in database units) onto one layer of the top cell."""
+        self.top.shapes(self.layer(layer_name)).insert(region)
+
     def wire(self, layer_name, points, width):
         path = pya.DPath([pya.DPoint(x, y) for x, y in points], width)
         self.top.shapes(self.layer(layer_name)).insert(path)
