@@ -50,7 +50,7 @@ Magic gives a lone PCell unit 1.21 fF from its top plate to its own bottom plate
 
 On the schematic, range A is exact and range B carries only the phase of the switches' resistance. On the layout, range A is C1's own 2.7 fF of fringe against 1 pF, and range B adds x's 25.8 fF to VOUT (mostly the C7 units' own fringe, 14 x 1.21 fF) against 8 pF, in quadrature with the switch phase. `signoff run signoff/cf_bank.toml` ends SIGNOFF PASS with DRC clean, LVS matched (24 devices, 6 ports) and the row at 0.399 % at fast_hot.
 
-The loop benches were run with the extracted bank and every other leaf as a schematic, through a scratch configuration that includes the bank's limits file and lists the four error benches and `charge_amp_loop` with the entries of the top-level configuration (`signoff sim build/s/error_cf_bank.toml error_a_res error_a_cap error_b_res error_b_cap --corner tt,slow_cold,fast_hot -j 2`, and the same with `--schematic` at tt). The limit of each error row is 1 %.
+The loop benches were run with the extracted bank and every other leaf as a schematic, through two scratch configurations under build/s (not committed). They include the bank's limits file, list the bank with its layout, the drivers and the clock generator as cells and the other leaves in `[spice] include`, and copy the bench entries of the top-level configuration. The runs were `signoff sim build/s/error_cf_bank.toml error_a_res error_a_cap error_b_res error_b_cap --corner tt,slow_cold,fast_hot -j 2` and `signoff sim build/s/loop_cf_bank.toml charge_amp_loop --corner tt,fast_hot -j 2`, each also with `--schematic` at the corners in the table. The limit of each error row is 1 %.
 
 | Bench | tt, schematic | tt, extracted | slow_cold, extracted | fast_hot, extracted |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The loop benches were run with the extracted bank and every other leaf as a sche
 | `error_b_cap` | 0.292 % | 0.320 % | 0.420 % | 0.294 % |
 | `charge_amp_loop`, phase margin | 50.7 deg | 53.0 deg | not run | 53.0 deg (schematic 50.8 deg) |
 
-The drawn bank moves the loop error by the bank's own excess, about 0.2 % in range A, and less in range B, where it partly offsets the error of the schematic. VOUT's 229 fF to vss is new load on the amplifier output, next to the 2 pF of the loop bench, and raises the phase margin by about 2 deg. `function` and the other whole-loop benches were not run with the drawn bank, and the error benches were not run on the schematic at slow_cold and fast_hot here (the top-level figures in the README stand for those).
+At tt the drawn bank raises the loop error by 0.20 to 0.23 % in range A, about its own excess over 2 Cu, and by 0.03 to 0.16 % in range B. VOUT's 229 fF to vss is new load on the amplifier output, next to the 2 pF of the loop bench, and raises the phase margin by about 2 deg. `function` and the other whole-loop benches were not run with the drawn bank, and the error benches were not run on the schematic at slow_cold and fast_hot here (the top-level figures in the README stand for those).
 
 ## Design failures
 
