@@ -20,8 +20,8 @@ CAP_PITCH = 13.0
 CAP_SIDE = 11.5
 SWITCH_PITCH = 5.0
 LINE_PITCH = 0.9
-LO_PITCH = 0.9
-HALF_WIDTH = 39.6
+LO_PITCH = 1.5
+HALF_WIDTH = 40.6
 
 PAIRS = ["p", "c", "m"]                        # bottom to top
 LO_NETS = ["am", "amb", "ac", "acb", "ap", "apb"]
@@ -93,8 +93,8 @@ def draw():
     block_width = BENDS * PITCH + 0.5
     x_block = -CENTRE_GAP - block_width
     x_dummy = x_block - 2 * PITCH
-    tracks = [x_dummy - 1.4 - k * TRACK_PITCH for k in range(4)]
-    track_of = {"inp": tracks[0], "npn": tracks[1], "ncn": tracks[2], "nmn": tracks[3]}
+    tracks = [x_dummy - 1.4 - k * TRACK_PITCH for k in range(5)]
+    track_of = {"inp": tracks[0], "vss": tracks[1], "npn": tracks[2], "ncn": tracks[3], "nmn": tracks[4]}
     starts = {}                                # where each side track leaves the array
     inp_top = 0.0
 
@@ -186,8 +186,12 @@ def draw():
         via(leaf, "Metal2", "Metal3", x, line_y[node])
 
     # inputs
+    # A vss track runs between each input and the branch tracks of the other side,
+    # which took 4.6 fF from the input without it.
     y_pin = -1.5
     both.wire("Metal3", [(track_of["inp"], y_pin), (track_of["inp"], inp_top)], TRACK_WIDTH)
+    both.wire("Metal3", [(track_of["vss"], y_pin), (track_of["vss"], y_cap + 0.5)], TRACK_WIDTH)
+    both.via("Metal3", "Metal5", track_of["vss"], y_cap + 0.5)
     leaf.pin("inp", "Metal3", track_of["inp"] - 0.2, y_pin, track_of["inp"] + 0.2, y_pin + 1.0)
     leaf.pin("inn", "Metal3", -track_of["inp"] - 0.2, y_pin, -track_of["inp"] + 0.2, y_pin + 1.0)
 
