@@ -6,19 +6,21 @@
 * RESISTORS
 * rppd like the sense amplifier loads, so the sense gain over these resistors,
 * and with it the lock-in crossover, does not follow the resistor corners.
-* Every resistor is two segments to stay within 1 mm.
-xrmp1 inp nmpm vss rppd w=0.5u l=771.8u   ; 785 kohm in two, weight 1
-xrmp2 nmpm nmp vss rppd w=0.5u l=771.8u
-xrmn1 inn nmnm vss rppd w=0.5u l=771.8u
-xrmn2 nmnm nmn vss rppd w=0.5u l=771.8u
-xrcp1 inp ncpm vss rppd w=0.5u l=545.7u   ; 555 kohm in two, weight sqrt(2) with the heads counted
-xrcp2 ncpm ncp vss rppd w=0.5u l=545.7u
-xrcn1 inn ncnm vss rppd w=0.5u l=545.7u
-xrcn2 ncnm ncn vss rppd w=0.5u l=545.7u
-xrpp1 inp nppm vss rppd w=0.5u l=771.8u   ; 785 kohm in two, weight 1
-xrpp2 nppm npp vss rppd w=0.5u l=771.8u
-xrpn1 inn npnm vss rppd w=0.5u l=771.8u
-xrpn2 npnm npn vss rppd w=0.5u l=771.8u
+* Every resistor is two segments to stay within 1 mm. Each segment is given
+* as drawn, 48 legs with 47 bends, where the model adds 0.727 um for each bend:
+* 771.7 um and 545.6 um of effective length, as the unbent 771.8 um and 545.7 um.
+xrmp1 inp nmpm vss rppd w=0.5u l=15.365u b=47 ps=0.18u   ; 785 kohm in two, weight 1
+xrmp2 nmpm nmp vss rppd w=0.5u l=15.365u b=47 ps=0.18u
+xrmn1 inn nmnm vss rppd w=0.5u l=15.365u b=47 ps=0.18u
+xrmn2 nmnm nmn vss rppd w=0.5u l=15.365u b=47 ps=0.18u
+xrcp1 inp ncpm vss rppd w=0.5u l=10.655u b=47 ps=0.18u   ; 555 kohm in two, weight sqrt(2) with the heads counted
+xrcp2 ncpm ncp vss rppd w=0.5u l=10.655u b=47 ps=0.18u
+xrcn1 inn ncnm vss rppd w=0.5u l=10.655u b=47 ps=0.18u
+xrcn2 ncnm ncn vss rppd w=0.5u l=10.655u b=47 ps=0.18u
+xrpp1 inp nppm vss rppd w=0.5u l=15.365u b=47 ps=0.18u   ; 785 kohm in two, weight 1
+xrpp2 nppm npp vss rppd w=0.5u l=15.365u b=47 ps=0.18u
+xrpn1 inn npnm vss rppd w=0.5u l=15.365u b=47 ps=0.18u
+xrpn2 npnm npn vss rppd w=0.5u l=15.365u b=47 ps=0.18u
 
 * SWITCH QUADS
 * LO high sends the inp side to outp, LO low crosses the pair. Minimum size

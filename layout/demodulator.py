@@ -4,11 +4,12 @@ import kit
 # half, with every p net exchanged for its n partner.
 
 # RESISTOR GEOMETRY
-# rppd with b bends; Magic reads each bend as 2 w + ps of length, so a leg of
-# (L - b * 1.18) / (b + 1) gives back the schematic segment length L.
+# rppd with b bends, as the schematic gives it. The model adds 0.727 um for each
+# bend at w 0.5, so 48 legs of 15.365 um make 771.7 um and 48 of 10.655 um make
+# 545.6 um, the unbent segments within 0.02 %.
 BENDS = 47
 PITCH = 0.68                                   # leg pitch at w 0.5 and ps 0.18
-LEG = {"m": 14.925, "c": 10.215, "p": 14.925}  # 771.86u and 545.78u per segment
+LEG = {"m": 15.365, "c": 10.655, "p": 15.365}
 CENTRE_GAP = 0.6                               # half gap between the inner legs
 ROW_GAP = 2.6                                  # origin to origin, seg1 row over seg2 row
 PAIR_GAP = 1.2
@@ -111,10 +112,13 @@ def draw():
 
         upper_left, upper_right = both.device("rppd", x_block, y_high, **params)
         lower_left, lower_right = both.device("rppd", x_block, y_low, flip=True, **params)
+        # Dummies are shorted and tied to the substrate through their own taps, so
+        # that no node floats at the operating point.
         for row_y, flip in ((y_high, False), (y_low, True)):
             left, right = both.device("rppd", x_dummy, row_y, flip=flip, **dummy)
             (x1, y1), (x2, _) = terminals(leaf, left)
-            both.box("Metal1", x1 - 0.23, y1 - 0.15, x2 + 0.23, y1 + 0.15)
+            both.box("Metal1", x_dummy - 1.1, y1 - 0.15, x2 + 0.23, y1 + 0.15)
+            both.device("ptap1", x_dummy - 2.0, y1 - 0.5, w="1u", l="1u")
 
         (outer_x, upper_y), (inner_x, upper_inner_y) = terminals(leaf, upper_left)
         (_, lower_y), (_, lower_inner_y) = terminals(leaf, lower_left)
