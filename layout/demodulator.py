@@ -1,8 +1,5 @@
 import kit
 
-# Left half is drawn in these coordinates and mirrored about x = 0 onto the right
-# half, with every p net exchanged for its n partner.
-
 # RESISTOR GEOMETRY
 # rppd with b bends, as the schematic gives it. The model adds 0.727 um for each
 # bend at w 0.5, so 48 legs of 15.365 um make 771.7 um and 48 of 10.655 um make
@@ -42,6 +39,10 @@ def partner(net):
         return net[:2] + ("n" if net[2] == "p" else "p")
     return net
 
+
+# MIRROR
+# The left half is drawn and mirrored about x = 0 onto the right half, where
+# every p net takes the place of its n partner.
 
 class Mirrored:
     """Drawing helpers that place every shape on the left half and its mirror image."""
@@ -103,19 +104,18 @@ def draw():
     for pair in PAIRS:
         params = dict(w="0.5u", l=f"{LEG[pair]}u", b=BENDS, ps="0.18u")
         dummy = dict(w="0.5u", l=f"{LEG[pair]}u", b=1, ps="0.18u")
-        probe = leaf.device("rppd", 0, 0, **params)
-        height = probe.dbbox().top
-        depth = -probe.dbbox().bottom
-        probe.delete()
+        sample = leaf.device("rppd", 0, 0, **params)
+        height = sample.dbbox().top
+        sample.delete()
         y_low = y + height                     # seg2 row, heads up
         y_high = y_low + ROW_GAP               # seg1 row, heads down
 
-        upper_left, upper_right = both.device("rppd", x_block, y_high, **params)
-        lower_left, lower_right = both.device("rppd", x_block, y_low, flip=True, **params)
+        upper_left, _ = both.device("rppd", x_block, y_high, **params)
+        lower_left, _ = both.device("rppd", x_block, y_low, flip=True, **params)
         # Dummies are shorted and tied to the substrate through their own taps, so
         # that no node floats at the operating point.
         for row_y, flip in ((y_high, False), (y_low, True)):
-            left, right = both.device("rppd", x_dummy, row_y, flip=flip, **dummy)
+            left, _ = both.device("rppd", x_dummy, row_y, flip=flip, **dummy)
             (x1, y1), (x2, _) = terminals(leaf, left)
             both.box("Metal1", x_dummy - 1.1, y1 - 0.15, x2 + 0.23, y1 + 0.15)
             both.device("ptap1", x_dummy - 2.0, y1 - 0.5, w="1u", l="1u")
