@@ -70,7 +70,16 @@ The row loop_error_a_res (error_a_res.error_pct, at most 1 %) puts the demodulat
 
 The schematic at tt gave 0.134889 % before the segments were given with their bends and 0.134868 % after, so the schematic change leaves the circuit as it was.
 
-The whole run ended SIGNOFF PASS. Only error_a_res was run on the extracted netlist. The other three error benches, the top-level placement of the I and Q instances and mismatch were not run here.
+The whole run ended SIGNOFF PASS.
+
+The other three error benches are not rows of this leaf. We ran them at tt alone from a scratch configuration with the same cells and includes (`signoff sim CONFIG error_a_cap error_b_res error_b_cap --corner tt -j 2`, once extracted and once with `--schematic`).
+
+| error_pct at tt (%) | error_a_cap | error_b_res | error_b_cap |
+|---|---|---|---|
+| extracted layout | 0.111 | 0.223 | 0.294 |
+| schematic | 0.093 | 0.227 | 0.292 |
+
+These three were not run at slow_cold or fast_hot on the layout. The top-level placement of the I and Q instances and mismatch were not run.
 
 ## Design failures
 
