@@ -49,7 +49,7 @@ From `signoff extract signoff/demodulator.toml demodulator` (Magic, parasitics "
 | ncp, ncn | 23.3, 22.4 | 7.0, 7.2 |
 | npp, npn | 27.4, 28.6 | 15.0, 14.7 |
 
-- LO to outputs: 0.165 fF from all six LO lines to outp, and exactly the same to outn (am 0.082 fF, the others 0.012 to 0.026 fF each). The coupling is equal on both outputs, so it lands as common mode.
+- LO to outputs: 0.165 fF from all six LO lines to outp, and the same to outn (am 0.082 fF, the others 0.012 to 0.026 fF each). The coupling is equal on both outputs, so it lands as common mode.
 - outp to outn: 0.014 fF. inp to inn: none extracted.
 - Neighbouring LO lines: 3.8 fF each (am-amb, amb-ac, ac-acb, acb-ap, ap-apb), down from 8 fF at the first pitch of 0.9 um.
 - LO to branch nodes: at most 0.04 fF for each pair of nets.
@@ -66,7 +66,7 @@ The row loop_error_a_res (error_a_res.error_pct, at most 1 %) puts the demodulat
 | error_pct (%) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | extracted layout, `signoff run signoff/demodulator.toml -j 2` | 0.117 | 0.119 | 0.138 |
-| schematic, `signoff sim signoff/demodulator.toml error_a_res --corner tt,slow_cold,fast_hot --schematic` | 0.135 | 0.132 | 0.166 |
+| schematic, `signoff sim signoff/demodulator.toml error_a_res --schematic`, tt in one run and slow_cold,fast_hot in another | 0.135 | 0.132 | 0.166 |
 
 The schematic at tt gave 0.134889 % before the segments were given with their bends and 0.134868 % after, so the schematic change leaves the circuit as it was.
 
