@@ -18,31 +18,39 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every figure below comes from the schematic, since no layout has been drawn yet. All come from one whole `signoff run signoff/atalockin.toml` through `.ci/run` on a clean clone of this design, with an empty HOME, which ended SIGNOFF OPEN. Every row that is not met is listed with its reason in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them.
+Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone of this design with an empty HOME, in which `signoff run signoff/atalockin.toml` ended SIGNOFF OPEN and the three leaf configurations SIGNOFF PASS. Every row that is not met is listed with its reason in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/notes/layout.md` sets these figures against the schematic.
 
 | Row | Bench | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.245 % | 0.285 % | 0.246 % | at most 1 % |
-| loop_error_a_res | `error_a_res` | 0.135 % | 0.132 % | 0.166 % | at most 1 % |
-| loop_error_a_cap | `error_a_cap` | 0.093 % | 0.096 % | 0.099 % | at most 1 % |
-| loop_error_b_res | `error_b_res` | 0.227 % | 0.254 % | 0.251 % | at most 1 % |
-| loop_error_b_cap | `error_b_cap` | 0.292 % | 0.297 % | 0.328 % | at most 1 % |
+| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.343 % | 0.424 % | 0.298 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | 0.336 % | 0.329 % | 0.306 % | at most 1 % |
+| loop_error_a_cap | `error_a_cap` | 0.346 % | 0.328 % | 0.337 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | 0.390 % | 0.418 % | 0.316 % | at most 1 % |
+| loop_error_b_cap | `error_b_cap` | 0.325 % | 0.423 % | 0.300 % | at most 1 % |
 | lockin_settling | `function` | 38 us | 37 us | 39 us | at most 100 us |
-| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 76.0 deg | 79.1 deg | 74.6 deg | at least 45 deg |
+| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 76.4 deg | 79.4 deg | 74.8 deg | at least 45 deg |
 | supply_power | `function` | 1.062 mW | | | at most 1.4 mW |
-| supply_tone | `supply_tone` | 40.7 dB | 40.7 dB | 40.3 dB | at least 36 dB |
-| zero_input_output | `zero_input`, 8 mismatch samples | 0.033 to 0.208 mV | | | at most 1 mV |
-| input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz | | | at most 2 pA/rtHz |
-| charge_amp_stability | `charge_amp_loop` | 50.7 deg | 51.9 deg | 50.8 deg | at least 45 deg |
+| supply_tone | `supply_tone` | 40.7 dB | 40.6 dB | 40.3 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.067 to 0.159 mV | | | at most 1 mV |
+| input_noise | `noise` (.noise estimate, switches static) | 1.38 pA/rtHz | | | at most 2 pA/rtHz |
+| charge_amp_stability | `charge_amp_loop` | 52.9 deg | 53.9 deg | 52.9 deg | at least 45 deg |
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
-| servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.2 deg | at least 45 deg |
-| startup | `startup` | 77 us | 53 us | 82 us | at most 200 us |
-| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.2 mV | 13.7 mV | 4.0 mV | at most 20 mV |
-| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.013 % | not settled (0.049 % left) | 0.0006 % | at most 1 % |
+| servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.1 deg | at least 45 deg |
+| startup | `startup` | 77 us | 54 us | 82 us | at most 200 us |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.3 mV | 15.1 mV | 3.8 mV | at most 20 mV |
+| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.013 % | not settled (0.050 % left) | 0.0003 % | at most 1 % |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
 
-The loop-error rows give the worse of both ranges where a bench runs two. The planted fault `vref03_filter_on_wrong_node` was caught by `input_noise` in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 31 minutes on 8 cores and 224 CPU-minutes of user time.
+The drawn leaves' own rows, on their extracted layouts:
+
+| Configuration | Row | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| `signoff/input_pair.toml` | charge_amp_stability | 50.6 deg | 51.8 deg | 50.7 deg | at least 45 deg |
+| `signoff/cf_bank.toml` | feedback_accuracy (`bank_feedback`) | 0.364 % | 0.358 % | 0.399 % | at most 1 % |
+| `signoff/demodulator.toml` | loop_error_a_res | 0.117 % | 0.119 % | 0.138 % | at most 1 % |
+
+Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The planted faults `vref03_filter_on_wrong_node` (caught by `input_noise`) and `c1_bottom_plates_on_ground` (a layout fault, caught by `bank_feedback`) were caught in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 49 minutes on 8 cores and 312 CPU-minutes of user time.
 
 ## Pins
 
@@ -72,14 +80,25 @@ The loop-error rows give the worse of both ranges where a bench runs two. The pl
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
 | clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo sampler windows, RANGE synchroniser |
 
+## Drawn core
+
+The input pair, the feedback bank and the demodulator are drawn by klayout.db scripts under `layout/` from the kit's PCells. Every whole-loop bench runs on their extracted netlists, and each leaf has a configuration of its own with one row on the leaf alone. `doc/notes/layout.md` gives the floor plans, the extracted capacitances and the figures.
+
+| Leaf | Picture | Configuration | Row |
+|---|---|---|---|
+| `input_pair` | `doc/layout_input_pair.png` | `signoff/input_pair.toml` | charge-amplifier phase margin |
+| `cf_bank` | `doc/layout_cf_bank.png` | `signoff/cf_bank.toml` | feedback accuracy, both ranges |
+| `demodulator` | `doc/layout_demodulator.png` | `signoff/demodulator.toml` | range-A loop error |
+
 The design notes in `doc/notes/` give the sizing, the runs behind each figure and every design failure met so far with its cause and fix. `doc/design_review.rst` keeps the review of the plan.
 
 ## Running
 
 The project needs these tools, which are on the development machines:
 
-- `signoff`, the sign-off command. It runs the benches at every corner of `signoff/atalockin.limits.toml` and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- `signoff`, the sign-off command. It runs the benches at every corner of each configuration in `signoff/`, checks the drawn leaves (DRC, LVS, extraction) and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with OSDI and the `d_cosim` code model, Icarus Verilog 13, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- KLayout with its Python module (the drawing scripts), and Magic and netgen, which `signoff` runs for extraction and LVS.
 - Python 3 with NumPy, and pytest for the unit tests.
 
 | Command | What it does |
@@ -87,7 +106,9 @@ The project needs these tools, which are on the development machines:
 | `make rtl` | compiles the clock generator for `d_cosim` (`build/clockgen/clockgen.vvp`) |
 | `make sim` | runs the `function` bench at tt |
 | `make bench BENCH=noise CORNER=slow_cold` | runs one bench at one corner |
-| `make test` | the unit tests of the measurement code, then `signoff run signoff/atalockin.toml` whole |
+| `make layout` | draws the three leaves into `build/gds` |
+| `make pictures` | draws them and remakes their pictures in `doc` |
+| `make test` | the unit tests of the measurement code, then `signoff run` whole on every configuration in `signoff/` |
 | `make mismatch` | `zero_input` with 30 mismatch samples at tt |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
 | `make lockin_sweep` | the lock-in loop at 200 kHz and 2 MHz in both ranges at every corner (`benches/sweeps.toml`) |
