@@ -64,19 +64,8 @@ class Mirrored:
         self.leaf.wire(layer, [(-x, y) for x, y in points], width)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):
-        via(self.leaf, bottom, top, x, y, columns, rows)
-        via(self.leaf, bottom, top, -x, y, columns, rows)
-
-
-def via(leaf, bottom, top, x, y, columns=1, rows=1):
-    """Kit via stack with patches on the metals between, for their minimum area."""
-    leaf.via(bottom, top, x, y, columns, rows)
-    order = ["GatPoly"] + kit.METALS
-    for name in order[order.index(bottom) + 1:order.index(top)]:
-        if name.startswith("Metal") and name != "Metal1":
-            leaf.box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    if bottom == "GatPoly":
-        leaf.box("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.leaf.via(bottom, top, x, y, columns, rows)
+        self.leaf.via(bottom, top, -x, y, columns, rows)
 
 
 def terminals(leaf, instance):
@@ -126,8 +115,8 @@ def draw():
         # series midpoints, crossing at the centre line
         leaf.wire("Metal1", [(-inner_x, upper_inner_y), (-inner_x, (y_low + y_high) / 2),
                              (inner_x, (y_low + y_high) / 2), (inner_x, lower_inner_y)], 0.3)
-        via(leaf, "Metal1", "Metal2", inner_x, upper_inner_y)
-        via(leaf, "Metal1", "Metal2", -inner_x, lower_inner_y)
+        leaf.via("Metal1", "Metal2", inner_x, upper_inner_y)
+        leaf.via("Metal1", "Metal2", -inner_x, lower_inner_y)
         leaf.wire("Metal2", [(inner_x, upper_inner_y), (0, upper_inner_y),
                              (0, lower_inner_y), (-inner_x, lower_inner_y)], 0.3)
 
@@ -178,16 +167,16 @@ def draw():
         ends = [x for x, name in sources if name == node] + [track_of[node]]
         leaf.wire("Metal2", [(min(ends) - 0.2, y_node), (max(ends) + 0.2, y_node)], 0.3)
         leaf.wire("Metal3", [(track_of[node], starts[node]), (track_of[node], y_node)], TRACK_WIDTH)
-        via(leaf, "Metal2", "Metal3", track_of[node], y_node)
+        leaf.via("Metal2", "Metal3", track_of[node], y_node)
 
         # cap tap
         x = caps[node]
         leaf.box("TopMetal1", x - 1.0, y_cap + CAP_SIDE - 2.0, x + 1.0, y_node + 0.82)
-        via(leaf, "Metal2", "TopMetal1", x, y_node)
+        leaf.via("Metal2", "TopMetal1", x, y_node)
 
     for x, node in sources:
         leaf.wire("Metal3", [(x, line_y[node]), (x, y_line + 2.75)], 0.3)
-        via(leaf, "Metal2", "Metal3", x, line_y[node])
+        leaf.via("Metal2", "Metal3", x, line_y[node])
 
     # inputs
     # A vss track runs between each input and the branch tracks of the other side,
@@ -229,12 +218,10 @@ def draw():
 
     # SUBSTRATE TIES
     # Taps in the switch row, strapped on Metal5 down to the capacitor sheet.
-    for x in (0.0, -(HALF_WIDTH - 3.0)):
-        xs = (x,) if x == 0 else (x, -x)
-        for xt in xs:
-            leaf.device("ptap1", xt - 0.5, y_switch - 0.25, w="1u", l="1u")
-            via(leaf, "Metal1", "Metal5", xt, y_switch + 0.25, 2, 2)
-            leaf.box("Metal5", xt - 0.5, plate_top - 0.5, xt + 0.5, y_switch + 0.6)
+    for x in (0.0, -(HALF_WIDTH - 3.0), HALF_WIDTH - 3.0):
+        leaf.device("ptap1", x - 0.5, y_switch - 0.25, w="1u", l="1u")
+        leaf.via("Metal1", "Metal5", x, y_switch + 0.25, 2, 2)
+        leaf.box("Metal5", x - 0.5, plate_top - 0.5, x + 0.5, y_switch + 0.6)
     leaf.pin("vss", "Metal5", -HALF_WIDTH, y_cap - 0.6, -HALF_WIDTH + 2.0, y_cap + 1.4)
 
     return leaf

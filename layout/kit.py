@@ -68,10 +68,23 @@ class Leaf:
         self.top.shapes(self.layer(layer_name)).insert(path)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):
-        """The kit's via stack from one metal to another, centred at (x, y)."""
-        return self.device("via_stack", x, y, b_layer=bottom, t_layer=top,
-                           vn_columns=columns, vn_rows=rows, vt1_columns=columns, vt1_rows=rows,
-                           vt2_columns=columns, vt2_rows=rows)
+        """The kit's via stack from one layer to another, centred at (x, y).
+
+        A single cut leaves the metals between below their minimum area, and a
+        single poly contact lands on too little Metal1, so both get a patch.
+        """
+        stack = self.device("via_stack", x, y, b_layer=bottom, t_layer=top,
+                            vn_columns=columns, vn_rows=rows, vt1_columns=columns, vt1_rows=rows,
+                            vt2_columns=columns, vt2_rows=rows)
+        if columns * rows > 1:
+            return stack
+        order = ["GatPoly"] + METALS
+        for name in order[order.index(bottom) + 1:order.index(top)]:
+            if name != "Metal1":
+                self.box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        if bottom == "GatPoly":
+            self.box("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        return stack
 
     def pin(self, name, layer_name, x1, y1, x2, y2):
         """A port: metal, its pin shape and a label in the top cell."""

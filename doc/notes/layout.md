@@ -54,6 +54,15 @@ Every whole-loop row of `signoff/atalockin.toml` ran on the three extracted leav
 
 In the same run `input_noise` read 1.379 pA/rtHz, `supply_power` 1.062 mW, `integrator_stability` 77.2 to 82.1 deg and `servo_stability` 56.0 to 58.0 deg. The `dc_leak` stretch row was again unsettled at slow_cold. The three leaf configurations gave the same figures as the runs in their sections below: 50.6, 51.8 and 50.7 deg for the pair, 0.364, 0.358 and 0.399 % for the bank, and 0.117, 0.119 and 0.138 % for the demodulator, each with DRC clean and LVS matched. The planted layout fault `c1_bottom_plates_on_ground` (the tab loop skips C1, so its bottom plates join the ground sheet) read 100 % in `bank_feedback` and was caught. `signoff` noted that an operating point of `servo_loop` converged only through ngspice's transient fallback. A schematic run of `servo_loop` at tt (`signoff sim signoff/atalockin.toml servo_loop --corner tt --schematic`) shows the same 25 passes of gmin stepping and the same 58.0 deg, so this does not come from the layout, and it was not traced further.
 
+The `function` waveform at tt of the same run (extracted core) shows:
+- **Range A:** after settling, VOUT swings 0.332 to 0.774 V, and its mean is within 0.3 mV of VOCM (0.552 V).
+- **Range B:** VOUT swings 0.340 to 0.772 V, with its mean 4.4 mV above VOCM.
+- **Acquisition:** VOUT dips to 0.254 V in range A and to 0.197 V in range B, below the 0.3 V swing. The dip is over within the settling time.
+- **Time steps:** from 0.02 ps at the switching edges to the 5 ns limit.
+- **Output at 3 f0:** a DFT over the last chopper period gives 11.3 mV in range A and 8.7 mV in range B, against 199.4 mV at f0. The stimulus is a pure sine. This content is most likely the square-wave current of the remodulators, but it was not traced. The schematic waveform was not analysed for it, and no row of the specification judges it.
+
+In the extracted demodulator of the same run folder, the 12 bent segments, the 12 shorted dummies on vss, the 6 branch capacitors and the 12 switches carry the schematic's connections.
+
 The extracted core adds 0.14 to 0.25 % to the range-A loop error at every corner, about the bank's own excess in `bank_feedback` (0.25 to 0.30 % in range A). Most of that is the 1.21 fF that Magic extracts from each unit's top plate to its own bottom-plate margin, on top of the cap_cmim device. The loop error is taken against the units' model capacitance at the corner (Cf 0.99982 pF at tt), so this fringe counts as error. Range B rises by less, because 14 units of fringe on x add only to VOUT's load and the bank's range-B excess is 0.36 to 0.40 %, partly in quadrature with the switch phase. The extra 229 fF from VOUT to the ground sheet raises the charge amplifier's phase margin by about 2 deg at every corner.
 
 ## Input pair layout
