@@ -50,7 +50,7 @@ The drawn leaves' own rows, on their extracted layouts:
 | `signoff/cf_bank.toml` | feedback_accuracy (`bank_feedback`) | 0.364 % | 0.358 % | 0.399 % | at most 1 % |
 | `signoff/demodulator.toml` | loop_error_a_res | 0.117 % | 0.119 % | 0.138 % | at most 1 % |
 
-Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The planted faults `vref03_filter_on_wrong_node` (caught by `input_noise`) and `c1_bottom_plates_on_ground` (a layout fault, caught by `bank_feedback`) were caught in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 49 minutes on 8 cores and 312 CPU-minutes of user time.
+Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The planted faults `vref03_filter_on_wrong_node` (caught by `input_noise`) and `c1_bottom_plates_on_ground` (a layout fault, caught by `bank_feedback`) were caught in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 50 minutes on 8 cores and 318 CPU-minutes of user time.
 
 ## Pins
 

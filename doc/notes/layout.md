@@ -35,7 +35,7 @@ Extracted wiring capacitance of the three nets that set the gain (Magic, parasit
 
 ## Whole loop on the extracted core
 
-Every whole-loop row of `signoff/atalockin.toml` ran on the three extracted leaves at every corner in one `.ci/run` on a clean clone of commit fc13b52 (empty HOME), with the other blocks as schematics. The run folders' `cells.spice` hold the extracted subcircuits with their wiring capacitors (50 in the bank, 241 in the demodulator, 14 in the pair). `signoff` labels a row "met on the schematic" while any listed block has no layout, so the table below names the netlists itself. The schematic column is the earlier clean-clone run of commit 1d2a3a3, on the same design with no leaf drawn. The two schematic changes made for LVS (bent segments given with their PCell parameters) keep every resistor's model length within 0.02 %, and `error_a_res` at tt moved from 0.134889 % to 0.134868 % with them.
+Every whole-loop row of `signoff/atalockin.toml` ran on the three extracted leaves at every corner in one `.ci/run` on a clean clone of commit fc13b52 (empty HOME), with the other blocks as schematics. A second clean-clone run of commit 6038b81, whose drawing scripts give GDS identical to those of fc13b52 on every layer, printed the same figures for every row of every configuration. The run folders' `cells.spice` hold the extracted subcircuits with their wiring capacitors (50 in the bank, 241 in the demodulator, 14 in the pair). `signoff` labels a row "met on the schematic" while any listed block has no layout, so the table below names the netlists itself. The schematic column is the earlier clean-clone run of commit 1d2a3a3, on the same design with no leaf drawn. The two schematic changes made for LVS (bent segments given with their PCell parameters) keep every resistor's model length within 0.02 %, and `error_a_res` at tt moved from 0.134889 % to 0.134868 % with them.
 
 | Row | Bench | tt, extracted / schematic | slow_cold, extracted / schematic | fast_hot, extracted / schematic | Limit |
 |---|---|---|---|---|---|
