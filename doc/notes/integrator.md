@@ -19,14 +19,12 @@ The block is a fully differential active-RC integrator built around a two-stage 
 
 ## Sizing by hand
 
-We first characterised single devices at the three corners in scratch operating-point runs of the kit models. The NMOS gm/gds at 0.3 V drain-source was only 20 to 30 even at L = 2 to 3 um, while the PMOS reached 100 to 200 at 0.5 V. Gain therefore has to come from PMOS output resistance and from cascodes, and no NMOS may set a high-impedance node on its own.
+NMOS gm/gds at 0.3 V drain-source was only 20 to 30 even at L = 2 to 3 um, while PMOS reached 100 to 200 at 0.5 V (scratch operating points). Gain therefore comes from PMOS output resistance and cascodes, and no NMOS sets a high-impedance node on its own.
 
-- Input pair: 5 uA per side, W/L = 16/1 in weak to moderate inversion, gm1 of about 80 uS (gm/Id near 16).
-- First-stage gain: the NMOS cascode multiplies the sink resistance (about 200 kOhm at 10 uA) by its own gain of about 25, so Rout1 is near 5 MOhm and A1 is about 400. The PMOS cascode side is far higher.
-- Second stage: 15 uA per side. gm2 is about 180 uS and the output resistance about 100 kOhm, so A2 is about 18. The total is near 77 dB by hand, and the runs gave 81 to 84 dB (below).
-- Compensation: GBW = gm1 / (2 pi Cc) with Cc = 1 pF gives about 13 MHz. The feedback factor at high frequency is Cint / (Cint + Cin), about 0.9 with 2 pF and 0.99 with 14.7 pF, so the loop should cross near 11 MHz. The output load is about 0.45 pF (integrating capacitor in series with the input capacitance, sense and refresh capacitors, the remodulator gates and wire). This puts the second pole near 60 MHz. Rz = 1.3 / gm2, about 6 kOhm, pushes the zero into the left half-plane.
-- Headroom at 1.08 V: the pair source sits at about 0.8 V with a 0.3 V input, which leaves 0.28 V for the tail. The folding sinks sit at the NMOS diode voltage (0.34 to 0.45 V), so the pair keeps about 0.3 V across it at every corner.
-- Currents from vdd: 15 uA of bias branches, 10 uA tail, 10 uA CM tail, 5 uA of PMOS loads and 30 uA in the second stage, which is 70 uA. The 10 uA into `ib` comes from the bias block.
+- Input pair: 5 uA per side, 16/1 um, gm1 about 80 uS. First stage about 400 with the NMOS cascode, second stage (15 uA per side) about 18.
+- Cc = 1 pF gives about 13 MHz of GBW. Rz = 1.3 / gm2, about 6 kohm, moves the zero into the left half-plane.
+- At 1.08 V the pair source sits near 0.8 V with a 0.3 V input, which leaves 0.28 V for the tail.
+- About 70 uA from vdd, besides the 10 uA into `ib`.
 
 ## Common-mode feedback and hold
 
@@ -50,37 +48,19 @@ We checked the method in a scratch deck. The block was replaced by a model with 
 
 ## Results
 
-All figures come from the schematic. The loop figures were made by `signoff sim signoff/atalockin.toml integrator_loop --corner C`. The block figures were made by `ngspice -b` on `benches/integrator_block.sp` from `build/work/integrator/`, with the kit OSDI models loaded by an `.spiceinit` there, and at ss and ff on copies whose model, temperature and supply lines were switched to those corners.
+The block figures come from `ngspice -b` on `benches/integrator_block.sp` with 2 pF integrating capacitors and were not repeated with the present 14.7 pF. The loop figures come from `signoff sim signoff/atalockin.toml integrator_loop --corner tt,slow_cold,fast_hot` with 14.7 pF, each input fed through 230 kohm of rppd.
 
 | Figure | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
 | OTA DC gain (dB) | 84.1 | 82.6 | 81.2 | integrator_block |
 | OTA gain at +-100 mV differential output (dB) | 84.0 | 82.6 | 78.4 | integrator_block |
 | OTA gain at 2 MHz (dB) | 15.9 | 16.2 | 15.7 | integrator_block |
-| Differential loop crossing (MHz) | 11.1 | 11.8 | 10.5 | integrator_loop |
-| Differential phase margin (deg) | 86.7 | 82.8 | 85.3 | integrator_loop |
-| Common-mode loop crossing (MHz) | 2.20 | 2.21 | 2.19 | integrator_loop |
-| Common-mode phase margin (deg) | 88.3 | 88.3 | 86.5 | integrator_loop |
 | Output CM, hold high (V) | 0.310 | 0.320 | 0.303 | integrator_block |
-| Output CM, first chopper period after release (V) | 0.311 | 0.321 | 0.304 | integrator_block |
-| CM ripple from 100 ns after an edge (mV pk-pk) | 0.06 | 0.04 | 0.41 | integrator_block |
 | CM spikes at the chopper edges (mV pk-pk) | 33 | 18 | 49 | integrator_block |
-| Supply current, vdd plus the 10 uA into ib (uA) | 78.8 | 77.2 | 79.9 | integrator_block |
+| Supply current with the 10 uA into ib (uA) | 78.8 | 77.2 | 79.9 | integrator_block |
+| Worst phase margin, differential and CM (deg) | 82.1 | 79.6 | 77.2 | integrator_loop |
 
-The table was made with 2 pF integrating capacitors. They were later cut to 1 pF to bring the lock-in crossover near 40 kHz. With 1 pF, `integrator_loop` at tt gives 87.9 deg (differential crossing 10.4 MHz, common-mode 2.23 MHz). The block-deck figures were not repeated with 1 pF.
-
-The integrating capacitors are now 8 pF, each made of two 4 pF units. The sense amplifier ahead of the demodulators has a gain near 9 at f0, and the capacitors take it out of the lock-in crossover, so that the noise of the demodulator resistors referred to IIN falls with the gain. The loop bench now feeds each input through 153 kohm of rppd from a 0.3 V source, which is one side of a demodulator with its switches static.
-
-| Figure (8 pF) | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|
-| Differential loop crossing (MHz) | 11.8 | 12.4 | 11.5 | integrator_loop |
-| Differential phase margin (deg) | 82.8 | 80.2 | 78.2 | integrator_loop |
-| Common-mode loop crossing (MHz) | 2.21 | 2.21 | 2.21 | integrator_loop |
-| Common-mode phase margin (deg) | 89.2 | 88.8 | 88.2 | integrator_loop |
-
-The capacitors then went to 14.7 pF, three 4.9 pF units, and the demodulator resistors rose by 1.5, to bring the lock-in crossover back into its window after the remodulator was degenerated (see the analog notes). The loop bench now feeds each input through 230 kohm. `integrator_loop` gives 82.1 deg at tt, 79.6 deg at slow_cold and 77.2 deg at fast_hot (`signoff sim signoff/atalockin.toml integrator_loop --corner tt,slow_cold,fast_hot`). The block-deck figures were not repeated with 8 pF or 14.7 pF.
-
-Both chopper states give the same margins, as expected from the symmetry. The CM spikes last about 10 ns and come from switch charge at the edges. In the same tt run the differential output steps by about 3 mV for a similar time. The integration slope with 5 nA per side was 1% below I/C at tt. At the slow and fast corners it moved by -10% and +12%, which follows the MIM capacitor corners.
+Both chopper states give the same margins. The CM spikes last about 10 ns and come from switch charge. The integration slope with 5 nA per side was 1 % below I/C at tt and moved by -10 % and +12 % at the slow and fast corners, with the MIM corners.
 
 ## Design failures
 
