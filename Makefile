@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/atalockin.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout pictures sim bench unit test mismatch crossings lockin_sweep clean
+.PHONY: all rtl flow layout pictures sim bench unit test mismatch crossings lockin_sweep clean
 
 all: rtl
 
@@ -12,6 +12,14 @@ rtl: build/clockgen/clockgen.vvp
 build/clockgen/clockgen.vvp: rtl/clockgen.sv rtl/clockgen_cosim.sv
 	mkdir -p build/clockgen
 	iverilog -g2012 -o $@ rtl/clockgen_cosim.sv rtl/clockgen.sv
+
+# DIGITAL FLOW
+# The clock generator through the stock OpenROAD flow into build/flow/clockgen,
+# then its figures (route violations, worst setup and hold slack) and size.
+flow:
+	sh flow/clockgen/run.sh
+	$(PYTHON) -m measure.flow build/flow/clockgen
+	$(PYTHON) -m measure.flow build/flow/clockgen --summary
 
 # LAYOUT
 # The drawn leaves of the core into build/gds. The pictures in doc are

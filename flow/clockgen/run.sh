@@ -1,0 +1,49 @@
+#!/bin/sh
+# The clock generator through the stock OpenROAD flow (ORFS at $FLOW_HOME,
+# unpatched), platform ihp-sg13g2, then its sign-off timing at the slow and
+# the fast corner. From the project root:
+#   sh flow/clockgen/run.sh
+# Work and logs go to build/flow/clockgen: flow.log (the flow's output),
+# flow_time.txt, timing_slow.rpt and timing_fast.rpt, which
+# python3 -m measure.flow build/flow/clockgen reads. Nothing is printed on
+# success; on a failure the end of the log goes to stderr and the exit is 1.
+# The flow runs on one core up to the clock tree and on two for routing.
+set -eu
+root=$(cd "$(dirname "$0")/../.." && pwd)
+flow_dir=$root/flow/clockgen
+work=$root/build/flow/clockgen
+results=$work/results/ihp-sg13g2/clockgen/base
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+lib_dir=$FLOW_HOME/platforms/ihp-sg13g2/lib
+
+fail() {
+    echo "clockgen flow: $1 (log: $2)" >&2
+    tail -n 40 "$2" >&2
+    exit 1
+}
+
+orfs() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" "$@"
+}
+
+rm -rf "$work"
+mkdir -p "$work"
+start=$(date +%s)
+orfs NUM_CORES=1 cts >"$work/flow.log" 2>&1 || fail "the flow failed up to the clock tree" "$work/flow.log"
+orfs NUM_CORES=2 >>"$work/flow.log" 2>&1 || fail "the flow failed after the clock tree" "$work/flow.log"
+end=$(date +%s)
+echo "flow_seconds = $((end - start))" >"$work/flow_time.txt"
+
+# SIGN-OFF TIMING
+# One openroad session for each corner, with only that corner's Liberty.
+for corner in slow fast; do
+    case $corner in
+        slow) lib=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) lib=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    esac
+    report=$work/timing_$corner.rpt
+    STA_ODB=$results/6_final.odb STA_SPEF=$results/6_final.spef STA_LIB=$lib \
+        STA_SDC=$flow_dir/constraint.sdc STA_CORNER=$corner \
+        openroad -no_init -no_splash -exit "$flow_dir/sta.tcl" >"$report" 2>&1 ||
+        fail "the $corner timing failed" "$report"
+done

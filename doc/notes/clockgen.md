@@ -21,7 +21,7 @@ A 2-bit Johnson counter on rising CLK4 edges gives `lo0` and `lo90`. Retiming bo
 
 Three more outputs drive the DC servo's sampler, in `hold` and after it. `track1` is high from 135 to 180 degrees of the LO period and `track2` from 315 to 360 degrees, so the servo holds two samples of VOUT exactly half a period apart. `dump` is high from 45 to 90 degrees and moves both samples into the servo integrator. Each window is the product of one falling-edge phase and one rising-edge phase (`lo135 & lo0`, `!lo135 & !lo0`, `lo45 & !lo90`), so its two ends fall on different CLK4 edges and the windows never overlap. The enables come from the hold count and change only on rising edges, where every window is closed or closing. The track windows run in every period after the first edge. The dumps start at count 8, so that both capacitors hold a sample, and then run on through the release of `hold`, which leaves the servo's loop unchanged there. After reset that is 14 dumps in the 16 periods of `hold`. A range change clears the count, so the dumps pause for two periods while the range-B units join or leave the samplers.
 
-The LO, chopper and `hold` outputs come straight from flops with an asynchronous reset, and the three sampler outputs from one AND gate each. Yosys (`read_slang`, `synth`) still maps the design to 20 flops. It has not been through the OpenROAD flow.
+The LO, chopper and `hold` outputs come straight from flops with an asynchronous reset, and the three sampler outputs from one AND gate each. Yosys (`read_slang`, `synth`) still maps the design to 20 flops. Its place and route is in Flow below.
 
 ## Co-simulation
 
@@ -88,6 +88,29 @@ The Icarus benches run without corners:
 The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. For the servo sampler it checks each edge of `track1`, `track2` and `dump` against `lo0`, that no dump overlaps a track window, that `hold` after reset holds 16 windows of each track and 14 dumps, and that the 40 LO periods after the release hold 40 of each. Four mutated copies of the sampler logic (dump from `lo0` instead of `lo45`, dumps up to count 61, `track2` without its enable, `track1` from `lo90`) gave 162, 3, 282 and 207 failures with the earlier sampler that stopped at the release. For the present one, the earlier sampler, dumps from count 4, tracks without an enable and every window gated by `hold` gave 6, 3, 9 and 12 failures. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all nine outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
 
 Both scripts write only under `build/clockgen/` and exit with 1 when compilation fails, the simulation fails or the closing figure line is missing. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles (10000 for the self-checking bench, which needs about 2000, and twice the 3000 test cycles for the reset test), so a hung wait ends the run without a time limit.
+
+## Flow
+
+`flow/clockgen/run.sh` runs `rtl/clockgen.sv` through the stock ORFS flow for `sg13g2_stdcell` (`config.mk`, `constraint.sdc` beside it) into `build/flow/clockgen`, then times the routed design in one OpenROAD session for each corner (`sta.tcl`) with only that corner's Liberty, the flow's SPEF and cell delays derated by 0.95 early and 1.05 late. `measure/flow.py` reads the reports.
+
+Choices:
+- Yosys reads the SystemVerilog through `read_slang` (`SYNTH_HDL_FRONTEND = slang`).
+- `CORNERS = slow fast`, so that repair sees both, with `HOLD_SLACK_MARGIN = 0.1` ns against the derate the flow does not apply. Timing repair after the tree added 8 hold buffers (`sg13g2_dlygate4sd3_1`).
+- Core 70 by 70 µm in a 105 µm die (cells fill 39 % of the rows). A 55 µm core stopped the PDN (PDN-0185): the platform's TopMetal stripes, 75.6 µm pitch at a 13.6 µm offset, need about 54 µm.
+- `CTS_CLUSTER_SIZE = 8` and `CTS_BUF_DISTANCE = 100` for the fanout limit of 8; own tracks (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5) and a layer adjustment of 0.3; fill with `sg13g2_fill_1` and `_2`, no decaps.
+- The SDC: CLK4 at 125 ns, with a setup uncertainty of 2.75 ns, which is the 2.5 ns that a duty of 48 % takes from a half-period path plus jitter; 0.1 ns for hold. `rst_n` and RANGE are asynchronous: an input delay of 0 only gives a start, `set_max_delay 10 -ignore_clock_latency` bounds the wire (recovery on the reset pins included) and `set_false_path -hold` drops hold. Each output settles within 5 ns of the CLK4 edge at the pin (`set_max_delay 5`, tree included), with no hold check since the drivers take it asynchronously. Drive `sg13g2_buf_4`, load 20 fF.
+
+Figures from `signoff sim signoff/atalockin.toml clockgen_flow --out build/signoff_flow` (sizes from `make flow`):
+
+| | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | 3.213 ns (`dump`, 5 ns output bound) | 4.256 ns |
+| worst hold slack | 0.349 ns | 0.089 ns (`chop_count[2]`) |
+| worst CLK4 setup slack | 59.15 ns (`lo0` to `lo45`, half period) | 59.51 ns |
+
+Detailed route: 0 violations (22, 4, 0 over three iterations). 103 cells without fill (20 flops, 6 clock buffers, 22 buffers from repair), 1842 µm² of cells. The flow took 55 to 65 s wall on this machine.
+
+Design failures: none met; the only failure was the PDN one above. Open: the RTL releases its reset asynchronously, and the 10 ns bound only keeps the release at every flop within about 1 ns of the pin. A release that close to a rising CLK4 edge may leave the counters one edge apart; nothing in the flow or the benches covers that.
 
 ## Problems met
 
