@@ -1,14 +1,3 @@
-"""Figures of the clock generator's OpenROAD flow, read from its reports.
-
-    python3 -m measure.flow build/flow/clockgen            the bench's figures
-    python3 -m measure.flow build/flow/clockgen --summary  cells, area, run time
-
-The figures are route_violations (from the detailed router's metrics),
-setup_slack_ns and hold_slack_ns (the worst over the corners' sign-off
-timing reports that flow/clockgen/run.sh writes). A missing or garbled
-report, or one with an unconstrained endpoint, is an error: exit 1.
-"""
-
 import argparse
 import json
 import math

@@ -1,6 +1,3 @@
-# The clock generator through the stock ORFS flow, sg13g2_stdcell.
-# Run with flow/clockgen/run.sh; the choices are explained in
-# doc/notes/clockgen.md, section Flow.
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../../rtl)
 

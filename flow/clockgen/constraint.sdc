@@ -1,4 +1,3 @@
-# Clock generator constraints, read by the ORFS flow and by sta.tcl.
 current_design clockgen
 
 # CLOCK

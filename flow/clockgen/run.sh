@@ -1,13 +1,4 @@
 #!/bin/sh
-# The clock generator through the stock OpenROAD flow (ORFS at $FLOW_HOME,
-# unpatched), platform ihp-sg13g2, then its sign-off timing at the slow and
-# the fast corner. From the project root:
-#   sh flow/clockgen/run.sh
-# Work and logs go to build/flow/clockgen: flow.log (the flow's output),
-# flow_time.txt, timing_slow.rpt and timing_fast.rpt, which
-# python3 -m measure.flow build/flow/clockgen reads. Nothing is printed on
-# success; on a failure the end of the log goes to stderr and the exit is 1.
-# The flow runs on one core up to the clock tree and on two for routing.
 set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 flow_dir=$root/flow/clockgen

@@ -1,6 +1,3 @@
-# Sign-off timing of the routed clock generator at one corner, with only that
-# corner's Liberty loaded, the flow's extracted parasitics and a 5 % derate on
-# cell delays (early 0.95, late 1.05).
 # Environment: STA_ODB, STA_SPEF, STA_LIB, STA_SDC, STA_CORNER.
 read_db $::env(STA_ODB)
 read_liberty $::env(STA_LIB)
