@@ -103,7 +103,7 @@ def summary(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m measure.flow")
     parser.add_argument("work", help="the flow's work folder (build/flow/clockgen)")
     parser.add_argument("--summary", action="store_true", help="cells, area and run time instead")
     args = parser.parse_args(argv)
