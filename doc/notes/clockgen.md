@@ -58,25 +58,17 @@ Kit cells used: `sg13g2_inv_1`, `sg13g2_nor2_2`.
 
 ## Results
 
-The drivers figures below were taken before the three sampler outputs were added and have not been repeated since. All drivers figures are from the schematic (clockgen cell plus drivers, with the switch loads of `benches/drivers_phases.sp`). They come from scratch runs of that deck with the kit corner libraries (tt at 1.2 V and 27 °C, slow_cold as `mos_ss`, `res_wcs`, `cap_wcs` at 1.08 V and -40 °C, fast_hot as `mos_ff`, `res_bcs`, `cap_bcs` at 1.32 V and 85 °C), because `signoff/atalockin.toml` does not declare the bench. Gaps are taken at vdd/2 over eight rising and eight falling edges of every LO pair and three chopper edges. CPU time is the user time of one ngspice thread for the 18.5 µs run. The tt run ran alone and the two corners ran side by side, which can add some CPU time.
+The drivers figures were taken before the three sampler outputs were added and have not been repeated since. They come from scratch runs of `benches/drivers_phases.sp` (clockgen cell plus drivers with the switch loads, schematic) with the kit's corner libraries. Gaps are taken at vdd/2 over eight rising and eight falling edges of every LO pair and three chopper edges.
 
 | Figure | tt | slow_cold | fast_hot | Required |
 |---|---|---|---|---|
 | `gap_min_ns` | 1.69 | 2.43 | 1.30 | above 1 at tt, above 0.5 |
 | `gap_max_ns` | 1.82 | 2.60 | 1.40 | below 3 at tt, below 4 |
 | `lag45_ns`, `lag90_ns`, `lag135_ns` | 125, 250, 375 | 125, 250, 375 | 125, 250, 375 | T/8, T/4, 3T/8 |
-| `chop_period_us`, `chop_ratio` | 8, 8 | 8, 8 | 8, 8 | f0/8 |
-| `hold_release_us` | 18.01 | 18.01 | 18.01 | 2 µs + 16 µs |
+| `chop_ratio` | 8 | 8 | 8 | f0/8 |
+| `hold_release_us` | 18.01 | 18.01 | 18.01 | 2 us + 16 us |
 | `drivers_uw` | 1.63 | 1.22 | 2.66 | below 20 |
-| CPU time (s) | 53.4 | 50.7 | 53.0 | |
-| CPU time per simulated µs (s) | 2.9 | 2.7 | 2.9 | about 1.5 at tt |
-
-The output edges (10 to 90%) come from a scratch run of `drivers` alone with one pair driven by a pulse with 0.1 ns edges into the same load.
-
-| Edge (ns) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| true rise, complement rise | 0.43, 0.42 | 0.57, 0.56 | 0.34, 0.34 |
-| true fall, complement fall | 0.17, 0.13 | 0.30, 0.18 | 0.13, 0.11 |
+| CPU-s per simulated us | 2.9 | 2.7 | 2.9 | about 1.5 at tt |
 
 The Icarus benches run without corners:
 
@@ -85,9 +77,7 @@ The Icarus benches run without corners:
 | `clockgen_bench` | `sh benches/clockgen/run.sh clockgen_tb failures` | `failures = 0` |
 | `clockgen_reset` | `sh benches/clockgen/run.sh clockgen_reset_tb unknown_outputs` | `unknown_outputs = 0` |
 
-The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO rising and falling edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last one, the hold length after reset, its restart on both range changes and on a second change during `hold`, and the reset values in mid-cycle. For the servo sampler it checks each edge of `track1`, `track2` and `dump` against `lo0`, that no dump overlaps a track window, that `hold` after reset holds 16 windows of each track and 14 dumps, and that the 40 LO periods after the release hold 40 of each. Four mutated copies of the sampler logic (dump from `lo0` instead of `lo45`, dumps up to count 61, `track2` without its enable, `track1` from `lo90`) gave 162, 3, 282 and 207 failures with the earlier sampler that stopped at the release. For the present one, the earlier sampler, dumps from count 4, tracks without an enable and every window gated by `hold` gave 6, 3, 9 and 12 failures. Seven mutated copies of the RTL (positive-edge retiming, `lo135` taken from `lo0`, two wrong chopper counts, a short hold, one synchroniser flop too few, a wrong Johnson reset) each gave between 9 and 1944 failures. The reset test starts with `rst_n` and RANGE unknown, asserts reset, then moves RANGE at random times over 3000 cycles with a fixed seed and pulses reset now and then. It samples all nine outputs every nanosecond. A mutated copy without the reset of `chop` gave `unknown_outputs = 1`.
-
-Both scripts write only under `build/clockgen/` and exit with 1 when compilation fails, the simulation fails or the closing figure line is missing. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles (10000 for the self-checking bench, which needs about 2000, and twice the 3000 test cycles for the reset test), so a hung wait ends the run without a time limit.
+The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last, the hold length after reset and its restart on range changes, and each edge of the sampler windows, with no dump overlapping a track window. Mutated copies of the RTL (positive-edge retiming, `lo135` from `lo0`, wrong chopper counts, a short hold, a synchroniser flop too few, a wrong Johnson reset, four sampler mutations) each gave between 3 and 1944 failures. The planted fault `lo45_retimed_on_rising_edge` gives 978. The reset test starts with `rst_n` and RANGE unknown, moves RANGE at random times over 3000 cycles with a fixed seed, pulses reset now and then and samples all nine outputs every nanosecond. A copy without the reset of `chop` gave `unknown_outputs = 1`. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles, so a hung wait ends the run.
 
 ## Flow
 
@@ -114,16 +104,13 @@ Design failures: none met; the only failure was the PDN one above. Open: the RTL
 
 ## Problems met
 
-- The first co-simulation ran with the clock on the RANGE input. `d_cosim` maps its port list MSB first, and the wrapper now follows that order.
-- The operating point had `hold` low because `d_cosim` outputs start low. Inverting `hold` through the cell fixed it.
-- The reset test first counted six unknown outputs. Its samples fell in the same time step as the reset edge and read the flops before they updated. Sampling now sits half a nanosecond off the stimulus grid.
-- In the ngspice control section `<` and `>` are taken as redirection, so comparisons wrote stray files and gave wrong counts. The deck uses `lt`, `gt` and `le`.
-- A print step of 5 ps also limits the transient step, and one pair took four minutes for 1.2 µs. With a 1 ns limit the gap of that pair moved by 3 ps. The deck uses 5 ns, which has not been compared with a finer step.
-- The first drivers used a chain of four `sg13g2_dlygate4sd3_1` cells for each delay (256 devices in the block) and cost about 11 CPU-s for each simulated µs at tt, far too much for the whole-loop transient. Every edge rippled through about 16 gate transitions in sequence, each needing its own short time steps, and every device is evaluated at every Newton iteration. The present cut replaces each chain with one RC and one squaring inverter. This brought the block down to 78 MOS devices and the tt run from 200 s to 53 s.
+- The first co-simulation ran with the clock on the RANGE input. `d_cosim` maps its port list MSB first, and the wrapper follows that order.
+- The reset test first counted six unknown outputs, because its samples fell in the time step of the reset edge. Sampling now sits half a nanosecond off the stimulus grid.
+- In the ngspice control section `<` and `>` are redirections, so the deck uses `lt`, `gt` and `le`.
+- The first drivers used chains of four `sg13g2_dlygate4sd3_1` cells for each delay and cost about 11 CPU-s per simulated us, because every edge rippled through about 16 gate transitions. One RC and one squaring inverter per delay brought the tt run from 200 s to 53 s.
 
 ## Open points
 
-- The drivers still cost 2.9 CPU-s for each simulated µs at tt against a target of about 1.5. In a scratch run of the same deck with one plain inverter or buffer cell for each output (no gap) the rate was about 0.65 CPU-s per µs with 23810 Newton iterations, while the present drivers need 48778 iterations. The second burst of activity a gap needs after every edge roughly doubles the iterations, and the cost of each iteration grows with the MOS count (about 11 µs for each device in these runs). Capacitive positive feedback on the delay node, a smaller capacitor with `rhigh` and one RC with three inverters all needed more iterations than the present form.
-- The rising-side delay depends a little on the strength of whatever drives the input pin. The generator output bridge is ideal in simulation, and a real flop adds its output resistance of a few kΩ to the 18 kΩ.
-- `hold` is released 16 µs after reset at f0 = 1 MHz, so the deck runs 18.5 µs rather than 12 µs.
-- The gap relies on the delays and not on feedback from the outputs. A local mismatch between the two RCs of a pair shifts the gap by tens of picoseconds, which is expected to stay small against 1.7 ns.
+- The drivers cost 2.9 CPU-s per simulated us at tt against about 1.5. Plain cells without a gap gave 0.65, because the second burst of activity that a gap needs after every edge roughly doubles the Newton iterations.
+- The rising-side delay depends a little on what drives the input pin. A real flop adds a few kohm to the 18 kohm.
+- The gap relies on the delays and not on feedback from the outputs. A mismatch between the two RCs of a pair shifts it by tens of picoseconds against 1.7 ns.
