@@ -1,0 +1,668 @@
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from measure import lockin
+from measure.lockin import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=12
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+HIGH_FREQUENCY = 20e6     # output pole fit
+REMODULATOR_SPAN = 0.3    # differential volts of the limit sweep
+SOURCE_CAPACITANCE = 10e-12
+LOAD_CAPACITANCE = 2e-12
+FULL_SCALE = 0.1          # volts behind the DUT
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print("# " + text.replace("=", " "))
+
+
+# DECKS
+
+def echo_row(kind, expressions, indent="  ", label="$f"):
+    """ngspice lines that print the real and imaginary parts of each expression on one row."""
+    lines, words = [], []
+    for number, expression in enumerate(expressions):
+        lines.append(f"{indent}let re{number} = real({expression})")
+        lines.append(f"{indent}let im{number} = imag({expression})")
+        words.append(f"$&re{number} $&im{number}")
+    lines.append(f'{indent}echo "row {kind} {label} ' + " ".join(words) + '"')
+    return "\n".join(lines)
+
+
+def preamble(title, environment, charge_amp=False):
+    lines = [title, f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
+    if charge_amp:
+        lines.append(f".include {ROOT}/circuits/charge_amp.spice")
+    return "\n".join(lines) + "\n"
+
+
+def amplifier_deck(environment, frequencies, range_b):
+    """Charge amplifier with every block on IIN and the folding nodes, IIN and VOUT held by sources.
+
+    The lock-in blocks sit as in operation with their switches static: the
+    demodulators into 0.3 V virtual grounds, the remodulators with LO high
+    and their inputs driven, the servo with 1 Gohm across its integrator so
+    that its operating point exists.
+    """
+    sweep = " ".join(f"{value:.9g}" for value in frequencies)
+    rng, rngb = ("{vdd}", "0") if range_b else ("0", "{vdd}")
+    return preamble("atalockin model parameters, amplifier, sense amplifier, remodulator and servo", environment, True) + f"""
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 10u
+xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
+vhi hi 0 {{vdd}}
+vrng rng 0 {rng}
+vrngb rngb 0 {rngb}
+
+vii iin 0 dc 0.3 ac 0
+bvo vob 0 v=v(vocm)
+vvo vout vob dc 0 ac 0
+xca iin vout vref03 fold1 fold2 ib_ca vdd 0 charge_amp
+
+xsa iin vref03 sap san ib_sa vdd 0 sense_amp
+vvg virtual 0 0.3
+xdi sap san virtual virtual 0 hi 0 hi 0 hi 0 demodulator
+xdq sap san virtual virtual 0 hi 0 hi 0 hi 0 demodulator
+
+vcmr cmr 0 0.3
+vdiff dif 0 dc 0 ac 0
+eop oip cmr dif 0 0.5
+eon oin cmr dif 0 -0.5
+xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
+xrq cmr cmr fold2 fold1 hi 0 ib_rq vdd 0 remodulator
+
+xsv iin vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+rhelp xsv.vg xsv.vi 1g
+
+cw1 iin 0 20f
+cw2 vout 0 20f
+cw3 fold1 0 10f
+cw4 fold2 0 10f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+foreach f {sweep}
+  alter vii acmag = 1
+  alter vvo acmag = 0
+  alter vdiff acmag = 0
+  ac lin 1 $f $f
+{echo_row("input", ["i(vii)", "i(vvo)", "v(sap) - v(san)"])}
+  alter vii acmag = 0
+  alter vvo acmag = 1
+  ac lin 1 $f $f
+{echo_row("output", ["i(vii)", "i(vvo)"])}
+  alter vvo acmag = 0
+  alter vdiff acmag = 1
+  ac lin 1 $f $f
+{echo_row("remodulator", ["i(vvo)"])}
+end
+alter vdiff acmag = 0
+dc vdiff -{REMODULATOR_SPAN} {REMODULATOR_SPAN} 0.01
+set wr_singlescale
+wrdata limit.dat i(vvo)
+echo "row done"
+.endc
+.end
+"""
+
+
+def integrator_deck(environment):
+    """Chopper integrator fed through ideal 1 Mohm resistors, chopper static, hold low."""
+    return preamble("atalockin model parameters, chopper integrator", environment) + """
+vdd vdd 0 {vdd}
+vcm vcm 0 0.3
+iib vdd ib 10u
+vch ch 0 {vdd}
+vchb chb 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+vicm icm 0 0.3
+vid id 0 dc 0 ac 1
+eip sp icm id 0 0.5
+ein sn icm id 0 -0.5
+rip sp inp 1meg
+rin sn inn 1meg
+xi inp inn outp outn ch chb hold holdb vcm ib vdd 0 chopper_integrator
+clp outp 0 20f
+cln outn 0 20f
+* The control node takes the output common mode through 1 Gohm, open above 1 kHz.
+bctl ctldc 0 v=(v(outp)+v(outn))/2
+rctl ctldc xi.ctl 1e9
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+let offset = v(outp) - v(outn)
+echo "row offset $&offset"
+ac lin 1 100 100
+""" + echo_row("response", ["v(outp) - v(outn)"], "", "100") + """
+echo "row done"
+.endc
+.end
+"""
+
+
+def demodulator_deck(environment):
+    """One demodulator with ideal virtual grounds, one branch closed at a time."""
+    return preamble("atalockin model parameters, demodulator branches", environment) + """
+vdd vdd 0 {vdd}
+vinp inp 0 0.31
+vinn inn 0 0.29
+voutp outp 0 0.3
+voutn outn 0 0.3
+vam am 0 0
+vamb amb 0 0
+vac ac 0 0
+vacb acb 0 0
+vap ap 0 0
+vapb apb 0 0
+xd inp inn outp outn am amb ac acb ap apb 0 demodulator
+
+.control
+set num_threads=1
+op
+let high = v(vdd)
+set supply = "$&high"
+alter vam dc = $supply
+op
+let current = i(voutp) - i(voutn)
+echo "row minus $&current"
+alter vam dc = 0
+alter vac dc = $supply
+op
+let current = i(voutp) - i(voutn)
+echo "row centre $&current"
+alter vac dc = 0
+alter vap dc = $supply
+op
+let current = i(voutp) - i(voutn)
+echo "row plus $&current"
+echo "row done"
+.endc
+.end
+"""
+
+
+def bank_deck(environment, frequencies):
+    """Both ranges of the bank as two-ports, IIN and VOUT each held by a source, and a lone unit."""
+    sweep = " ".join(f"{value:.9g}" for value in frequencies)
+    return preamble("atalockin model parameters, feedback bank", environment) + f"""
+vdd vdd 0 {{vdd}}
+vpark vpark 0 0.3
+vrng_a rng_a 0 0
+vrngb_a rngb_a 0 {{vdd}}
+vsi_a iin_a 0 dc 0.3 ac 0
+vso_a out_a 0 dc 0.55 ac 0
+xa iin_a out_a vpark rng_a rngb_a 0 cf_bank
+vrng_b rng_b 0 {{vdd}}
+vrngb_b rngb_b 0 0
+vsi_b iin_b 0 dc 0.3 ac 0
+vso_b out_b 0 dc 0.55 ac 0
+xb iin_b out_b vpark rng_b rngb_b 0 cf_bank
+vsi_u iin_u 0 dc 0.3
+vso_u out_u 0 dc 0.55 ac 0
+xu iin_u out_u cap_cmim w=18.2u l=18.2u
+
+.control
+set num_threads=1
+foreach f {sweep}
+  alter vso_a acmag = 1
+  alter vso_b acmag = 1
+  alter vso_u acmag = 1
+  alter vsi_a acmag = 0
+  alter vsi_b acmag = 0
+  ac lin 1 $f $f
+{echo_row("drive_out", ["i(vsi_a)", "i(vso_a)", "i(vsi_b)", "i(vso_b)", "i(vsi_u)"])}
+  alter vso_a acmag = 0
+  alter vso_b acmag = 0
+  alter vso_u acmag = 0
+  alter vsi_a acmag = 1
+  alter vsi_b acmag = 1
+  ac lin 1 $f $f
+{echo_row("drive_in", ["i(vsi_a)", "i(vsi_b)"])}
+end
+echo "row done"
+.endc
+.end
+"""
+
+
+def loop_deck(environment, bench):
+    """The transistor loop of a whole-loop bench, with the same frame and stimulus."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.split(".control", 1)[0].replace("$ROOT", str(ROOT))
+    return preamble(title, environment) + body + f"""
+.control
+set num_threads=1
+set linked = `ln -sf {ROOT}/build/clockgen/clockgen.vvp clockgen.vvp && test -f clockgen.vvp && echo 1 || echo 0`
+if $linked eq 0
+  echo "build/clockgen/clockgen.vvp is missing"
+  quit 1
+end
+save v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)
+set xtrtol=7
+tran 5n 58u
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)
+echo "row done"
+.endc
+.end
+"""
+
+
+# RUNNING
+
+def environment_of(folder):
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("missing in the environment: " + ", ".join(missing))
+    for name in needed[:2]:
+        if not Path(os.environ[name]).is_file():
+            raise MeasureError(f"{name} names no file: {os.environ[name]}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ["PDK_ROOT"]))
+    return dict(os.environ)
+
+
+def run_deck(folder, name, text):
+    """Run one deck in the folder and return its 'row' lines; any failure raises."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        # The frame and the levels above the leaves include $ROOT, which ngspice takes from the environment.
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, ROOT=str(ROOT)))
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice {name} exited with {result.returncode}, see {folder / (name + '.log')}")
+    for pattern in (r"^Error", r"fatal", r"failed", r"doAnalyses: TRAN:  Timestep too small"):
+        match = re.search(pattern, output, re.MULTILINE | re.IGNORECASE)
+        if match and "gmin stepping failed" not in output[match.start() - 20: match.end() + 20]:
+            line = output[max(0, output.rfind("\n", 0, match.start()) + 1): output.find("\n", match.end())]
+            raise MeasureError(f"ngspice {name}: {line.strip()}")
+    rows = parse_rows(output)
+    if not rows or rows[-1] != ["done"]:
+        raise MeasureError(f"ngspice {name} stopped before its last line")
+    return rows[:-1]
+
+
+def parse_rows(output):
+    rows = []
+    for line in output.splitlines():
+        if line.startswith("row "):
+            words = line.split()[1:]
+            for word in words[1:]:
+                try:
+                    float(word)
+                except ValueError:
+                    raise MeasureError(f"unreadable row: {line}") from None
+            rows.append(words)
+    return rows
+
+
+def table(rows, kind):
+    """Rows of one kind as lists of floats."""
+    found = [[float(word) for word in row[1:]] for row in rows if row[0] == kind]
+    if not found:
+        raise MeasureError(f"no '{kind}' rows")
+    return found
+
+
+# PARAMETERS
+
+def at_frequency(rows, kind, frequency):
+    for row in table(rows, kind):
+        if abs(row[0] / frequency - 1) < 1e-6:
+            values = row[1:]
+            return [complex(values[i], values[i + 1]) for i in range(0, len(values) - 1, 2)]
+    raise MeasureError(f"no '{kind}' row at {frequency:g} Hz")
+
+
+def pole_fit(low, high, low_frequency, high_frequency):
+    """Corner frequency of a first-order low-pass from its values at a low and a high frequency."""
+    ratio = high / low
+    if ratio == 0:
+        raise MeasureError("zero response at the pole-fit frequency")
+    lag = (1 / ratio).imag
+    if lag <= 0:
+        raise MeasureError(f"no lag at {high_frequency:g} Hz to fit a pole to")
+    return (high_frequency - low_frequency) / lag
+
+
+def single_pole(response, frequency):
+    """DC gain and pole of a first-order response from its value at one frequency."""
+    phase = -cmath.phase(response)
+    if not 0 < phase < math.pi / 2:
+        raise MeasureError(f"phase {math.degrees(-phase):.2f} deg is not that of one pole")
+    pole = frequency / math.tan(phase)
+    return abs(response) * math.hypot(1, frequency / pole), pole
+
+
+def limit_fit(sweep, transconductance):
+    """Current limit of I = imax tanh(gr v / imax) that fits the swept remodulator best."""
+    if transconductance == 0:
+        raise MeasureError("remodulator transconductance is zero")
+    middle = min(sweep, key=lambda row: abs(row[0]))[1]
+    points = [(volts, current - middle) for volts, current in sweep]
+    biggest = max(abs(current) for _, current in points)
+    if biggest == 0:
+        raise MeasureError("the remodulator sweep carries no current")
+    best, best_cost = None, None
+    for step in range(1, 400):
+        candidate = biggest * (1 + step * 0.01)
+        cost = sum((candidate * math.tanh(transconductance * volts / candidate) - current) ** 2
+                   for volts, current in points)
+        if best_cost is None or cost < best_cost:
+            best, best_cost = candidate, cost
+    return best
+
+
+def read_sweep(path):
+    """Two columns of a wrdata file with its header, the swept source and a current."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} is missing")
+    points = []
+    for line in Path(path).read_text().splitlines()[1:]:
+        words = line.split()
+        try:
+            points.append((float(words[0]), float(words[1])))
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: unreadable line '{line}'") from None
+    if len(points) < 5:
+        raise MeasureError(f"{path} holds {len(points)} points")
+    return points
+
+
+def amplifier_parameters(rows, f0, sweep):
+    omega = 2 * math.pi * f0
+    input_f0 = at_frequency(rows, "input", f0)
+    output_f0 = at_frequency(rows, "output", f0)
+    low = at_frequency(rows, "input", f0 / 10)
+    high = at_frequency(rows, "input", HIGH_FREQUENCY)
+    remodulator_low = at_frequency(rows, "remodulator", f0 / 10)[0]
+    into_iin, into_vout, sense = input_f0
+    servo, output = output_f0
+    gain, pole = single_pole(sense, f0)
+    transconductance = remodulator_low.real
+    return {
+        "cin": -into_iin.imag / omega,
+        "gin": -into_iin.real,
+        "gm1": low[1].real,
+        "f2": pole_fit(low[1], high[1], f0 / 10, HIGH_FREQUENCY),
+        "cout": -output.imag / omega,
+        "go": -output.real,
+        "gsv": servo.real,
+        "csv": servo.imag / omega,
+        "asense": gain,
+        "fsense": pole,
+        "gr": transconductance,
+        "imax": limit_fit(sweep, transconductance),
+    }
+
+
+def integrator_parameters(rows):
+    offset = table(rows, "offset")[0][0]
+    _, real, imaginary = table(rows, "response")[0]
+    inverse = 1 / complex(real, imaginary)
+    if inverse.real >= 0 or inverse.imag >= 0:
+        raise MeasureError(f"integrator response {real:g}{imaginary:+g}j is not that of an inverting integrator")
+    gain = -1 / inverse.real
+    return {"a0": gain, "cint": -inverse.imag / (2 * math.pi * 100 * 1e6), "vos": offset / gain}
+
+
+def demodulator_parameters(rows):
+    minus, centre, plus = (table(rows, kind)[0][0] / 0.02 for kind in ("minus", "centre", "plus"))
+    if min(minus, centre, plus) <= 0:
+        raise MeasureError("a demodulator branch conducts no current")
+    if abs(minus / plus - 1) > 0.01:
+        raise MeasureError(f"the weight-1 branches differ: {minus:g} and {plus:g} S")
+    return {"g1": (minus + plus) / 2, "gc": centre}
+
+
+def bank_parameters(rows, f0, range_b):
+    omega = 2 * math.pi * f0
+    out = at_frequency(rows, "drive_out", f0)
+    into = at_frequency(rows, "drive_in", f0)
+    feedback, vout_side = (out[2], out[3]) if range_b else (out[0], out[1])
+    iin_side = into[1] if range_b else into[0]
+    unit = out[4].imag / omega
+    cf = feedback.imag / omega
+    return {
+        "cf": cf,
+        "gf": feedback.real,
+        "cbo": -vout_side.imag / omega - cf,
+        "cbi": -iin_side.imag / omega - cf,
+        "cref": unit * (16 if range_b else 2),
+    }
+
+
+def block_parameters(folder, environment, f0, range_b):
+    """Every block run of one corner, at f0 in one range, as the model's parameters."""
+    frequencies = sorted({f0, f0 / 10, HIGH_FREQUENCY})
+    parameters = {"f0": f0, "csrc": SOURCE_CAPACITANCE, "cload": LOAD_CAPACITANCE}
+    name = "amplifier_" + ("b" if range_b else "a")
+    rows = run_deck(folder, name, amplifier_deck(environment, frequencies, range_b))
+    parameters.update(amplifier_parameters(rows, f0, read_sweep(folder / "limit.dat")))
+    parameters.update(integrator_parameters(run_deck(folder, "integrator", integrator_deck(environment))))
+    parameters.update(demodulator_parameters(run_deck(folder, "demodulator", demodulator_deck(environment))))
+    parameters.update(bank_parameters(run_deck(folder, "bank", bank_deck(environment, [f0])), f0, range_b))
+    return parameters
+
+
+def dut_parameters(parameters, range_b, capacitive):
+    """The DUT at full scale, 0.2 V at VOUT from 0.1 V behind a resistor or a capacitor."""
+    omega = 2 * math.pi * parameters["f0"]
+    current = 2 * FULL_SCALE * omega * (8e-12 if range_b else 1e-12)
+    dut = dict(parameters)
+    if capacitive:
+        dut.update(rdut=0.0, cdut=current / (omega * FULL_SCALE))
+    else:
+        dut.update(rdut=FULL_SCALE / current, cdut=0.0)
+    dut["idut"] = current
+    return dut
+
+
+# MODEL
+
+MODEL_FIGURES = ["model_gain_re", "model_gain_im", "model_error_pct", "model_phase_deg", "model_settle_us"]
+PARAMETER_ORDER = ["f0", "cf", "gf", "cref", "cbi", "cbo", "csrc", "cin", "gin", "cout", "cload", "go", "gm1", "f2",
+                   "gsv", "csv", "asense", "fsense", "g1", "gc", "cint", "a0", "vos", "gr", "imax",
+                   "idut", "rdut", "cdut"]
+
+
+def compile_model(folder):
+    target = folder / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "atalockin_run", "-o", str(target),
+                             str(ROOT / "model" / "atalockin.sv")], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise MeasureError("iverilog could not build the model: " + (result.stderr or result.stdout).strip())
+    return target
+
+
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+    if missing:
+        raise MeasureError("model parameters missing: " + ", ".join(missing))
+    lines = [f"{name}={parameters[name]:.9g}" for name in PARAMETER_ORDER]
+    path.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def read_parameters(path):
+    parameters = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise MeasureError(f"{path}:{number}: not name=value")
+        try:
+            parameters[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: '{value}' is not a number") from None
+    return parameters
+
+
+def run_model(executable, parameters, extra=()):
+    arguments = [f"+{name}={parameters[name]:.12g}" for name in PARAMETER_ORDER if name in parameters]
+    result = subprocess.run(["vvp", "-n", str(executable), *arguments, *extra], capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout.upper() and "fatal" in result.stdout:
+        raise MeasureError("model run failed: " + (result.stdout + result.stderr).strip()[-400:])
+    return parse_model_output(result.stdout)
+
+
+def parse_model_output(text):
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("model_"):
+            name, equals, value = line.partition(" = ")
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"unreadable model line: {line}") from None
+        elif "fatal" in line.lower():
+            raise MeasureError("model: " + line.strip())
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError("model printed no " + ", ".join(missing))
+    if any(not math.isfinite(value) for value in figures.values()):
+        raise MeasureError("model printed a value that is not finite")
+    return figures
+
+
+def model_gain(figures):
+    return complex(figures["model_gain_re"], figures["model_gain_im"])
+
+
+# TRANSISTORS
+
+def transistor_gain(path, f0=1e6, chop_period=8e-6, release=2e-6):
+    """Complex gain, loop error and standalone Cf of a whole-loop record, as measure.post takes them."""
+    signals = lockin.read_waveforms(path, ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)"])
+    time = signals["time"]
+    remaining = lockin.settle_check(time, signals["v(vout)"], f0, chop_period, release)
+    start, stop = lockin.last_periods(time, chop_period, release, 2)
+    vout = lockin.detrended_phasor(time, signals["v(vout)"], f0, start, stop)
+    iin = lockin.detrended_phasor(time, signals["i(vsense)"], f0, start, stop)
+    cf = lockin.capacitance(time, signals["v(cfm)"], signals["i(vcfm)"], f0, start, stop)
+    error, _ = lockin.loop_error(vout, iin, cf, f0)
+    return lockin.gain(vout, iin), error, cf, remaining
+
+
+def deviation_pct(model, transistors):
+    if transistors == 0:
+        raise MeasureError("transistor gain is zero")
+    return abs(model / transistors - 1) * 100
+
+
+# COMMANDS
+
+def print_parameters(label, lines):
+    for line in lines:
+        note(f"{label} {line}")
+
+
+def agreement(folder):
+    environment = environment_of(folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        loop = pool.submit(run_deck, folder, "loop", loop_deck(environment, "error_a_res"))
+        parameters = dut_parameters(block_parameters(folder, environment, 1e6, False), False, False)
+        lines = write_parameters(folder / "model_parameters.txt", parameters)
+        print_parameters("parameter", lines)
+        figures = run_model(compile_model(folder), parameters)
+        loop.result()
+    gain, error, cf, remaining = transistor_gain(folder / "loop.dat")
+    model = model_gain(figures)
+    note(f"transistors: |G| {abs(gain):.6g} V/A, phase {math.degrees(cmath.phase(gain)):.4f} deg, "
+         f"standalone Cf {cf.real * 1e12:.6g} pF, settle check {remaining * 100:.5f} % left")
+    note(f"model: |G| {abs(model):.6g} V/A, phase {math.degrees(cmath.phase(model)):.4f} deg, "
+         f"settled {figures['model_settle_us']:.1f} us after reset")
+    figure("transistor_error_pct", error)
+    figure("model_error_pct", figures["model_error_pct"])
+    figure("gain_dev_pct", deviation_pct(model, gain))
+
+
+CASES = [(range_b, capacitive) for range_b in (False, True) for capacitive in (False, True)]
+
+
+def case_label(range_b, capacitive):
+    return f"range {'b' if range_b else 'a'}, {'capacitive' if capacitive else 'resistive'}"
+
+
+def corner_errors(folder, environment, f0, executable):
+    """Model loop error of every range and DUT at one f0, with this corner's blocks."""
+    results = []
+    for range_b in (False, True):
+        parameters = block_parameters(folder, environment, f0, range_b)
+        lines = write_parameters(folder / f"model_parameters_{f0 / 1e6:g}mhz_{'b' if range_b else 'a'}.txt",
+                                 dut_parameters(parameters, range_b, False))
+        print_parameters(f"{f0 / 1e6:g} MHz range {'b' if range_b else 'a'}", lines)
+        for capacitive in (False, True):
+            figures = run_model(executable, dut_parameters(parameters, range_b, capacitive))
+            results.append((case_label(range_b, capacitive), figures))
+    return results
+
+
+def worst_case(results):
+    """Label and loop error of the worst case."""
+    error = lockin.worst([figures["model_error_pct"] for _, figures in results], "max")
+    return next(label for label, figures in results if figures["model_error_pct"] == error), error
+
+
+def model_2mhz(folder):
+    environment = environment_of(folder)
+    results = corner_errors(folder, environment, 2e6, compile_model(folder))
+    for label, figures in results:
+        note(f"{label}: error {figures['model_error_pct']:.4f} %, phase {figures['model_phase_deg']:.4f} deg, "
+             f"settled {figures['model_settle_us']:.1f} us after reset")
+    label, error = worst_case(results)
+    note(f"worst: {label}")
+    figure("error_pct", error)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model")
+    parser.add_argument("command", choices=["agreement", "model_2mhz"])
+    parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    folder = options.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
+    if folder is None:
+        print("measure.model: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        {"agreement": agreement, "model_2mhz": model_2mhz}[options.command](folder)
+    except MeasureError as error:
+        print(f"measure.model {options.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
