@@ -59,3 +59,24 @@ test: rtl layout unit
 
 clean:
 	rm -rf build
+
+# MODEL
+# The real-number model of the loop, its testbench, and its sweeps beyond
+# CI. model_sweep runs the block decks at every corner and leaves one plain
+# table in build/sweeps/model/loop_error.txt.
+.PHONY: model model_tb model_sweep
+model: build/model/atalockin.vvp
+
+build/model/atalockin.vvp: model/atalockin.sv
+	mkdir -p build/model
+	iverilog -g2012 -s atalockin_run -o $@ model/atalockin.sv
+
+model_tb: model/atalockin.sv model/atalockin_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -s atalockin_tb -o build/model/atalockin_tb.vvp model/atalockin.sv model/atalockin_tb.sv
+	vvp -n build/model/atalockin_tb.vvp | tee build/model/atalockin_tb.log
+	grep -q "^failures = 0$$" build/model/atalockin_tb.log
+
+model_sweep:
+	signoff sim benches/model_sweeps.toml model_sweep --corner tt,slow_cold,fast_hot -j 2 --out build/sweeps/model
+	$(PYTHON) -m measure.model gather --dir build/sweeps/model

@@ -120,6 +120,13 @@ foreach f {sweep}
   alter vdiff acmag = 1
   ac lin 1 $f $f
 {echo_row("remodulator", ["i(vvo)"])}
+  alter vdiff acmag = 0
+  noise v(sap, san) vii lin 1 $f $f
+  let en = inoise_spectrum
+  echo "row sense_noise $f $&en"
+  noise v(vref03) vii lin 1 $f $f
+  let er = onoise_spectrum
+  echo "row vref_noise $f $&er"
 end
 alter vdiff acmag = 0
 dc vdiff -{REMODULATOR_SPAN} {REMODULATOR_SPAN} 0.01
@@ -465,16 +472,27 @@ def bank_parameters(rows, f0, range_b):
     }
 
 
-def block_parameters(folder, environment, f0, range_b):
-    """Every block run of one corner, at f0 in one range, as the model's parameters."""
-    frequencies = sorted({f0, f0 / 10, HIGH_FREQUENCY})
+def block_runs(folder, environment, frequencies, ranges=(False, True)):
+    """Every block run of one corner, each deck once for all the frequencies."""
+    points = sorted({HIGH_FREQUENCY, *frequencies, *(f / 10 for f in frequencies)})
+    runs = {"integrator": run_deck(folder, "integrator", integrator_deck(environment)),
+            "demodulator": run_deck(folder, "demodulator", demodulator_deck(environment)),
+            "bank": run_deck(folder, "bank", bank_deck(environment, sorted(set(frequencies))))}
+    for range_b in ranges:
+        name = "amplifier_" + ("b" if range_b else "a")
+        rows = run_deck(folder, name, amplifier_deck(environment, points, range_b))
+        runs[range_b] = (rows, read_sweep(folder / "limit.dat"))
+    return runs
+
+
+def parameters_at(runs, f0, range_b):
+    """The model's parameters at f0 in one range, from one corner's block runs."""
+    rows, sweep = runs[range_b]
     parameters = {"f0": f0, "csrc": SOURCE_CAPACITANCE, "cload": LOAD_CAPACITANCE}
-    name = "amplifier_" + ("b" if range_b else "a")
-    rows = run_deck(folder, name, amplifier_deck(environment, frequencies, range_b))
-    parameters.update(amplifier_parameters(rows, f0, read_sweep(folder / "limit.dat")))
-    parameters.update(integrator_parameters(run_deck(folder, "integrator", integrator_deck(environment))))
-    parameters.update(demodulator_parameters(run_deck(folder, "demodulator", demodulator_deck(environment))))
-    parameters.update(bank_parameters(run_deck(folder, "bank", bank_deck(environment, [f0])), f0, range_b))
+    parameters.update(amplifier_parameters(rows, f0, sweep))
+    parameters.update(integrator_parameters(runs["integrator"]))
+    parameters.update(demodulator_parameters(runs["demodulator"]))
+    parameters.update(bank_parameters(runs["bank"], f0, range_b))
     return parameters
 
 
@@ -593,7 +611,8 @@ def agreement(folder):
     environment = environment_of(folder)
     with ThreadPoolExecutor(max_workers=1) as pool:
         loop = pool.submit(run_deck, folder, "loop", loop_deck(environment, "error_a_res"))
-        parameters = dut_parameters(block_parameters(folder, environment, 1e6, False), False, False)
+        runs = block_runs(folder, environment, [1e6], ranges=(False,))
+        parameters = dut_parameters(parameters_at(runs, 1e6, False), False, False)
         lines = write_parameters(folder / "model_parameters.txt", parameters)
         print_parameters("parameter", lines)
         figures = run_model(compile_model(folder), parameters)
@@ -616,11 +635,11 @@ def case_label(range_b, capacitive):
     return f"range {'b' if range_b else 'a'}, {'capacitive' if capacitive else 'resistive'}"
 
 
-def corner_errors(folder, environment, f0, executable):
+def corner_errors(folder, runs, f0, executable):
     """Model loop error of every range and DUT at one f0, with this corner's blocks."""
     results = []
     for range_b in (False, True):
-        parameters = block_parameters(folder, environment, f0, range_b)
+        parameters = parameters_at(runs, f0, range_b)
         lines = write_parameters(folder / f"model_parameters_{f0 / 1e6:g}mhz_{'b' if range_b else 'a'}.txt",
                                  dut_parameters(parameters, range_b, False))
         print_parameters(f"{f0 / 1e6:g} MHz range {'b' if range_b else 'a'}", lines)
@@ -638,7 +657,7 @@ def worst_case(results):
 
 def model_2mhz(folder):
     environment = environment_of(folder)
-    results = corner_errors(folder, environment, 2e6, compile_model(folder))
+    results = corner_errors(folder, block_runs(folder, environment, [2e6]), 2e6, compile_model(folder))
     for label, figures in results:
         note(f"{label}: error {figures['model_error_pct']:.4f} %, phase {figures['model_phase_deg']:.4f} deg, "
              f"settled {figures['model_settle_us']:.1f} us after reset")
@@ -647,9 +666,91 @@ def model_2mhz(folder):
     figure("error_pct", error)
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def noise_estimate(runs, parameters, temperature):
+    """In-band input noise in A/rtHz: sensing path and demodulator resistors, as a voltage on IIN's capacitance.
+
+    The lock-in loop holds IIN at the sensing path's reference in its band,
+    so IIN carries that path's noise: the sense amplifier with VREF03 as it
+    sees them, and each weight-1 resistor's thermal noise divided by the
+    sense gain at f0.
+    """
+    f0 = parameters["f0"]
+    rows, _ = runs[True] if True in runs else runs[False]
+    sense = next((row[1] for row in table(rows, "sense_noise") if abs(row[0] / f0 - 1) < 1e-6), None)
+    reference = next((row[1] for row in table(rows, "vref_noise") if abs(row[0] / f0 - 1) < 1e-6), None)
+    if sense is None or reference is None:
+        raise MeasureError(f"no noise rows at {f0:g} Hz")
+    gain = parameters["asense"] / abs(1 + 1j * f0 / parameters["fsense"])
+    resistor = math.sqrt(4 * BOLTZMANN * (temperature + 273.15) / parameters["g1"]) / gain
+    capacitance = parameters["cf"] + parameters["csrc"] + parameters["cin"] + parameters["cbi"]
+    omega = 2 * math.pi * f0
+    parts = {"sense_nv": sense * 1e9, "vref03_nv": reference * 1e9, "resistors_nv": resistor * 1e9,
+             "iin_pf": capacitance * 1e12}
+    total = omega * capacitance * math.hypot(sense, resistor)
+    return total, parts
+
+
+SWEEP_FREQUENCIES = [200e3, 500e3, 1e6, 2e6]
+SWEEP_HEADER = "f0_hz,range,corner,error_pct,margin_deg,settle_us"
+
+
+def sweep(folder):
+    """Loop error, lock-in margin and acquisition over f0 in both ranges, and the in-band noise estimate."""
+    environment = environment_of(folder)
+    corner = environment.get("SIGNOFF_CORNER", "")
+    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
+    runs = block_runs(folder, environment, SWEEP_FREQUENCIES)
+    executable = compile_model(folder)
+    lines = [SWEEP_HEADER]
+    for f0 in SWEEP_FREQUENCIES:
+        for range_b in (False, True):
+            parameters = parameters_at(runs, f0, range_b)
+            resistive = run_model(executable, dut_parameters(parameters, range_b, False))
+            capacitive = run_model(executable, dut_parameters(parameters, range_b, True))
+            plant = run_model(executable, dut_parameters(parameters, range_b, False), ["+plant=1"])
+            if "model_rotation_deg" not in plant:
+                raise MeasureError("the plant run printed no rotation")
+            error = max(resistive["model_error_pct"], capacitive["model_error_pct"])
+            margin = 90 - abs(plant["model_rotation_deg"])
+            settle = max(resistive["model_settle_us"], capacitive["model_settle_us"])
+            lines.append(f"{f0:.0f},{'B' if range_b else 'A'},{corner},{error:.4f},{margin:.2f},{settle:.1f}")
+            note(lines[-1])
+    (folder / "sweep.csv").write_text("\n".join(lines) + "\n")
+    current, parts = noise_estimate(runs, parameters_at(runs, 1e6, True), temperature)
+    (folder / "noise.csv").write_text("corner,in_pa_rthz,sense_nv,vref03_nv,resistors_nv,iin_pf\n" + f"{corner},{current * 1e12:.3f}," + ",".join(f"{parts[name]:.3f}" for name in ("sense_nv", "vref03_nv", "resistors_nv", "iin_pf")) + "\n")
+    note("in-band noise estimate, 1 MHz, range B: " + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()))
+    figure("noise_estimate_pa_rthz", current * 1e12)
+    figure("worst_error_pct", max(float(line.split(",")[3]) for line in lines[1:]))
+    figure("worst_margin_deg", min(float(line.split(",")[4]) for line in lines[1:]))
+
+
+def gather(folder):
+    """One plain table of every corner's sweep under a run folder, and the noise estimates."""
+    tables = sorted(Path(folder).rglob("sweep.csv"))
+    if not tables:
+        raise MeasureError(f"no sweep.csv under {folder}")
+    rows = []
+    for path in tables:
+        lines = path.read_text().splitlines()
+        if not lines or lines[0] != SWEEP_HEADER:
+            raise MeasureError(f"{path} has no sweep header")
+        rows.extend(line.split(",") for line in lines[1:])
+    rows.sort(key=lambda row: (row[1], row[2], float(row[0])))
+    text = "f0_khz  range  corner     error_pct  margin_deg  settle_us\n" + "".join(
+        f"{float(row[0]) / 1e3:6.0f}  {row[1]:5}  {row[2]:9}  {float(row[3]):9.4f}  {float(row[4]):10.2f}  {float(row[5]):9.1f}\n"
+        for row in rows)
+    (Path(folder) / "loop_error.txt").write_text(text)
+    print(text, end="")
+    for path in sorted(Path(folder).rglob("noise.csv")):
+        print(path.read_text().splitlines()[-1])
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
-    parser.add_argument("command", choices=["agreement", "model_2mhz"])
+    parser.add_argument("command", choices=["agreement", "model_2mhz", "sweep", "gather"])
     parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
     folder = options.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
@@ -657,7 +758,7 @@ def main(arguments=None):
         print("measure.model: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        {"agreement": agreement, "model_2mhz": model_2mhz}[options.command](folder)
+        {"agreement": agreement, "model_2mhz": model_2mhz, "sweep": sweep, "gather": gather}[options.command](folder)
     except MeasureError as error:
         print(f"measure.model {options.command}: {error}", file=sys.stderr)
         return 1
