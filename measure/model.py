@@ -58,7 +58,7 @@ def preamble(title, environment, charge_amp=False):
     return "\n".join(lines) + "\n"
 
 
-def amplifier_deck(environment, frequencies, range_b):
+def amplifier_deck(environment, frequencies, range_b, sweep_file="limit.dat"):
     """Charge amplifier with every block on IIN and the folding nodes, IIN and VOUT held by sources.
 
     The lock-in blocks sit as in operation with their switches static: the
@@ -131,7 +131,7 @@ end
 alter vdiff acmag = 0
 dc vdiff -{REMODULATOR_SPAN} {REMODULATOR_SPAN} 0.01
 set wr_singlescale
-wrdata limit.dat i(vvo)
+wrdata {sweep_file} i(vvo)
 echo "row done"
 .endc
 .end
@@ -304,17 +304,18 @@ def environment_of(folder):
 def run_deck(folder, name, text):
     """Run one deck in the folder and return its 'row' lines; any failure raises."""
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
+    # Notes go to stderr, apart, so that they never split a row on stdout.
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
         # The frame and the levels above the leaves include $ROOT, which ngspice takes from the environment.
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
                                 env=dict(os.environ, ROOT=str(ROOT)))
     output = (folder / f"{name}.log").read_text(errors="replace")
+    messages = (folder / f"{name}.err").read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice {name} exited with {result.returncode}, see {folder / (name + '.log')}")
-    for pattern in (r"^Error", r"fatal", r"failed", r"doAnalyses: TRAN:  Timestep too small"):
-        match = re.search(pattern, output, re.MULTILINE | re.IGNORECASE)
-        if match and "gmin stepping failed" not in output[match.start() - 20: match.end() + 20]:
-            line = output[max(0, output.rfind("\n", 0, match.start()) + 1): output.find("\n", match.end())]
+    # A failed gmin step is followed by source stepping, and is no failure by itself.
+    for line in (output + "\n" + messages).splitlines():
+        if re.search(r"^Error|fatal|failed|Timestep too small", line, re.IGNORECASE) and "gmin stepping failed" not in line:
             raise MeasureError(f"ngspice {name}: {line.strip()}")
     rows = parse_rows(output)
     if not rows or rows[-1] != ["done"]:
@@ -480,8 +481,8 @@ def block_runs(folder, environment, frequencies, ranges=(False, True)):
             "bank": run_deck(folder, "bank", bank_deck(environment, sorted(set(frequencies))))}
     for range_b in ranges:
         name = "amplifier_" + ("b" if range_b else "a")
-        rows = run_deck(folder, name, amplifier_deck(environment, points, range_b))
-        runs[range_b] = (rows, read_sweep(folder / "limit.dat"))
+        rows = run_deck(folder, name, amplifier_deck(environment, points, range_b, f"{name}_limit.dat"))
+        runs[range_b] = (rows, read_sweep(folder / f"{name}_limit.dat"))
     return runs
 
 
@@ -719,6 +720,9 @@ def sweep(folder):
             lines.append(f"{f0:.0f},{'B' if range_b else 'A'},{corner},{error:.4f},{margin:.2f},{settle:.1f}")
             note(lines[-1])
     (folder / "sweep.csv").write_text("\n".join(lines) + "\n")
+    for range_b in (False, True):
+        write_parameters(folder / f"model_parameters_1mhz_{'b' if range_b else 'a'}.txt",
+                         dut_parameters(parameters_at(runs, 1e6, range_b), range_b, False))
     current, parts = noise_estimate(runs, parameters_at(runs, 1e6, True), temperature)
     (folder / "noise.csv").write_text("corner,in_pa_rthz,sense_nv,vref03_nv,resistors_nv,iin_pf\n" + f"{corner},{current * 1e12:.3f}," + ",".join(f"{parts[name]:.3f}" for name in ("sense_nv", "vref03_nv", "resistors_nv", "iin_pf")) + "\n")
     note("in-band noise estimate, 1 MHz, range B: " + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()))
