@@ -551,7 +551,8 @@ def read_parameters(path):
 
 def run_model(executable, parameters, extra=()):
     arguments = [f"+{name}={parameters[name]:.12g}" for name in PARAMETER_ORDER if name in parameters]
-    result = subprocess.run(["vvp", "-n", str(executable), *arguments, *extra], capture_output=True, text=True)
+    # The first of two equal plusargs wins, so the extras go first.
+    result = subprocess.run(["vvp", "-n", str(executable), *extra, *arguments], capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout.upper() and "fatal" in result.stdout:
         raise MeasureError("model run failed: " + (result.stdout + result.stderr).strip()[-400:])
     return parse_model_output(result.stdout)
