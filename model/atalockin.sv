@@ -7,43 +7,43 @@ module atalockin_model;
     // Every value is in SI units. defaults() sets the typical block figures,
     // read_parameters() takes plusargs over them.
     real f0;
-    real cf;    // feedback capacitance of the range, bank as built
-    real gf;        // feedback conductance of the bank (switch loss)
-    real cref;    // Cf against which the loop error is taken
-    real cbi;   // bank shunt on IIN
-    real cbo;    // bank shunt on VOUT
-    real csrc;     // source capacitance
-    real cin;    // amplifier, sense amplifier, servo and wire on IIN
+    real cf;                // feedback capacitance of the range, bank as built
+    real gf;                // feedback conductance of the bank (switch loss)
+    real cref;              // Cf against which the loop error is taken
+    real cbi;               // bank shunt on IIN
+    real cbo;               // bank shunt on VOUT
+    real csrc;              // source capacitance
+    real cin;               // amplifier, sense amplifier, servo and wire on IIN
     real gin;
-    real cout;    // amplifier output and wire
+    real cout;              // amplifier output and wire
     real cload;
-    real go;       // amplifier output conductance
-    real gm1;   // short-circuit transconductance IIN to VOUT, signed
-    real f2;      // output pole of the folded cascode
-    real gsv;        // servo, VOUT to a current into IIN at f0
+    real go;                // amplifier output conductance
+    real gm1;               // short-circuit transconductance IIN to VOUT, signed
+    real f2;                // output pole of the folded cascode
+    real gsv;               // servo, VOUT to a current into IIN at f0
     real csv;
-    real asense;        // sense amplifier DC gain
-    real fsense;      // sense amplifier pole
-    real g1;   // demodulator branch of weight 1
-    real gc;   // demodulator branch of weight sqrt 2
+    real asense;            // sense amplifier DC gain
+    real fsense;            // sense amplifier pole
+    real g1;                // demodulator branch of weight 1
+    real gc;                // demodulator branch of weight sqrt 2
     real cint;
-    real a0;      // integrator OTA DC gain
-    real vos;        // integrator OTA offset, chopped at f0/8
-    real ioffi;        // residual demodulator offsets into the integrators
+    real a0;                // integrator OTA DC gain
+    real vos;               // integrator OTA offset, chopped at f0/8
+    real ioffi;             // residual demodulator offsets into the integrators
     real ioffq;
-    real gr;     // remodulator, integrator volts to output current, LO high
-    real imax;      // remodulator current limit
-    real idut;  // DUT current peak, full scale
-    real rdut;    // resistive DUT, 0 for none
-    real cdut;        // capacitive DUT
-    integer steps;      // per f0 period, a multiple of 8
-    integer periods;       // from the first LO edge after reset
-    integer hold;       // f0 periods of hold
-    integer window;        // chopper periods of the DFT
-    integer loop;        // 0: lock-in loop open (bare amplifier)
-    integer plant;        // 1: integrators held at plant_v, loop open
+    real gr;                // remodulator, integrator volts to output current, LO high
+    real imax;              // remodulator current limit
+    real idut;              // DUT current peak, full scale
+    real rdut;              // resistive DUT, 0 for none
+    real cdut;              // capacitive DUT
+    integer steps;          // per f0 period, a multiple of 8
+    integer periods;        // from the first LO edge after reset
+    integer hold;           // f0 periods of hold
+    integer window;         // chopper periods of the DFT
+    integer loop;           // 0: lock-in loop open (bare amplifier)
+    integer plant;          // 1: integrators held at plant_v, loop open
     real plant_v;
-    integer swap;               // 1: I and Q demodulators exchanged
+    integer swap;           // 1: I and Q demodulators exchanged
     integer trace;
 
     task automatic defaults;
@@ -198,7 +198,7 @@ module atalockin_model;
         void'($value$plusargs("swap=%d", swap));
         void'($value$plusargs("trace=%d", trace));
         if (steps % 8 != 0 || steps < 64) $fatal(1, "model: steps must be a multiple of 8, at least 64");
-        if (periods < hold + 8 * window) $fatal(1, "model: the run is shorter than hold and the DFT window");
+        if (periods < hold + 8 * window || periods > 4096) $fatal(1, "model: periods must cover hold and the DFT window, and be at most 4096");
         if (imax <= 0.0 || cint <= 0.0 || cf <= 0.0 || a0 <= 0.0) $fatal(1, "model: a parameter is out of range");
     endtask
 

@@ -220,3 +220,15 @@ def test_transistor_record_missing_unsettled_or_garbled_fails(tmp_path):
     (tmp_path / "loop.dat").write_text(" time v(vout)\n 0 0.5\n 1e-9 x\n")
     with pytest.raises(MeasureError):
         model.transistor_gain(tmp_path / "loop.dat")
+
+
+# DECK RUNNER
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_deck_runner_reads_rows_and_fails_on_errors(tmp_path):
+    good = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet x = v(b)\necho \"row level $&x\"\necho \"row done\"\n.endc\n.end\n"
+    assert model.table(model.run_deck(tmp_path, "good", good), "level")[0][0] == pytest.approx(0.75)
+    with pytest.raises(MeasureError):
+        model.run_deck(tmp_path, "cut", good.replace('echo "row done"\n', ""))
+    with pytest.raises(MeasureError):
+        model.run_deck(tmp_path, "broken", good.replace("r2 b 0 3k", "r2 b 0 3k\nx1 b 0 nosuchcell"))
