@@ -26,6 +26,7 @@ REMODULATOR_SPAN = 0.3    # differential volts of the limit sweep
 SOURCE_CAPACITANCE = 10e-12
 LOAD_CAPACITANCE = 2e-12
 FULL_SCALE = 0.1          # volts behind the DUT
+INTEGRATOR_RESISTANCE = 1e6
 
 
 def figure(name, value):
@@ -140,24 +141,24 @@ echo "row done"
 
 def integrator_deck(environment):
     """Chopper integrator fed through ideal 1 Mohm resistors, chopper static, hold low."""
-    return preamble("atalockin model parameters, chopper integrator", environment) + """
-vdd vdd 0 {vdd}
+    return preamble("atalockin model parameters, chopper integrator", environment) + f"""
+vdd vdd 0 {{vdd}}
 vcm vcm 0 0.3
 iib vdd ib 10u
-vch ch 0 {vdd}
+vch ch 0 {{vdd}}
 vchb chb 0 0
 vhold hold 0 0
-vholdb holdb 0 {vdd}
+vholdb holdb 0 {{vdd}}
 vicm icm 0 0.3
 vid id 0 dc 0 ac 1
 eip sp icm id 0 0.5
 ein sn icm id 0 -0.5
-rip sp inp 1meg
-rin sn inn 1meg
+rip sp inp {INTEGRATOR_RESISTANCE:g}
+rin sn inn {INTEGRATOR_RESISTANCE:g}
 xi inp inn outp outn ch chb hold holdb vcm ib vdd 0 chopper_integrator
 clp outp 0 20f
 cln outn 0 20f
-* The control node takes the output common mode through 1 Gohm, open above 1 kHz.
+* The control node takes the output common mode through 1 Gohm.
 bctl ctldc 0 v=(v(outp)+v(outn))/2
 rctl ctldc xi.ctl 1e9
 
@@ -444,7 +445,7 @@ def integrator_parameters(rows):
     if inverse.real >= 0 or inverse.imag >= 0:
         raise MeasureError(f"integrator response {real:g}{imaginary:+g}j is not that of an inverting integrator")
     gain = -1 / inverse.real
-    return {"a0": gain, "cint": -inverse.imag / (2 * math.pi * 100 * 1e6), "vos": offset / gain}
+    return {"a0": gain, "cint": -inverse.imag / (2 * math.pi * 100 * INTEGRATOR_RESISTANCE), "vos": offset / gain}
 
 
 def demodulator_parameters(rows):
