@@ -610,6 +610,13 @@ def print_parameters(label, lines):
         note(f"{label} {line}")
 
 
+def derived(parameters):
+    """Integrator unity-gain frequency over all three branches, and the mixers' conversion of an f0 tone."""
+    unity = (2 * parameters["g1"] + parameters["gc"]) / (2 * math.pi * parameters["cint"])
+    conversion = 4 / math.pi * (math.sqrt(2) * parameters["g1"] + parameters["gc"])
+    return unity, conversion
+
+
 def agreement(folder):
     environment = environment_of(folder)
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -618,6 +625,8 @@ def agreement(folder):
         parameters = dut_parameters(parameters_at(runs, 1e6, False), False, False)
         lines = write_parameters(folder / "model_parameters.txt", parameters)
         print_parameters("parameter", lines)
+        unity, conversion = derived(parameters)
+        note(f"integrator unity-gain frequency {unity * 1e-3:.4g} kHz, I and Q conversion {conversion * 1e6:.4g} uS at f0")
         figures = run_model(compile_model(folder), parameters)
         loop.result()
     gain, error, cf, remaining = transistor_gain(folder / "loop.dat")

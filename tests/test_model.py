@@ -237,3 +237,10 @@ def test_deck_runner_reads_rows_and_fails_on_errors(tmp_path):
         model.run_deck(tmp_path, "cut", good.replace('echo "row done"\n', ""))
     with pytest.raises(MeasureError):
         model.run_deck(tmp_path, "broken", good.replace("r2 b 0 3k", "r2 b 0 3k\nx1 b 0 nosuchcell"))
+
+
+def test_derived_figures():
+    unity, conversion = model.derived({"g1": 1 / 785e3, "gc": 1 / 555e3, "cint": 14.7e-12})
+    assert unity == close((2 / 785e3 + 1 / 555e3) / (2 * math.pi * 14.7e-12))
+    # the three branches of a weight-1 resistor give 2 sqrt2 (4/pi) g1 for equal weights
+    assert conversion == close(4 / math.pi * 2 * math.sqrt(2) / 785e3, rel=2e-3)
