@@ -244,3 +244,13 @@ def test_derived_figures():
     assert unity == close((2 / 785e3 + 1 / 555e3) / (2 * math.pi * 14.7e-12))
     # the three branches of a weight-1 resistor give 2 sqrt2 (4/pi) g1 for equal weights
     assert conversion == close(4 / math.pi * 2 * math.sqrt(2) / 785e3, rel=2e-3)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_testbench_passes(tmp_path):
+    executable = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "atalockin_tb", "-o", str(executable),
+                    str(ROOT / "model" / "atalockin.sv"), str(ROOT / "model" / "atalockin_tb.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, check=True).stdout
+    assert "FAIL" not in output
+    assert "failures = 0" in output.splitlines()
