@@ -675,6 +675,8 @@ def model_2mhz(folder):
              f"settled {figures['model_settle_us']:.1f} us after reset")
     label, error = worst_case(results)
     note(f"worst: {label}")
+    for part, figures in results:
+        figure("error_" + part.replace("range ", "").replace(", ", "_")[:5] + "_pct", figures["model_error_pct"])
     figure("error_pct", error)
 
 
