@@ -1,6 +1,6 @@
 # Loop model
 
-`model/atalockin.sv` describes the loop in small signal about its operating point, with 512 fixed steps per f0 period. It runs in Icarus (`make model`, testbench `make model_tb`) with its parameters as plusargs. `measure/model.py` measures them on the blocks at the bench's corner, writes them to `model_parameters*.txt` in the run folder and to the log, and runs the model.
+`model/atalockin.sv` describes the loop in small signal about its operating point, with 512 fixed steps per f0 period. It runs in Icarus (`make model`, `make model_tb`) with plusargs. `measure/model.py` measures them on the blocks at the bench's corner, writes them to `model_parameters*.txt` in the run folder and to the log, and runs the model.
 
 ## Equations
 
@@ -13,19 +13,19 @@ The analog core has four states, stepped by the trapezoidal rule, which stays st
 
 The demodulators drive each integrator with di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) for I and the same about 90° for Q, where sq is ±1 and high for the half period after its LO edge. Each integrator follows V' = −(di + (2 g1 + gc)(V/a0 − chop(t) vos)) / cint and is held at zero for the 16 f0 periods of `hold`. The remodulators give ir = −sq(t − 135°) imax tanh(gr VI/imax) + sq(t − 45°) imax tanh(gr VQ/imax), the derotated phases of `circuits/atalockin.spice`. The DUT is a current source with its own admittance on IIN. The gain G = VOUT/Iin comes from a DFT over the last two chopper periods, and the loop error is |G j2π f0 cref − 1| against the standalone units, as the transistor benches take it.
 
-Left out: the servo's DC loop (it enters as its transadmittance at f0), switch charge, break-before-make gaps, OTA bandwidth and mismatch (demodulator offsets zero, vos from the schematic).
+Left out: the servo's DC loop (only its transadmittance at f0 is in), switch charge, break-before-make gaps, OTA bandwidth and mismatch.
 
 ## Parameters
 
 | Parameter | Block run (deck in the run folder) | Figure |
 |---|---|---|
 | cf, gf, cbi, cbo, cref | `bank`: extracted bank, IIN and VOUT held, AC at f0 | Y21, Y11 + Y21, Y22 + Y21 of the range, and 2 or 16 lone units |
-| cin, gin, gm1, f2, cout, go | `amplifier_a/b`: charge amplifier with every block on IIN and the folding nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
+| cin, gin, gm1, f2, cout, go | `amplifier_a/b`: amplifier with every block on IIN and the folding nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
 | gsv, csv | same deck, servo with 1 Gohm across its integrator | current into IIN per volt on VOUT at f0 |
-| asense, fsense | same deck, demodulators into 0.3 V virtual grounds | (sap − san)/vi at f0 fitted to one pole |
+| asense, fsense | same deck, demodulators into 0.3 V | (sap − san)/vi at f0, one pole |
 | gr, imax | same deck, remodulator inputs driven, LO high | output current at f0/10, DC sweep ±0.3 V fitted to tanh |
 | a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static, hold low | 1/H at 100 Hz, output at the operating point |
-| g1, gc | `demodulator`: one branch closed at a time into ideal virtual grounds | differential current per volt |
+| g1, gc | `demodulator`: one branch closed at a time | differential current per volt |
 
 Values at 1 MHz in range A (`make model_sweep`, schematic blocks with the extracted bank, demodulator and input pair):
 
@@ -44,16 +44,16 @@ Values at 1 MHz in range A (`make model_sweep`, schematic blocks with the extrac
 
 ## Model against transistors
 
-`signoff sim signoff/atalockin.toml model_agreement --corner tt` runs the block decks and the transistor loop of `error_a_res` (frame, stimulus and 58 us as that bench, `set xtrtol=7`, reltol 3e-3, gear, 5 ns) with the three drawn leaves extracted, and measures the transistors as `measure.post` does, settle check included.
+`signoff sim signoff/atalockin.toml model_agreement --corner tt` runs the block decks and the transistor loop of `error_a_res` (same frame, stimulus and 58 us, `set xtrtol=7`, reltol 3e-3, gear, 5 ns) on the extracted leaves, and measures it as `measure.post` does, settle check included.
 
-| Figure | Transistors | Model |
-|---|---|---|
-| \|G\| (V/A) | 158681 | 158737 |
-| phase of G (deg) | −89.9313 | −89.9241 |
-| loop error | 0.33685 % | 0.33518 % |
-| `gain_dev_pct` | 0.0376 % | |
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| \|G\| transistors / model (V/A) | 158681 / 158737 | 144368 / 144448 | 176238 / 176240 |
+| phase of G transistors / model (deg) | −89.931 / −89.924 | −89.937 / −89.891 | −89.916 / −89.975 |
+| loop error transistors / model | 0.3369 / 0.3352 % | 0.3313 / 0.3431 % | 0.3073 / 0.3015 % |
+| `gain_dev_pct` | 0.038 % | 0.097 % | 0.103 % |
 
-Most of the loop error is the extracted bank's excess over its units (cf/cref − 1 = 0.27 %), which both see. The rest of the budget is under 0.05 %: the harmonic folding (below), which the model has, and the switch charge, OTA bandwidth and servo sampler, which it lacks.
+The row is judged at tt alone. Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation left is mostly phase (up to 0.06 deg), from what the model lacks: switch charge, OTA bandwidth and the servo sampler.
 
 ## Planted fault
 
@@ -71,7 +71,7 @@ Most of the loop error is the extracted bank's excess over its units (cf/cref �
 | range B, resistive | 0.528 % | 0.401 % | 0.789 % |
 | range B, capacitive | 0.359 % | 0.293 % | 0.540 % |
 
-The stretch row `model_error_2mhz` (at most 1 %) is missed at every corner, worst in range A with the capacitive DUT. At tt it stays at 1.28 % with an ideal integrator, falls to 1.01 % with gm1 and gr both eight times larger, to 0.78 % without the sense amplifier's pole, and to 1.23 % against the bank's own Cf. It comes from the harmonics of the square-wave remodulator current, which the mixers fold back to DC beside the f0 error, and it grows with f0 as the amplifier's gain falls. A harmonic-reject remodulator was not tried in the model.
+The stretch row `model_error_2mhz` (at most 1 %) is missed at every corner, worst in range A with the capacitive DUT. At tt it stays at 1.28 % with an ideal integrator, falls to 1.01 % with gm1 and gr both eight times larger, to 0.78 % without the sense amplifier's pole, and to 1.23 % against the bank's own Cf. It comes from the harmonics of the square-wave remodulator current, which the mixers fold back beside the f0 error. A harmonic-reject remodulator was not tried.
 
 ## Sweeps
 
@@ -86,9 +86,9 @@ The stretch row `model_error_2mhz` (at most 1 %) is missed at every corner, wors
 
 Settling is 39 to 42 us at 1 MHz, 26 us at 2 MHz and 190 to 215 us at 200 kHz, where `hold` alone is 80 us. The worst margin is 48.3 deg (200 kHz, fast_hot, range B), against 49.6 deg from the transistors' open plant.
 
-The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot, 0.83 % at tt) and shows its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. This current bypasses Cf, so the lock-in loop cannot remove it. With gsv and csv set to zero the fast_hot error falls from 1.55 % to 0.41 %, and at tt to 0.34 %.
+The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot) and shows its cause. The servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. This current bypasses Cf, and the lock-in loop cannot remove it. With gsv and csv at zero the resistive case falls from 1.55 % to 0.41 % at fast_hot, and to 0.34 % at tt.
 
-The in-band input noise estimate in range B at 1 MHz is ωC·sqrt(e_sense² + e_R²), where C is everything on IIN (18.9 pF at tt), e_sense the sense amplifier's input noise from `.noise` with VREF03 as it sees it, and e_R = sqrt(4kT/g1)/|A(f0)|.
+The in-band input noise estimate in range B at 1 MHz is ωC·sqrt(e_sense² + e_R²), where C is everything on IIN (18.9 pF at tt), e_sense the sense amplifier's `.noise` input noise with VREF03, and e_R = sqrt(4kT/g1)/|A(f0)|.
 
 | Corner | Estimate (pA/rtHz) | e_sense (nV/rtHz) | VREF03 alone (nV/rtHz) | e_R (nV/rtHz) |
 |---|---|---|---|---|
