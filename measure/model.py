@@ -597,6 +597,13 @@ def transistor_gain(path, f0=1e6, chop_period=8e-6, release=2e-6):
     return lockin.gain(vout, iin), error, cf, remaining
 
 
+def third_harmonic_mv(path, f0=1e6, chop_period=8e-6, release=2e-6):
+    """VOUT at 3 f0 over the same window, the square-wave remodulator current's mark."""
+    signals = lockin.read_waveforms(path, ["v(vout)"])
+    start, stop = lockin.last_periods(signals["time"], chop_period, release, 2)
+    return abs(lockin.phasor(signals["time"], signals["v(vout)"], 3 * f0, start, stop)) * 1e3
+
+
 def deviation_pct(model, transistors):
     if transistors == 0:
         raise MeasureError("transistor gain is zero")
@@ -635,6 +642,8 @@ def agreement(folder):
          f"standalone Cf {cf.real * 1e12:.6g} pF, settle check {remaining * 100:.5f} % left")
     note(f"model: |G| {abs(model):.6g} V/A, phase {math.degrees(cmath.phase(model)):.4f} deg, "
          f"settled {figures['model_settle_us']:.1f} us after reset")
+    note(f"VOUT at 3 f0: transistors {third_harmonic_mv(folder / 'loop.dat'):.4g} mV, "
+         f"model {figures.get('model_third_mv', float('nan')):.4g} mV")
     figure("transistor_error_pct", error)
     figure("model_error_pct", figures["model_error_pct"])
     figure("gain_dev_pct", deviation_pct(model, gain))

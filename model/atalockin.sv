@@ -248,7 +248,7 @@ module atalockin_model;
 
     // RESULTS
     real gain_re, gain_im, ratio_re, ratio_im, error_pct, phase_deg, settle_us, rotation_deg;
-    real final_vi, final_vq;
+    real final_vi, final_vq, third_mv;
     real period_re [0:4095];
     real period_im [0:4095];
 
@@ -258,7 +258,7 @@ module atalockin_model;
         real next [0:3];
         real vs, di, dq, ir, idrive, wt, denominator, final_re, final_im, deviation;
         real vout_re, vout_im, vin_re, vin_im, source_re, source_im, iin_re, iin_im;
-        real di_sum, dq_sum, period_acc_re, period_acc_im, gdut;
+        real di_sum, dq_sum, period_acc_re, period_acc_im, gdut, third_re, third_im;
 
         pi = 3.14159265358979;
         h = 1.0 / (f0 * steps);
@@ -271,7 +271,7 @@ module atalockin_model;
         total = periods * steps;
         window_start = total - window * 8 * steps;
         vout_re = 0.0; vout_im = 0.0; vin_re = 0.0; vin_im = 0.0; source_re = 0.0; source_im = 0.0;
-        di_sum = 0.0; dq_sum = 0.0;
+        di_sum = 0.0; dq_sum = 0.0; third_re = 0.0; third_im = 0.0;
         period_acc_re = 0.0; period_acc_im = 0.0;
 
         for (n = 0; n < total; n++) begin
@@ -326,6 +326,8 @@ module atalockin_model;
             if (n >= window_start) begin
                 vout_re += x[1] * $cos(wt);
                 vout_im -= x[1] * $sin(wt);
+                third_re += x[1] * $cos(3.0 * wt);
+                third_im -= x[1] * $sin(3.0 * wt);
                 vin_re += x[0] * $cos(wt);
                 vin_im -= x[0] * $sin(wt);
                 source_re += idut * $sin(wt) * $cos(wt);
@@ -370,6 +372,7 @@ module atalockin_model;
             if (deviation > 1e-3) last_outside = k;
         end
         settle_us = (last_outside + 1) / f0 * 1e6;
+        third_mv = 1e3 * $sqrt(third_re ** 2 + third_im ** 2) * 2.0 / (window * 8 * steps);
         final_vi = vi;
         final_vq = vq;
 
@@ -385,6 +388,7 @@ module atalockin_model;
         $display("model_settle_us = %0.3f", settle_us);
         $display("model_vi_mv = %0.6f", final_vi * 1e3);
         $display("model_vq_mv = %0.6f", final_vq * 1e3);
+        $display("model_third_mv = %0.4f", third_mv);
         if (plant != 0) $display("model_rotation_deg = %0.4f", rotation_deg);
     endtask
 

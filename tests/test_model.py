@@ -195,7 +195,7 @@ def write_record(path, gain, cf, stop=58e-6, settled=True):
     envelope = 1 if settled else 1 - 0.5 * np.exp(-time / 20e-6)
     columns = {
         "time": time,
-        "v(vout)": 0.55 + np.real(gain * iin * envelope * np.exp(1j * OMEGA * time)),
+        "v(vout)": 0.55 + np.real(gain * iin * envelope * np.exp(1j * OMEGA * time)) + 0.011 * np.sin(3 * OMEGA * time),
         "i(vsense)": np.real(iin * np.exp(1j * OMEGA * time)),
         "v(cfm)": 0.1 * np.sin(OMEGA * time),
         "i(vcfm)": -cf * 0.1 * OMEGA * np.cos(OMEGA * time),
@@ -211,9 +211,11 @@ def test_transistor_gain_from_a_known_record(tmp_path):
     ideal = 1 / (1j * OMEGA * 1e-12)
     write_record(tmp_path / "loop.dat", ideal * 1.004, 1e-12)
     gain, error, cf, _ = model.transistor_gain(tmp_path / "loop.dat")
-    assert gain == close(ideal * 1.004, rel=1e-5)
-    assert error == close(0.4, abs=1e-3)
+    # the 3 f0 tone leaks slightly through the linear interpolation
+    assert gain == close(ideal * 1.004, rel=2e-4)
+    assert error == close(0.4, abs=1e-2)
     assert cf.real == close(1e-12, rel=1e-6)
+    assert model.third_harmonic_mv(tmp_path / "loop.dat") == close(11.0, rel=1e-3)
 
 
 def test_transistor_record_missing_unsettled_or_garbled_fails(tmp_path):
