@@ -513,7 +513,9 @@ def dut_parameters(parameters, range_b, capacitive):
 
 # MODEL
 
-MODEL_FIGURES = ["model_gain_re", "model_gain_im", "model_error_pct", "model_phase_deg", "model_settle_us"]
+MODEL_FIGURES = ["model_gain_re", "model_gain_im", "model_error_pct", "model_phase_deg", "model_settle_us",
+                 "model_settle_left_pct"]
+SETTLE_LIMIT_PCT = 0.02   # as the transistor benches' settle check
 PARAMETER_ORDER = ["f0", "cf", "gf", "cref", "cbi", "cbo", "csrc", "cin", "gin", "cout", "cload", "go", "gm1", "f2",
                    "gsv", "csv", "asense", "fsense", "g1", "gc", "cint", "a0", "vos", "gr", "imax",
                    "idut", "rdut", "cdut"]
@@ -578,6 +580,18 @@ def parse_model_output(text):
     return figures
 
 
+def run_periods(f0):
+    """f0 periods of a model run: hold, 32 us of acquisition in whole chopper periods, three more, at least 56."""
+    return max(56, 16 + 8 * math.ceil(32e-6 * f0 / 8 - 1e-9) + 24)
+
+
+def check_settled(figures, label):
+    if figures["model_settle_left_pct"] > SETTLE_LIMIT_PCT:
+        raise MeasureError(f"model not settled in {label}: {figures['model_settle_left_pct']:.4f} % "
+                           f"between the last two chopper periods")
+    return figures
+
+
 def model_gain(figures):
     return complex(figures["model_gain_re"], figures["model_gain_im"])
 
@@ -634,7 +648,7 @@ def agreement(folder):
         print_parameters("parameter", lines)
         unity, conversion = derived(parameters)
         note(f"integrator unity-gain frequency {unity * 1e-3:.4g} kHz, I and Q conversion {conversion * 1e6:.4g} uS at f0")
-        figures = run_model(compile_model(folder), parameters)
+        figures = check_settled(run_model(compile_model(folder), parameters), "the agreement case")
         loop.result()
     gain, error, cf, remaining = transistor_gain(folder / "loop.dat")
     model = model_gain(figures)
@@ -665,8 +679,9 @@ def corner_errors(folder, runs, f0, executable):
                                  dut_parameters(parameters, range_b, False))
         print_parameters(f"{f0 / 1e6:g} MHz range {'b' if range_b else 'a'}", lines)
         for capacitive in (False, True):
-            figures = run_model(executable, dut_parameters(parameters, range_b, capacitive))
-            results.append((case_label(range_b, capacitive), figures))
+            label = case_label(range_b, capacitive)
+            figures = run_model(executable, dut_parameters(parameters, range_b, capacitive), [f"+periods={run_periods(f0)}"])
+            results.append((label, check_settled(figures, label)))
     return results
 
 
@@ -731,8 +746,10 @@ def sweep(folder):
     for f0 in SWEEP_FREQUENCIES:
         for range_b in (False, True):
             parameters = parameters_at(runs, f0, range_b)
-            resistive = run_model(executable, dut_parameters(parameters, range_b, False))
-            capacitive = run_model(executable, dut_parameters(parameters, range_b, True))
+            length = [f"+periods={run_periods(f0)}"]
+            label = f"{f0 * 1e-3:g} kHz, range {'b' if range_b else 'a'}"
+            resistive = check_settled(run_model(executable, dut_parameters(parameters, range_b, False), length), label)
+            capacitive = check_settled(run_model(executable, dut_parameters(parameters, range_b, True), length), label)
             plant = run_model(executable, dut_parameters(parameters, range_b, False), ["+plant=1"])
             if "model_rotation_deg" not in plant:
                 raise MeasureError("the plant run printed no rotation")

@@ -44,6 +44,9 @@ module atalockin_model;
     integer plant;          // 1: integrators held at plant_v, loop open
     real plant_v;
     integer swap;           // 1: I and Q demodulators exchanged
+    integer reject;         // 1: harmonic-reject remodulators, three quads each
+    real servo_ratio;
+    real start_phase;       // DUT phase at the first LO edge, radians       // f0 over the corner below which the servo conductance is dropped
     integer trace;
 
     task automatic defaults;
@@ -85,19 +88,30 @@ module atalockin_model;
         plant = 0;
         plant_v = 20e-3;
         swap = 0;
+        reject = 0;
+        servo_ratio = 100.0;
+        // The DUT starts at its peak, so the charge amplifier integrates it
+        // without a DC step. The model has no servo loop to take such a step
+        // out again, and its slow drift would stay in the settle check.
+        start_phase = 3.14159265358979 / 2.0;
         trace = 0;
     endtask
 
     // STATE
-    // x[0] IIN, x[1] VOUT, x[2] amplifier output current, x[3] sense output
-    real x [0:3];
-    real m [0:3][0:3];          // capacitance and unit matrix of the core
-    real a [0:3][0:3];          // conductance and pole matrix
-    real p [0:3][0:3];          // step matrix, (M - A h/2)^-1 (M + A h/2)
-    real q [0:3][0:3];          // (M - A h/2)^-1 h
-    real left [0:3][0:3];
-    real right [0:3][0:3];
-    real inverse [0:3][0:3];
+    // x[0] IIN, x[1] VOUT, x[2] amplifier output current, x[3] sense output,
+    // x[4] VOUT below the servo's high-pass corner
+    localparam int STATES = 5;
+    real x [0:STATES-1];
+    real m [0:STATES-1][0:STATES-1];          // capacitance and unit matrix of the core
+    real a [0:STATES-1][0:STATES-1];          // conductance and pole matrix
+    real p [0:STATES-1][0:STATES-1];          // step matrix, (M - A h/2)^-1 (M + A h/2)
+    real q [0:STATES-1][0:STATES-1];          // (M - A h/2)^-1 h
+    real left [0:STATES-1][0:STATES-1];
+    real gram [0:3][0:3];       // detrended phasor fit: cos, sin, 1, ramp
+    real moment [0:1][0:3];     // VOUT and IIN against the same four
+    real fit [0:3];
+    real right [0:STATES-1][0:STATES-1];
+    real inverse [0:STATES-1][0:STATES-1];
     real vi, vq;                // integrator outputs, differential
     real h, t, omega, pi;
 
@@ -128,33 +142,56 @@ module atalockin_model;
 
     // 4 x 4 INVERSE
     task automatic invert;
-        real work [0:3][0:7];
+        real work [0:STATES-1][0:2*STATES-1];
         real pivot, factor, exchange;
         integer row, column, best, k;
-        for (row = 0; row < 4; row++)
-            for (column = 0; column < 8; column++)
-                work[row][column] = (column < 4) ? left[row][column] : ((column - 4 == row) ? 1.0 : 0.0);
-        for (column = 0; column < 4; column++) begin
+        for (row = 0; row < STATES; row++)
+            for (column = 0; column < 2 * STATES; column++)
+                work[row][column] = (column < STATES) ? left[row][column] : ((column - STATES == row) ? 1.0 : 0.0);
+        for (column = 0; column < STATES; column++) begin
             best = column;
-            for (row = column + 1; row < 4; row++)
+            for (row = column + 1; row < STATES; row++)
                 if ($abs(work[row][column]) > $abs(work[best][column])) best = row;
-            for (k = 0; k < 8; k++) begin
+            for (k = 0; k < 2 * STATES; k++) begin
                 exchange = work[column][k];
                 work[column][k] = work[best][k];
                 work[best][k] = exchange;
             end
             pivot = work[column][column];
             if (pivot == 0.0) $fatal(1, "model: singular core matrix");
-            for (k = 0; k < 8; k++) work[column][k] = work[column][k] / pivot;
+            for (k = 0; k < 2 * STATES; k++) work[column][k] = work[column][k] / pivot;
+            for (row = 0; row < STATES; row++)
+                if (row != column) begin
+                    factor = work[row][column];
+                    for (k = 0; k < 2 * STATES; k++) work[row][k] = work[row][k] - factor * work[column][k];
+                end
+        end
+        for (row = 0; row < STATES; row++)
+            for (column = 0; column < STATES; column++)
+                inverse[row][column] = work[row][column + STATES];
+    endtask
+
+    // LEAST SQUARES
+    // Normal equations of the four-term fit, by Gauss-Jordan elimination.
+    task automatic detrend(input integer signal);
+        real work [0:3][0:4];
+        real pivot, factor;
+        integer row, column, k;
+        for (row = 0; row < 4; row++) begin
+            for (column = 0; column < 4; column++) work[row][column] = gram[row][column];
+            work[row][4] = moment[signal][row];
+        end
+        for (column = 0; column < 4; column++) begin
+            pivot = work[column][column];
+            if (pivot == 0.0) $fatal(1, "model: singular phasor fit");
+            for (k = 0; k < 5; k++) work[column][k] = work[column][k] / pivot;
             for (row = 0; row < 4; row++)
                 if (row != column) begin
                     factor = work[row][column];
-                    for (k = 0; k < 8; k++) work[row][k] = work[row][k] - factor * work[column][k];
+                    for (k = 0; k < 5; k++) work[row][k] = work[row][k] - factor * work[column][k];
                 end
         end
-        for (row = 0; row < 4; row++)
-            for (column = 0; column < 4; column++)
-                inverse[row][column] = work[row][column + 4];
+        for (row = 0; row < 4; row++) fit[row] = work[row][4];
     endtask
 
     task automatic read_parameters;
@@ -196,6 +233,9 @@ module atalockin_model;
         void'($value$plusargs("plant=%d", plant));
         void'($value$plusargs("plant_v=%f", plant_v));
         void'($value$plusargs("swap=%d", swap));
+        void'($value$plusargs("reject=%d", reject));
+        void'($value$plusargs("servo_ratio=%f", servo_ratio));
+        void'($value$plusargs("start_phase=%f", start_phase));
         void'($value$plusargs("trace=%d", trace));
         if (steps % 8 != 0 || steps < 64) $fatal(1, "model: steps must be a multiple of 8, at least 64");
         if (periods < hold + 8 * window || periods > 4096) $fatal(1, "model: periods must cover hold and the DFT window, and be at most 4096");
@@ -203,28 +243,40 @@ module atalockin_model;
     endtask
 
     // CORE EQUATIONS
-    // IIN:  (Cin + Csrc + Cbi + Cf + Cdut) vi' - (Cf + Csv) vo'
-    //           = -(Gin + Gdut) vi + Gsv vo - Gf (vi - vo) + idut
+    // IIN:  (Cin + Csrc + Cbi + Cf + Cdut) vi' - (Cf + Cs) vo'
+    //           = -(Gin + Gdut) vi + Gs (vo - w) - Gf (vi - vo) + idut
     // VOUT: (Cout + Cbo + Cload + Cf) vo' - Cf vi' = ia - go vo - Gf (vo - vi)
     // ia:   ia' = 2 pi f2 (gm1 vi + ir - ia), ir the remodulator current
     // vs:   vs' = 2 pi fsense (asense vi - vs)
+    // w:    w' = 2 pi fh (vo - w)
+    // The servo is known only at f0, as gsv + j w0 csv from VOUT into IIN.
+    // Taken as it is at every frequency, a negative gsv would be positive
+    // feedback at DC, where the real servo holds VOUT. Its conductance
+    // therefore acts above fh = f0/100 only, and Gs and Cs are set so that
+    // the sum still equals the measured admittance at f0.
     task automatic build_core;
-        real gdut;
+        real gdut, fh, pass_re, pass_im, gs, cs;
         integer row, column, k;
         gdut = (rdut > 0.0) ? 1.0 / rdut : 0.0;
-        for (row = 0; row < 4; row++)
-            for (column = 0; column < 4; column++) begin
+        fh = f0 / servo_ratio;
+        pass_re = 1.0 / (1.0 + (fh / f0) ** 2);
+        pass_im = (fh / f0) / (1.0 + (fh / f0) ** 2);
+        gs = gsv / pass_re;
+        cs = csv - gs * pass_im / omega;
+        for (row = 0; row < STATES; row++)
+            for (column = 0; column < STATES; column++) begin
                 m[row][column] = 0.0;
                 a[row][column] = 0.0;
             end
         m[0][0] = cin + csrc + cbi + cf + cdut;
-        m[0][1] = -(cf + csv);
+        m[0][1] = -(cf + cs);
         m[1][0] = -cf;
         m[1][1] = cout + cbo + cload + cf;
         m[2][2] = 1.0;
         m[3][3] = 1.0;
         a[0][0] = -(gin + gdut + gf);
-        a[0][1] = gsv + gf;
+        a[0][1] = gs + gf;
+        a[0][4] = -gs;
         a[1][0] = gf;
         a[1][1] = -(go + gf);
         a[1][2] = 1.0;
@@ -232,44 +284,54 @@ module atalockin_model;
         a[2][2] = -2.0 * pi * f2;
         a[3][0] = 2.0 * pi * fsense * asense;
         a[3][3] = -2.0 * pi * fsense;
-        for (row = 0; row < 4; row++)
-            for (column = 0; column < 4; column++) begin
+        m[4][4] = 1.0;
+        a[4][1] = 2.0 * pi * fh;
+        a[4][4] = -2.0 * pi * fh;
+        for (row = 0; row < STATES; row++)
+            for (column = 0; column < STATES; column++) begin
                 left[row][column] = m[row][column] - a[row][column] * h / 2.0;
                 right[row][column] = m[row][column] + a[row][column] * h / 2.0;
             end
         invert();
-        for (row = 0; row < 4; row++)
-            for (column = 0; column < 4; column++) begin
+        for (row = 0; row < STATES; row++)
+            for (column = 0; column < STATES; column++) begin
                 p[row][column] = 0.0;
-                for (k = 0; k < 4; k++) p[row][column] += inverse[row][k] * right[k][column];
+                for (k = 0; k < STATES; k++) p[row][column] += inverse[row][k] * right[k][column];
                 q[row][column] = inverse[row][column] * h;
             end
     endtask
 
     // RESULTS
     real gain_re, gain_im, ratio_re, ratio_im, error_pct, phase_deg, settle_us, rotation_deg;
-    real final_vi, final_vq, third_mv;
+    real final_vi, final_vq, third_mv, settle_left_pct;
     real period_re [0:4095];
     real period_im [0:4095];
 
     task automatic simulate;
         integer n, total, k, row, column, window_start, last_outside;
-        real u [0:3];
-        real next [0:3];
+        real u [0:STATES-1];
+        real next [0:STATES-1];
         real vs, di, dq, ir, idrive, wt, denominator, final_re, final_im, deviation;
         real vout_re, vout_im, vin_re, vin_im, source_re, source_im, iin_re, iin_im;
         real di_sum, dq_sum, period_acc_re, period_acc_im, gdut, third_re, third_im;
+        real last_re, last_im, before_re, before_im;
+        real basis [0:3];
 
         pi = 3.14159265358979;
         h = 1.0 / (f0 * steps);
         omega = 2.0 * pi * f0;
         gdut = (rdut > 0.0) ? 1.0 / rdut : 0.0;
         build_core();
-        for (k = 0; k < 4; k++) x[k] = 0.0;
+        for (k = 0; k < STATES; k++) x[k] = 0.0;
         vi = (plant != 0) ? plant_v : 0.0;
         vq = 0.0;
         total = periods * steps;
         window_start = total - window * 8 * steps;
+        for (row = 0; row < 4; row++) begin
+            for (column = 0; column < 4; column++) gram[row][column] = 0.0;
+            moment[0][row] = 0.0;
+            moment[1][row] = 0.0;
+        end
         vout_re = 0.0; vout_im = 0.0; vin_re = 0.0; vin_im = 0.0; source_re = 0.0; source_im = 0.0;
         di_sum = 0.0; dq_sum = 0.0; third_re = 0.0; third_im = 0.0;
         period_acc_re = 0.0; period_acc_im = 0.0;
@@ -280,7 +342,7 @@ module atalockin_model;
             // DUT
             // A current source into IIN with the DUT's own admittance on IIN,
             // held at its mid-step value.
-            idrive = (plant != 0) ? 0.0 : idut * $sin(omega * (t + h / 2.0));
+            idrive = (plant != 0) ? 0.0 : idut * $sin(omega * (t + h / 2.0) + start_phase);
 
             // DEMODULATORS, branches at -45/0/+45 (I) and 45/90/135 (Q)
             vs = x[3];
@@ -307,31 +369,48 @@ module atalockin_model;
             end
 
             // REMODULATORS, I on the complement of lo135, Q on lo45
-            ir = -lo(n, 135) * limit(gr * vi) + lo(n, 45) * limit(gr * vq);
+            // The harmonic-reject form has quads 45 deg either side at
+            // 1/(2 sqrt2) of the transconductance and the centre one at
+            // 1/2, which keeps the fundamental.
+            if (reject != 0)
+                ir = -(0.35355339 * (lo(n, 90) + lo(n, 180)) + 0.5 * lo(n, 135)) * limit(gr * vi)
+                     + (0.35355339 * (lo(n, 0) + lo(n, 90)) + 0.5 * lo(n, 45)) * limit(gr * vq);
+            else
+                ir = -lo(n, 135) * limit(gr * vi) + lo(n, 45) * limit(gr * vq);
 
             // CORE STEP
             u[0] = idrive;
             u[1] = 0.0;
             u[2] = 2.0 * pi * f2 * ir;
             u[3] = 0.0;
-            for (row = 0; row < 4; row++) begin
+            u[4] = 0.0;
+            for (row = 0; row < STATES; row++) begin
                 next[row] = 0.0;
-                for (column = 0; column < 4; column++)
+                for (column = 0; column < STATES; column++)
                     next[row] += p[row][column] * x[column] + q[row][column] * u[column];
             end
-            for (row = 0; row < 4; row++) x[row] = next[row];
+            for (row = 0; row < STATES; row++) x[row] = next[row];
 
             // PHASORS, at the end of each step
             wt = omega * (t + h);
             if (n >= window_start) begin
+                basis[0] = $cos(wt);
+                basis[1] = $sin(wt);
+                basis[2] = 1.0;
+                basis[3] = (n - window_start + 0.5) / (total - window_start) - 0.5;
+                for (row = 0; row < 4; row++) begin
+                    for (column = 0; column < 4; column++) gram[row][column] += basis[row] * basis[column];
+                    moment[0][row] += x[1] * basis[row];
+                    moment[1][row] += x[0] * basis[row];
+                end
                 vout_re += x[1] * $cos(wt);
                 vout_im -= x[1] * $sin(wt);
                 third_re += x[1] * $cos(3.0 * wt);
                 third_im -= x[1] * $sin(3.0 * wt);
                 vin_re += x[0] * $cos(wt);
                 vin_im -= x[0] * $sin(wt);
-                source_re += idut * $sin(wt) * $cos(wt);
-                source_im -= idut * $sin(wt) * $sin(wt);
+                source_re += idut * $sin(wt + start_phase) * $cos(wt);
+                source_im -= idut * $sin(wt + start_phase) * $sin(wt);
             end
             period_acc_re += x[1] * $cos(wt);
             period_acc_im -= x[1] * $sin(wt);
@@ -344,6 +423,18 @@ module atalockin_model;
             if (trace != 0 && n % (steps / 8) == 0)
                 $display("trace %0.4e %0.6e %0.6e %0.6e %0.6e %0.6e", t, x[0], x[1], x[3], vi, vq);
         end
+
+        // DETRENDED PHASORS
+        // VOUT drifts slowly in the model, which has no DC servo loop, so the
+        // tone is fitted together with a level and a ramp, as the transistor
+        // benches measure it. The plain sums are replaced by the fit in the
+        // same scale, N/2 (A - jB).
+        detrend(0);
+        vout_re = fit[0] * (total - window_start) / 2.0;
+        vout_im = -fit[1] * (total - window_start) / 2.0;
+        detrend(1);
+        vin_re = fit[0] * (total - window_start) / 2.0;
+        vin_im = -fit[1] * (total - window_start) / 2.0;
 
         // GAIN AND LOOP ERROR
         // Iin leaves IIN into the DUT: the source's current less what the
@@ -372,6 +463,19 @@ module atalockin_model;
             if (deviation > 1e-3) last_outside = k;
         end
         settle_us = (last_outside + 1) / f0 * 1e6;
+
+        // SETTLE CHECK
+        // Change of the phasor between the last two chopper periods, as the
+        // transistor benches check it.
+        last_re = 0.0; last_im = 0.0; before_re = 0.0; before_im = 0.0;
+        for (k = periods - 8; k < periods; k++) begin
+            last_re += period_re[k] / 8.0;
+            last_im += period_im[k] / 8.0;
+            before_re += period_re[k - 8] / 8.0;
+            before_im += period_im[k - 8] / 8.0;
+        end
+        settle_left_pct = 100.0 * $sqrt((last_re - before_re) ** 2 + (last_im - before_im) ** 2)
+                          / $sqrt(last_re ** 2 + last_im ** 2);
         third_mv = 1e3 * $sqrt(third_re ** 2 + third_im ** 2) * 2.0 / (window * 8 * steps);
         final_vi = vi;
         final_vq = vq;
@@ -386,6 +490,7 @@ module atalockin_model;
         $display("model_error_pct = %0.6f", error_pct);
         $display("model_phase_deg = %0.6f", phase_deg);
         $display("model_settle_us = %0.3f", settle_us);
+        $display("model_settle_left_pct = %0.6f", settle_left_pct);
         $display("model_vi_mv = %0.6f", final_vi * 1e3);
         $display("model_vq_mv = %0.6f", final_vq * 1e3);
         $display("model_third_mv = %0.4f", third_mv);
