@@ -4,16 +4,17 @@
 
 ## Equations
 
-The analog core has four states, stepped by the trapezoidal rule, which stays stable on the amplifier's fast poles:
+The analog core has five states, stepped by the trapezoidal rule, which stays stable on the amplifier's fast poles:
 
-- IIN: (Cin + Csrc + Cbi + Cf + Cdut) vi' − (Cf + Csv) vo' = −(Gin + Gdut + Gf) vi + (Gsv + Gf) vo + idut
+- IIN: (Cin + Csrc + Cbi + Cf + Cdut) vi' − (Cf + Cs) vo' = −(Gin + Gdut + Gf) vi + Gs (vo − w) + Gf vo + idut
 - VOUT: (Cout + Cbo + Cload + Cf) vo' − Cf vi' = ia − go vo − Gf (vo − vi)
 - amplifier current: ia' = 2π f2 (gm1 vi + ir − ia)
 - sense amplifier: vs' = 2π fsense (asense vi − vs)
+- servo high-pass: w' = 2π (f0/100)(vo − w)
 
-The demodulators drive each integrator with di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) for I and the same about 90° for Q, where sq is ±1 and high for the half period after its LO edge. Each integrator follows V' = −(di + (2 g1 + gc)(V/a0 − chop(t) vos)) / cint and is held at zero for the 16 f0 periods of `hold`. The remodulators give ir = −sq(t − 135°) imax tanh(gr VI/imax) + sq(t − 45°) imax tanh(gr VQ/imax), the derotated phases of `circuits/atalockin.spice`. The DUT is a current source with its own admittance on IIN. The gain G = VOUT/Iin comes from a DFT over the last two chopper periods, and the loop error is |G j2π f0 cref − 1| against the standalone units, as the transistor benches take it.
+The servo is known at f0 alone (gsv + jωcsv). Taken so at DC, a negative gsv would run away where the real servo holds VOUT, so Gs acts above f0/100, and Gs and Cs give the measured admittance at f0.
 
-Left out: the servo's DC loop (only its transadmittance at f0 is in), switch charge, break-before-make gaps, OTA bandwidth and mismatch.
+Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (I, and about 90° for Q), sq being ±1 and high for the half period after its LO edge, and follows V' = −(di + (2 g1 + gc)(V/a0 − chop(t) vos)) / cint, held at zero for the 16 periods of `hold`. The remodulators give ir = −sq(t − 135°) imax tanh(gr VI/imax) + sq(t − 45°) imax tanh(gr VQ/imax), the derotated phases of `circuits/atalockin.spice`. The DUT is a current source with its admittance on IIN, starting at its peak so that VOUT takes no DC step. G = VOUT/Iin comes from a detrended DFT over the last two chopper periods, with a settle check of 0.02 % between them, and the error is taken against the standalone units, as in the transistor benches. Left out: the servo's DC loop, switch charge, break-before-make gaps, OTA bandwidth and mismatch.
 
 ## Parameters
 
@@ -22,12 +23,12 @@ Left out: the servo's DC loop (only its transadmittance at f0 is in), switch cha
 | cf, gf, cbi, cbo, cref | `bank`: extracted bank, IIN and VOUT held, AC at f0 | Y21, Y11 + Y21, Y22 + Y21 of the range, and 2 or 16 lone units |
 | cin, gin, gm1, f2, cout, go | `amplifier_a/b`: amplifier with every block on IIN and the folding nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
 | gsv, csv | same deck, servo with 1 Gohm across its integrator | current into IIN per volt on VOUT at f0 |
-| asense, fsense | same deck, demodulators into 0.3 V | (sap − san)/vi at f0, one pole |
+| asense, fsense | same deck | (sap − san)/vi at f0, one pole |
 | gr, imax | same deck, remodulator inputs driven, LO high | output current at f0/10, DC sweep ±0.3 V fitted to tanh |
 | a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static, hold low | 1/H at 100 Hz, output at the operating point |
 | g1, gc | `demodulator`: one branch closed at a time | differential current per volt |
 
-Values at 1 MHz in range A (`make model_sweep`, schematic blocks with the extracted bank, demodulator and input pair):
+Values at 1 MHz in range A (`make model_sweep`, extracted leaves):
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -48,30 +49,33 @@ Values at 1 MHz in range A (`make model_sweep`, schematic blocks with the extrac
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| \|G\| transistors / model (V/A) | 158681 / 158737 | 144368 / 144448 | 176238 / 176240 |
-| phase of G transistors / model (deg) | −89.931 / −89.924 | −89.937 / −89.891 | −89.916 / −89.975 |
-| loop error transistors / model | 0.3369 / 0.3352 % | 0.3313 / 0.3431 % | 0.3073 / 0.3015 % |
-| `gain_dev_pct` | 0.038 % | 0.097 % | 0.103 % |
+| \|G\| transistors / model (V/A) | 158681 / 158736 | 144368 / 144446 | 176238 / 176240 |
+| phase of G transistors / model (deg) | −89.931 / −90.023 | −89.937 / −90.024 | −89.916 / −90.019 |
+| loop error transistors / model | 0.3369 / 0.3114 % | 0.3313 / 0.2905 % | 0.3073 / 0.3003 % |
+| VOUT at 3 f0 transistors / model (mV) | 12.2 / 9.5 | 9.4 / 6.8 | 15.3 / 13.2 |
+| `gain_dev_pct` | 0.164 % | 0.161 % | 0.179 % |
 
-The row is judged at tt alone. Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation left is mostly phase (up to 0.06 deg), from what the model lacks: switch charge, OTA bandwidth and the servo sampler.
+The row is judged at tt alone. Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is almost all phase: the model lags the transistors by 0.09 to 0.10 deg at every corner, while the magnitudes agree within 0.05 %. The model lacks switch charge, the break-before-make gaps, OTA bandwidth and the servo sampler, and the 3 f0 content shows that its single-pole amplifier underrates the harmonics by 15 to 30 %. We have not found which of these sets the phase.
 
 ## Planted fault
 
-- **Remodulator tails halved** (not caught). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The model follows: `model_agreement` read 0.36883 % on the transistors, 0.36901 % in the model and 0.0288 % deviation, and every loop-error row still passes.
-- **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes drawn at 2 um instead of 1 um move the model's f2 from 93.4 to 61.9 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.86 uS, and the model's loop error from 0.335 % to 0.361 % (transistors 0.3367 %, deviation 0.061 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg. Both were run on a patched copy under `build/scratch`.
+- **Remodulator tails halved** (first choice, not a clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop still settles and gives 0.3688 % against 0.3368 %, so every loop-error row passes. The model follows in gain (0.3455 %, 0.169 % from the transistors), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check rather than on its figure.
+- **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes at 2 um instead of 1 um move the model's f2 from 92.9 to 62.0 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.87 uS, and its loop error from 0.311 % to 0.320 % (transistors 0.3367 %, deviation 0.149 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg.
+
+Both were run on a patched copy under `build/scratch`. The model figures above come from the present model on the parameter files of those runs.
 
 ## Loop error at 2 MHz
 
-`signoff sim signoff/atalockin.toml model_2mhz --corner tt,slow_cold,fast_hot`, full scale in each range:
+`signoff sim signoff/atalockin.toml model_2mhz --corner tt,slow_cold,fast_hot`, full scale, runs of 104 f0 periods:
 
 | Case | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| range A, resistive | 0.709 % | 0.616 % | 1.225 % |
-| range A, capacitive | 1.281 % | 1.204 % | 1.676 % |
-| range B, resistive | 0.528 % | 0.401 % | 0.789 % |
-| range B, capacitive | 0.359 % | 0.293 % | 0.540 % |
+| range A, resistive | 0.535 % | 0.454 % | 0.611 % |
+| range A, capacitive | 0.538 % | 0.456 % | 0.615 % |
+| range B, resistive | 0.428 % | 0.482 % | 0.447 % |
+| range B, capacitive | 0.433 % | 0.487 % | 0.455 % |
 
-The stretch row `model_error_2mhz` (at most 1 %) is missed at every corner, worst in range A with the capacitive DUT. At tt it stays at 1.28 % with an ideal integrator, falls to 1.01 % with gm1 and gr both eight times larger, to 0.78 % without the sense amplifier's pole, and to 1.23 % against the bank's own Cf. It comes from the harmonics of the square-wave remodulator current, which the mixers fold back beside the f0 error. A harmonic-reject remodulator was not tried.
+The stretch row `model_error_2mhz` (at most 1 %) is met at every corner. A first version of the model gave 1.2 to 1.7 %, from two faults of its own: the servo's admittance taken as G + jωC down to DC, where a negative G ran away slowly, and 56-period runs that ended before the loop had settled at 2 MHz.
 
 ## Sweeps
 
