@@ -1,10 +1,10 @@
 # Loop model
 
-`model/atalockin.sv` describes the loop in small signal about its operating point, with 512 fixed steps per f0 period. It runs in Icarus (`make model`, `make model_tb`) with plusargs. `measure/model.py` measures them on the blocks at the bench's corner, writes them to `model_parameters*.txt` in the run folder and to the log, and runs the model.
+`model/atalockin.sv` describes the loop in small signal, with 512 fixed steps per f0 period, and runs in Icarus (`make model`, `make model_tb`). `measure/model.py` measures its parameters on the blocks at the bench's corner, writes them to `model_parameters*.txt` and the log, and runs it.
 
 ## Equations
 
-The analog core has five states, stepped by the trapezoidal rule, which stays stable on the amplifier's fast poles:
+The core has five states, stepped by the trapezoidal rule:
 
 - IIN: (Cin + Csrc + Cbi + Cf + Cdut) vi' − (Cf + Cs) vo' = −(Gin + Gdut + Gf) vi + Gs (vo − w) + Gf vo + idut
 - VOUT: (Cout + Cbo + Cload + Cf) vo' − Cf vi' = ia − go vo − Gf (vo − vi)
@@ -12,20 +12,20 @@ The analog core has five states, stepped by the trapezoidal rule, which stays st
 - sense amplifier: vs' = 2π fsense (asense vi − vs)
 - servo high-pass: w' = 2π (f0/100)(vo − w)
 
-The servo is known at f0 alone (gsv + jωcsv). Taken so at DC, a negative gsv would run away where the real servo holds VOUT, so Gs acts above f0/100, and Gs and Cs give the measured admittance at f0.
+The servo is known at f0 alone (gsv + jωcsv). A negative gsv taken down to DC would run away where the real servo holds VOUT, so Gs acts above f0/100, with Gs and Cs set to the measured admittance at f0.
 
 Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (I, and about 90° for Q), sq being ±1 and high for the half period after its LO edge, and follows V' = −(di + (2 g1 + gc)(V/a0 − chop(t) vos)) / cint, held at zero for the 16 periods of `hold`. The remodulators give ir = −sq(t − 135°) imax tanh(gr VI/imax) + sq(t − 45°) imax tanh(gr VQ/imax), the derotated phases of `circuits/atalockin.spice`. The DUT is a current source with its admittance on IIN, starting at its peak so that VOUT takes no DC step. G = VOUT/Iin comes from a detrended DFT over the last two chopper periods, with a settle check of 0.02 % between them, and the error is taken against the standalone units, as in the transistor benches. Left out: the servo's DC loop, switch charge, break-before-make gaps, OTA bandwidth and mismatch.
 
 ## Parameters
 
-| Parameter | Block run (deck in the run folder) | Figure |
+| Parameter | Block run (deck) | Figure |
 |---|---|---|
-| cf, gf, cbi, cbo, cref | `bank`: extracted bank, IIN and VOUT held, AC at f0 | Y21, Y11 + Y21, Y22 + Y21 of the range, and 2 or 16 lone units |
-| cin, gin, gm1, f2, cout, go | `amplifier_a/b`: amplifier with every block on IIN and the folding nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
-| gsv, csv | same deck, servo with 1 Gohm across its integrator | current into IIN per volt on VOUT at f0 |
+| cf, gf, cbi, cbo, cref | `bank`: IIN and VOUT held, AC at f0 | Y21, Y11 + Y21, Y22 + Y21, and 2 or 16 lone units |
+| cin, gin, gm1, f2, cout, go | `amplifier_a/b`: amplifier and every block on its nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
+| gsv, csv | same deck, 1 Gohm across the servo integrator | IIN current per VOUT volt at f0 |
 | asense, fsense | same deck | (sap − san)/vi at f0, one pole |
 | gr, imax | same deck, remodulator inputs driven, LO high | output current at f0/10, DC sweep ±0.3 V fitted to tanh |
-| a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static, hold low | 1/H at 100 Hz, output at the operating point |
+| a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static | 1/H at 100 Hz, output offset |
 | g1, gc | `demodulator`: one branch closed at a time | differential current per volt |
 
 Values at 1 MHz in range A (`make model_sweep`, extracted leaves):
@@ -55,14 +55,14 @@ Values at 1 MHz in range A (`make model_sweep`, extracted leaves):
 | VOUT at 3 f0 transistors / model (mV) | 12.2 / 9.5 | 9.4 / 6.8 | 15.3 / 13.2 |
 | `gain_dev_pct` | 0.164 % | 0.161 % | 0.179 % |
 
-The row is judged at tt alone. Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is almost all phase: the model lags the transistors by 0.09 to 0.10 deg at every corner, while the magnitudes agree within 0.05 %. The model lacks switch charge, the break-before-make gaps, OTA bandwidth and the servo sampler, and the 3 f0 content shows that its single-pole amplifier underrates the harmonics by 15 to 30 %. We have not found which of these sets the phase.
+The row is judged at tt alone. Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is mostly phase: the model lags by 0.09 to 0.10 deg, and the magnitudes agree within 0.05 %. The model lacks switch charge, the break-before-make gaps, OTA bandwidth and the servo sampler, and underrates the 3 f0 content by 15 to 30 %. Which of these sets the phase is not known.
 
 ## Planted fault
 
-- **Remodulator tails halved** (first choice, not a clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop still settles and gives 0.3688 % against 0.3368 %, so every loop-error row passes. The model follows in gain (0.3455 %, 0.169 % from the transistors), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check rather than on its figure.
-- **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes at 2 um instead of 1 um move the model's f2 from 92.9 to 62.0 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.87 uS, and its loop error from 0.311 % to 0.320 % (transistors 0.3367 %, deviation 0.149 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg.
+- **Remodulator tails halved** (first choice, no clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop settles (0.3688 % against 0.3368 %) and every loop-error row passes. The model follows in gain (0.3455 %, 0.169 % off), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check, not on its figure.
+- **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes at 2 um, not 1 um, move the model's f2 from 92.9 to 62.0 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.87 uS, and its loop error from 0.311 % to 0.320 % (transistors 0.3367 %, deviation 0.149 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg.
 
-Both were run on a patched copy under `build/scratch`. The model figures above come from the present model on the parameter files of those runs.
+Both ran on a patched copy, and the model figures are the present model's on those runs' parameter files.
 
 ## Loop error at 2 MHz
 
@@ -75,24 +75,24 @@ Both were run on a patched copy under `build/scratch`. The model figures above c
 | range B, resistive | 0.428 % | 0.482 % | 0.447 % |
 | range B, capacitive | 0.433 % | 0.487 % | 0.455 % |
 
-The stretch row `model_error_2mhz` (at most 1 %) is met at every corner. A first version of the model gave 1.2 to 1.7 %, from two faults of its own: the servo's admittance taken as G + jωC down to DC, where a negative G ran away slowly, and 56-period runs that ended before the loop had settled at 2 MHz.
+The stretch row `model_error_2mhz` (at most 1 %) is met at every corner. A first model gave 1.2 to 1.7 %: its servo term ran away at DC and its 56-period runs ended before the loop settled at 2 MHz.
 
 ## Sweeps
 
-`make model_sweep` runs the block decks at every corner and the model at 200 kHz to 2 MHz, into `build/sweeps/model/loop_error.txt`. The error is the worse DUT, the margin 90 deg less the open plant's rotation (integrators held, DUT off), the settling from reset to 0.1 %.
+`make model_sweep` writes `build/sweeps/model/loop_error.txt`. The error is the worse DUT, the margin 90 deg less the open plant's rotation (integrators held, DUT off), the settling from reset to 0.1 %.
 
 | f0 | Range A, tt / slow_cold / fast_hot | Range B, tt / slow_cold / fast_hot |
 |---|---|---|
-| 200 kHz | 0.764 / 0.285 / 1.626 %, 50.3 / 50.6 / 49.7 deg | 0.615 / 0.244 / 1.207 %, 49.3 / 49.9 / 48.3 deg |
-| 500 kHz | 0.190 / 0.238 / 0.088 %, 58.7 / 59.4 / 57.3 deg | 0.242 / 0.331 / 0.183 %, 56.1 / 57.6 / 53.8 deg |
-| 1 MHz | 0.457 / 0.406 / 0.486 %, 72.3 / 73.4 / 69.9 deg | 0.376 / 0.470 / 0.356 %, 67.3 / 69.8 / 63.1 deg |
-| 2 MHz | 1.281 / 1.204 / 1.676 %, 84.3 / 83.3 / 88.3 deg | 0.528 / 0.401 / 0.789 %, 86.2 / 89.5 / 79.7 deg |
+| 200 kHz | 0.681 / 0.241 / 1.558 %, 50.3 / 50.6 / 49.7 deg | 0.497 / 0.132 / 1.094 %, 49.3 / 49.9 / 48.3 deg |
+| 500 kHz | 0.149 / 0.197 / 0.069 %, 58.7 / 59.4 / 57.3 deg | 0.201 / 0.245 / 0.128 %, 56.1 / 57.6 / 53.8 deg |
+| 1 MHz | 0.317 / 0.292 / 0.312 %, 72.3 / 73.4 / 69.9 deg | 0.333 / 0.350 / 0.331 %, 67.3 / 69.8 / 63.1 deg |
+| 2 MHz | 0.538 / 0.456 / 0.616 %, 84.3 / 83.3 / 88.3 deg | 0.433 / 0.487 / 0.455 %, 86.2 / 89.5 / 79.7 deg |
 
-Settling is 39 to 42 us at 1 MHz, 26 us at 2 MHz and 190 to 215 us at 200 kHz, where `hold` alone is 80 us. The worst margin is 48.3 deg (200 kHz, fast_hot, range B), against 49.6 deg from the transistors' open plant.
+Settling takes 95 to 100 us at 200 kHz and 31 to 36 us at 1 and 2 MHz. The worst margin, 48.3 deg (200 kHz, fast_hot, range B), compares with 49.6 deg from the transistors' open plant.
 
-The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot) and shows its cause. The servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. This current bypasses Cf, and the lock-in loop cannot remove it. With gsv and csv at zero the resistive case falls from 1.55 % to 0.41 % at fast_hot, and to 0.34 % at tt.
+The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot) and shows its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. It bypasses Cf, out of the lock-in loop's reach. With gsv and csv at zero the resistive case falls from 1.54 to 0.42 % at fast_hot and from 0.67 to 0.34 % at tt.
 
-The in-band input noise estimate in range B at 1 MHz is ωC·sqrt(e_sense² + e_R²), where C is everything on IIN (18.9 pF at tt), e_sense the sense amplifier's `.noise` input noise with VREF03, and e_R = sqrt(4kT/g1)/|A(f0)|.
+In-band input noise estimate, range B, 1 MHz: ωC·sqrt(e_sense² + e_R²), C being IIN's capacitance (18.9 pF at tt), e_sense the sense amplifier's `.noise` input noise with VREF03, e_R = sqrt(4kT/g1)/|A(f0)|.
 
 | Corner | Estimate (pA/rtHz) | e_sense (nV/rtHz) | VREF03 alone (nV/rtHz) | e_R (nV/rtHz) |
 |---|---|---|---|---|
