@@ -28,12 +28,11 @@ Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (
 | a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static | 1/H at 100 Hz, output offset |
 | g1, gc | `demodulator`: one branch closed at a time | differential current per volt |
 
-Values at 1 MHz in range A (`make model_sweep`, extracted leaves):
+At 1 MHz in range A (`make model_sweep`, extracted leaves; cbi and cbo stay near 151 and 458 fF):
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | cf / cref (pF) | 1.002 / 0.9995 | 1.101 / 1.099 | 0.9031 / 0.9004 |
-| cbi, cbo (fF) | 151, 458 | 152, 454 | 150, 465 |
 | cin, cout (fF) | 252, 372 | 248, 69 | 251, 737 |
 | gm1 (mS), go (uS) | −1.768, 7.06 | −2.027, 5.83 | −1.569, 9.23 |
 | f2 (MHz) | 92.9 | 114.9 | 78.0 |
@@ -55,7 +54,7 @@ Values at 1 MHz in range A (`make model_sweep`, extracted leaves):
 | VOUT at 3 f0 transistors / model (mV) | 12.2 / 9.5 | 9.4 / 6.8 | 15.3 / 13.2 |
 | `gain_dev_pct` | 0.164 % | 0.161 % | 0.179 % |
 
-The row is judged at tt alone. Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is mostly phase: the model lags by 0.09 to 0.10 deg, and the magnitudes agree within 0.05 %. The model lacks switch charge, the break-before-make gaps, OTA bandwidth and the servo sampler, and underrates the 3 f0 content by 15 to 30 %. Which of these sets the phase is not known.
+Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is mostly phase: the model lags by 0.09 to 0.10 deg, and the magnitudes agree within 0.05 %. The model lacks switch charge, break-before-make gaps, OTA bandwidth and the servo sampler, and underrates the 3 f0 content by 15 to 30 %. Which sets the phase is not known.
 
 ## Planted fault
 
@@ -90,7 +89,7 @@ The stretch row `model_error_2mhz` (at most 1 %) is met at every corner. A first
 
 Settling takes 95 to 100 us at 200 kHz and 31 to 36 us at 1 and 2 MHz. The worst margin, 48.3 deg (200 kHz, fast_hot, range B), compares with 49.6 deg from the transistors' open plant.
 
-The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot) and shows its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. It bypasses Cf, out of the lock-in loop's reach. With gsv and csv at zero the resistive case falls from 1.54 to 0.42 % at fast_hot and from 0.67 to 0.34 % at tt.
+The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot) and its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. It bypasses Cf, out of the loop's reach. With gsv and csv at zero the resistive case falls from 1.54 to 0.42 % at fast_hot and from 0.67 to 0.34 % at tt.
 
 In-band input noise estimate, range B, 1 MHz: ωC·sqrt(e_sense² + e_R²), C being IIN's capacitance (18.9 pF at tt), e_sense the sense amplifier's `.noise` input noise with VREF03, e_R = sqrt(4kT/g1)/|A(f0)|.
 
