@@ -54,14 +54,14 @@ At 1 MHz in range A (`make model_sweep`, extracted leaves; cbi and cbo stay near
 | VOUT at 3 f0 transistors / model (mV) | 12.2 / 9.5 | 9.4 / 6.8 | 15.3 / 13.2 |
 | `gain_dev_pct` | 0.164 % | 0.161 % | 0.179 % |
 
-Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is mostly phase: the model lags by 0.09 to 0.10 deg, and the magnitudes agree within 0.05 %. The model lacks switch charge, break-before-make gaps, OTA bandwidth and the servo sampler, and underrates the 3 f0 content by 15 to 30 %. Which sets the phase is not known.
+Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is mostly phase: the model lags by 0.09 to 0.10 deg, and the magnitudes agree within 0.06 %. The model lacks switch charge, break-before-make gaps, OTA bandwidth and the servo sampler, and underrates the 3 f0 content by 15 to 30 %. Which sets the phase is not known.
 
 ## Planted fault
 
-- **Remodulator tails halved** (first choice, no clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop settles (0.3688 % against 0.3368 %) and every loop-error row passes. The model follows in gain (0.3455 %, 0.169 % off), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check, not on its figure.
+- **Remodulator tails halved** (first choice, no clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop settles (0.3688 % against 0.3368 %) and every loop-error row passes. The model follows (loop error 0.3455 %, gain 0.169 % off), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check, not on its figure.
 - **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes at 2 um, not 1 um, move the model's f2 from 92.9 to 62.0 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.87 uS, and its loop error from 0.311 % to 0.320 % (transistors 0.3367 %, deviation 0.149 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg.
 
-Both ran on a patched copy, and the model figures are the present model's on those runs' parameter files.
+Both faults ran on a patched copy, and the model figures are the present model's on those runs' parameter files.
 
 ## Loop error at 2 MHz
 
