@@ -61,7 +61,7 @@ Most of the loop error is the extracted bank's excess over its units (0.27 %), w
 - **Remodulator tails halved** (first choice, no clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop settles (0.3688 % against 0.3368 %) and every loop-error row passes. The model follows (loop error 0.3455 %, gain 0.169 % off), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check, not on its figure.
 - **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes at 2 um, not 1 um, move the model's f2 from 92.9 to 62.0 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.87 uS, and its loop error from 0.311 % to 0.320 % (transistors 0.3367 %, deviation 0.149 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg.
 
-Both faults ran on a patched copy, and the model figures are the present model's on those runs' parameter files.
+Both faults ran on a patched copy, with the present model on their parameter files.
 
 ## Loop error at 2 MHz
 
