@@ -256,3 +256,35 @@ def test_model_testbench_passes(tmp_path):
     output = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, check=True).stdout
     assert "FAIL" not in output
     assert "failures = 0" in output.splitlines()
+
+
+# SWEEP TABLES
+
+def test_gather_sorts_every_corner_and_refuses_a_bad_table(tmp_path, capsys):
+    for corner, rows in (("tt", ["2000000,A,tt,0.5375,84.34,31.0", "200000,A,tt,0.6812,50.27,95.0"]),
+                         ("fast_hot", ["200000,B,fast_hot,1.0942,48.32,95.0"])):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "sweep.csv").write_text(model.SWEEP_HEADER + "\n" + "\n".join(rows) + "\n")
+    model.gather(tmp_path)
+    lines = (tmp_path / "loop_error.txt").read_text().splitlines()
+    assert lines[1].split() == ["200", "A", "tt", "0.6812", "50.27", "95.0"]
+    assert lines[2].split()[0] == "2000"
+    assert lines[3].split()[:3] == ["200", "B", "fast_hot"]
+    (tmp_path / "tt" / "sweep.csv").write_text("f0,range\n1,A\n")
+    with pytest.raises(MeasureError):
+        model.gather(tmp_path)
+    with pytest.raises(MeasureError):
+        model.gather(tmp_path / "tt" / "nothing")
+
+
+def test_noise_estimate_by_hand():
+    rows = [["sense_noise", "1000000", "12e-9"], ["vref_noise", "1000000", "2e-9"]]
+    runs = {True: (rows, [])}
+    parameters = {"f0": 1e6, "asense": 9.0, "fsense": 3e6, "g1": 1 / 785e3,
+                  "cf": 8e-12, "csrc": 10e-12, "cin": 0.25e-12, "cbi": 0.6e-12}
+    current, parts = model.noise_estimate(runs, parameters, 27.0)
+    resistor = math.sqrt(4 * 1.380649e-23 * 300.15 * 785e3) / (9 / math.hypot(1, 1 / 3))
+    assert parts["resistors_nv"] == close(resistor * 1e9)
+    assert current == close(2 * math.pi * 1e6 * 18.85e-12 * math.hypot(12e-9, resistor))
+    with pytest.raises(MeasureError):
+        model.noise_estimate(runs, dict(parameters, f0=2e6), 27.0)
