@@ -102,16 +102,16 @@ module atalockin_model;
     // x[4] VOUT below the servo's high-pass corner
     localparam int STATES = 5;
     real x [0:STATES-1];
-    real m [0:STATES-1][0:STATES-1];          // capacitance and unit matrix of the core
-    real a [0:STATES-1][0:STATES-1];          // conductance and pole matrix
-    real p [0:STATES-1][0:STATES-1];          // step matrix, (M - A h/2)^-1 (M + A h/2)
-    real q [0:STATES-1][0:STATES-1];          // (M - A h/2)^-1 h
+    real m [0:STATES-1][0:STATES-1];        // capacitance and unit matrix of the core
+    real a [0:STATES-1][0:STATES-1];        // conductance and pole matrix
+    real p [0:STATES-1][0:STATES-1];        // step matrix, (M - A h/2)^-1 (M + A h/2)
+    real q [0:STATES-1][0:STATES-1];        // (M - A h/2)^-1 h
     real left [0:STATES-1][0:STATES-1];
-    real gram [0:3][0:3];       // detrended phasor fit: cos, sin, 1, ramp
-    real moment [0:1][0:3];     // VOUT and IIN against the same four
-    real fit [0:3];
     real right [0:STATES-1][0:STATES-1];
     real inverse [0:STATES-1][0:STATES-1];
+    real gram [0:3][0:3];                   // detrended phasor fit: cos, sin, 1, ramp
+    real moment [0:1][0:3];                 // VOUT and IIN against the same four
+    real fit [0:3];
     real vi, vq;                // integrator outputs, differential
     real h, t, omega, pi;
 
