@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/atalockin.toml
 CORNER ?= tt
 
-.PHONY: all rtl flow layout pictures sim bench unit test mismatch crossings lockin_sweep clean
+.PHONY: all rtl flow plots layout pictures sim bench unit test mismatch crossings lockin_sweep clean
 
 all: rtl
 
@@ -88,3 +88,8 @@ model_tb: model/atalockin.sv model/atalockin_tb.sv
 model_sweep:
 	signoff sim benches/model_sweeps.toml model_sweep --corner tt,slow_cold,fast_hot -j 2 --out build/sweeps/model
 	$(PYTHON) -m measure.model gather --dir build/sweeps/model
+
+# DATASHEET CURVES
+# From the model sweep and the run folders that make test leaves.
+plots:
+	$(PYTHON) doc/plots.py --runs build/signoff/atalockin/spec --model build/sweeps/model/loop_error.txt --out doc

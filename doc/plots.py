@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -23,27 +23,41 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # LOOP ERROR AGAINST F0 (MODEL)
 
-def loop_error(table, out):
-    with open(table, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle)]
+def read_sweep(table):
+    lines = Path(table).read_text().split("\n")
+    header = lines[0].split()
+    if header[:6] != ["f0_khz", "range", "corner", "error_pct", "margin_deg", "settle_us"]:
+        raise ValueError(f"{table}: not a model sweep table")
+    rows = [dict(zip(header, line.split())) for line in lines[1:] if line.strip()]
     if not rows:
-        raise SystemExit(f"{table}: no rows")
-    figure, axis = plt.subplots()
+        raise ValueError(f"{table}: no rows")
+    return rows
+
+
+def loop_error(table, out):
+    rows = read_sweep(table)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0))
     for corner, colour in zip(CORNERS, ("C0", "C1", "C3")):
-        for range_name, mark in (("a", "o-"), ("b", "s--")):
-            points = sorted((float(row["f0"]), float(row["error_pct"])) for row in rows
-                            if row["corner"] == corner and row["range"].lower() == range_name)
+        for range_name, mark in (("A", "o-"), ("B", "s--")):
+            points = sorted((float(row["f0_khz"]) / 1e3, float(row["error_pct"]), float(row["margin_deg"]))
+                            for row in rows if row["corner"] == corner and row["range"] == range_name)
             if not points:
-                raise SystemExit(f"{table}: no points for {corner}, range {range_name}")
-            frequency, error = zip(*points)
-            axis.plot(np.array(frequency) / 1e6, error, mark, color=colour, markersize=3,
-                      label=f"{corner}, range {range_name.upper()}")
-    axis.axhline(1.0, color="k", linewidth=0.8)
-    axis.set_xscale("log")
-    axis.set_xlabel("f0 (MHz)")
-    axis.set_ylabel("loop error (%)")
-    axis.set_title("Loop error against f0, full scale (model)")
-    axis.legend(fontsize=7, ncol=2)
+                raise ValueError(f"{table}: no points for {corner}, range {range_name}")
+            frequency, error, margin = zip(*points)
+            label = f"{corner}, range {range_name}"
+            upper.plot(frequency, error, mark, color=colour, markersize=3, label=label)
+            lower.plot(frequency, margin, mark, color=colour, markersize=3, label=label)
+    upper.axhline(1.0, color="k", linewidth=0.8)
+    lower.axhline(45.0, color="k", linewidth=0.8)
+    upper.set_xscale("log")
+    upper.set_xticks([0.2, 0.5, 1.0, 2.0])
+    upper.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    upper.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    upper.set_ylabel("loop error (%)")
+    lower.set_ylabel("lock-in margin (deg)")
+    lower.set_xlabel("f0 (MHz)")
+    upper.set_title("Loop error and lock-in margin against f0, full scale (model)")
+    upper.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "datasheet_loop_error.png")
     plt.close(figure)
@@ -90,12 +104,13 @@ def supply_tone(run, out, corner, window=40e-6, span=250e3):
     supply = abs(lockin.tone_phasors(time, signals["v(vdd)"], [F0 + 25e3], start, stop)[0])
 
     figure, axis = plt.subplots()
-    axis.plot(bins / 1e6, 20 * np.log10(np.maximum(output, 1e-12) / 1.0), "o-", markersize=3, linewidth=0.6,
-              label="VOUT")
+    level = 20 * np.log10(np.maximum(output, 1e-9))
+    axis.vlines(bins / 1e6, -140, level, linewidth=1.5, label="VOUT")
     axis.plot([(F0 + 25e3) / 1e6], [20 * math.log10(supply)], "rv", label="VDD tone")
+    axis.set_ylim(-130, 0)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("amplitude (dBV, peak)")
-    axis.set_title(f"Output with a 20 mVpp supply tone at f0 + 25 kHz, range A, {corner} (transistors)")
+    axis.set_title(f"VOUT with 20 mVpp on VDD at f0 + 25 kHz\nrange A, {corner}, 40 us window (transistors, extracted core)")
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "datasheet_supply_tone.png")
@@ -105,7 +120,7 @@ def supply_tone(run, out, corner, window=40e-6, span=250e3):
 def main():
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("--runs", type=Path, required=True, help="spec folder of a sign-off run")
-    parser.add_argument("--model", type=Path, required=True, help="model loop-error sweep table (CSV)")
+    parser.add_argument("--model", type=Path, required=True, help="model loop-error sweep table (make model_sweep)")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--acquisition-corner", default="tt")
     parser.add_argument("--tone-corner", default="fast_hot", help="the worst corner of supply_tone")

@@ -79,6 +79,8 @@ Each passed DRC in the kit's deck (without density and antenna rules) and LVS. T
 | bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
 | clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo sampler windows, RANGE synchroniser |
+| generator layout | `flow/clockgen/` | the generator through the stock OpenROAD flow for sg13g2_stdcell, then timed at the slow and fast corners with a 5 % derate |
+| loop model | `model/atalockin.sv`, `measure/model.py` | real-number model of the whole loop, with its parameters from block runs at the same corner |
 
 ## Drawn core
 
@@ -90,7 +92,7 @@ The input pair, the feedback bank and the demodulator are drawn by klayout.db sc
 | `cf_bank` | `doc/layout_cf_bank.png` | `signoff/cf_bank.toml` | feedback accuracy, both ranges |
 | `demodulator` | `doc/layout_demodulator.png` | `signoff/demodulator.toml` | range-A loop error |
 
-The design notes in `doc/notes/` give the sizing, the runs behind each figure and every design failure met so far with its cause and fix. `doc/design_review.rst` keeps the review of the plan.
+`doc/datasheet.md` is the datasheet. The design notes in `doc/notes/` give the sizing, the runs behind each figure and every design failure met so far with its cause and fix. `doc/design_review.rst` keeps the review of the plan.
 
 ## Running
 
@@ -99,7 +101,8 @@ The project needs these tools, which are on the development machines:
 - `signoff`, the sign-off command. It runs the benches at every corner of each configuration in `signoff/`, checks the drawn leaves (DRC, LVS, extraction) and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with OSDI and the `d_cosim` code model, Icarus Verilog 13, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout with its Python module (the drawing scripts), and Magic and netgen, which `signoff` runs for extraction and LVS.
-- Python 3 with NumPy, and pytest for the unit tests.
+- Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, for the generator's layout.
+- Python 3 with NumPy, pytest for the unit tests, and Matplotlib for `make plots` only.
 
 | Command | What it does |
 |---|---|
@@ -112,5 +115,9 @@ The project needs these tools, which are on the development machines:
 | `make mismatch` | `zero_input` with 30 mismatch samples at tt |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` |
 | `make lockin_sweep` | the lock-in loop at 200 kHz and 2 MHz in both ranges at every corner (`benches/sweeps.toml`) |
+| `make flow` | the clock generator through the OpenROAD flow, with its route violations, slacks and size |
+| `make model_tb` | the model's self-checking testbench in Icarus |
+| `make model_sweep` | block runs at every corner, then the model from 200 kHz to 2 MHz in both ranges (`build/sweeps/model/loop_error.txt`) |
+| `make plots` | the datasheet's curves from the model sweep and the run folders of `make test` |
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it.
