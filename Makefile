@@ -24,24 +24,30 @@ layout:
 pictures:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd cells=$(LEAVES) -rd pictures=1
 
+# Every configuration that simulates lists the three leaves with their GDS.
+GDS := build/gds/input_pair.gds build/gds/cf_bank.gds build/gds/demodulator.gds
+
+build/gds/%.gds: layout/%.py layout/draw.py layout/kit.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd cells=$* -rd pictures=0
+
 # SIMULATION
-sim: rtl
+sim: rtl $(GDS)
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-bench: rtl
+bench: rtl $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # SWEEPS BEYOND CI
 # Results go into the design notes, misses too.
-mismatch: rtl
+mismatch: rtl $(GDS)
 	signoff sim $(CONFIG) zero_input --corner tt --samples 30 --out build/sweeps/mismatch
 
 CROSSING_BENCHES ?= charge_amp_loop integrator_loop servo_loop sense_amp remodulator_block error_a_res
-crossings: rtl
+crossings: rtl $(GDS)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
 		--corner ss_cold_fast_passives,ff_hot_low,ff_hot_low_slow_passives --out build/sweeps/crossings
 
-lockin_sweep: rtl
+lockin_sweep: rtl $(GDS)
 	signoff sim benches/sweeps.toml lockin_sweep --corner tt,slow_cold,fast_hot \
 		--at f0=200k,2meg --at range_first=0,1 --out build/sweeps/lockin
 	signoff sim benches/sweeps.toml lockin_plant --corner tt,slow_cold,fast_hot \
