@@ -1,13 +1,22 @@
 atalockin gain shift from a 20 nA DUT DC current, range A
-* First without DC, then with 20 nA into the summing node from a second reset.
-.param f0=1meg release=2u restart=66u range_first=0 range_second=0 leak_second=20n
+* The loop acquires without DC current and its gain is read over the two
+* chopper periods before leak_time. 20 nA then steps into the summing node
+* without a reset, and the gain is read again at the end.
+.param f0=1meg release=2u restart=1 range_first=0 range_second=0 leak_second=0
+.param leak_time=58u
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=0 tone=0 tone_frequency=1.025meg
 .param range_time={restart}
 .include $ROOT/benches/lib/frame.sp
 
+* DC LEAK
+ileak 0 dut_end pwl(0 0 {leak_time} 0 {leak_time+1n} 20n)
+
 .control
 set num_threads=1
+* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
+* circuit, so its default of 7 is set back.
+set xtrtol=7
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -19,10 +28,12 @@ if $linked eq 0
 end
 
 save v(vout) i(vsense) v(xip.vocm)
-tran 5n 140u
+tran 5n 130u
 set wr_singlescale
 set wr_vecnames
 wrdata dc_leak.dat v(vout) i(vsense) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

@@ -146,19 +146,32 @@ def bench_startup(folder, options):
 
 
 def bench_dc_leak(folder, options):
-    """Without DUT DC current from reset, then with 20 nA from a second reset at --restart."""
+    """Without DUT DC current from reset, then with 20 nA stepped in at --leak, in one run."""
+    if options.leak is None:
+        raise MeasureError("dc_leak needs --leak, the time of the DC current step")
+    periods = (options.leak - options.release) / options.chop_period
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"leak step at {options.leak * 1e6:g} us is not a whole number of chopper periods "
+                           f"after the release")
     signals = lockin.read_waveforms(folder / "dc_leak.dat", ["v(vout)", "i(vsense)", "v(xip.vocm)"])
+    end = signals["time"][-1]
+    if not options.leak < end:
+        raise MeasureError(f"leak step {options.leak * 1e6:g} us lies outside the run")
+
+    # The part after the step is timed from the step, which lies on the chopper grid
+    parts = (("no leak", segment(signals, 0.0, options.leak), options.release),
+             ("20 nA", segment(signals, options.leak, end), 0.0))
     gains = []
-    for label, part in zip(("no leak", "20 nA"), split_at_restart(signals, options, "dc_leak")):
+    for label, part, origin in parts:
         time = part["time"]
-        lockin.settle_check(time, part["v(vout)"], options.f0, options.chop_period, options.release)
-        start, stop = lockin.last_periods(time, options.chop_period, options.release, 2)
+        remaining = lockin.settle_check(time, part["v(vout)"], options.f0, options.chop_period, origin)
+        start, stop = lockin.last_periods(time, options.chop_period, origin, 2)
         vout = lockin.detrended_phasor(time, part["v(vout)"], options.f0, start, stop)
         iin = lockin.detrended_phasor(time, part["i(vsense)"], options.f0, start, stop)
         level = lockin.mean(time, part["v(vout)"] - part["v(xip.vocm)"], start, stop)
         gains.append(lockin.gain(vout, iin))
         note(f"{label}: |G| {abs(gains[-1]):.6g} V/A, phase {math.degrees(math.atan2(gains[-1].imag, gains[-1].real)):.3f} deg, "
-             f"vout - vocm {level * 1e3:.3f} mV")
+             f"vout - vocm {level * 1e3:.3f} mV, left {remaining * 100:.5f} %")
     figure("gain_shift_pct", abs(gains[1] / gains[0] - 1) * 100)
 
 
@@ -273,7 +286,8 @@ def main(arguments=None):
     parser.add_argument("--amplitude", type=float, default=0.2, help="output amplitude that startup must reach")
     parser.add_argument("--bank", default="cfm", choices=["cfm", "cfmb"],
                         help="standalone Cf instance of the range: cfm (1 pF) or cfmb (8 pF)")
-    parser.add_argument("--restart", type=float, help="time of the second reset in function and dc_leak")
+    parser.add_argument("--restart", type=float, help="time of the second reset in function")
+    parser.add_argument("--leak", type=float, help="time of the DC current step in dc_leak")
     parser.add_argument("--change", type=float, help="time of the RANGE edge in range_change")
     parser.add_argument("--hold", type=float, default=16, help="f0 periods of hold after a release or a range change")
     parser.add_argument("--sweep-f0", type=float, help="f0 of lockin_sweep and lockin_plant (default: $SIGNOFF_F0)")

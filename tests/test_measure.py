@@ -323,26 +323,70 @@ def test_post_zero_input(tmp_path, capsys):
     assert figures["out_f0_mv"] == pytest.approx(3, rel=2e-3)
 
 
-def test_post_dc_leak(tmp_path, capsys):
-    time = grid(26e-6, points_per_period=60)
+def dc_leak_record(path, shift, tau_after=0.5e-6, leak=26e-6, stop=50e-6):
+    """One run: the gain steps by `shift` at `leak` and the output follows with `tau_after`."""
+    # The source's corners at the step are breakpoints of the simulator
+    time = np.union1d(grid(stop, points_per_period=60), [leak, leak + 1e-9])
     iin = 1.25e-6 * np.exp(0.7j)
-    segments = []
-    for offset, scale in ((0.0, 1.0), (26e-6, 0.99)):
-        segments.append({
-            "time": time + offset,
-            "v(vout)": 0.6 + tone(time, scale * iin / (1j * OMEGA * 1e-12)),
-            "i(vsense)": 20e-9 * (scale != 1) + tone(time, iin),
-            "v(xip.vocm)": np.full_like(time, 0.6),
-        })
-    write_wrdata(tmp_path / "dc_leak.dat", {name: np.concatenate([part[name] for part in segments])
-                                            for name in segments[0]})
-    code, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path), "--restart", "26e-6"], capsys)
-    assert code == 0
-    assert figures["gain_shift_pct"] == pytest.approx(1, abs=0.01)
+    ideal = iin / (1j * OMEGA * 1e-12)
+    after = np.clip(time - leak, 0, None)
+    scale = 1 + shift * (time > leak) * (1 - np.exp(-after / tau_after))
+    write_wrdata(path / "dc_leak.dat", {
+        "time": time,
+        "v(vout)": 0.6 - 2e-3 * (time > leak) + np.real(scale * ideal * np.exp(1j * OMEGA * time)),
+        "i(vsense)": 20e-9 * (time > leak) + tone(time, iin),
+        "v(xip.vocm)": np.full_like(time, 0.6),
+    })
 
-    code, figures, captured = run_post(["dc_leak", "--dir", str(tmp_path), "--restart", "60e-6"], capsys)
+
+@pytest.mark.parametrize("shift, expected", [(-0.02, 2.0), (0.01, 1.0), (-0.0099, 0.99)])
+def test_post_dc_leak(tmp_path, capsys, shift, expected):
+    dc_leak_record(tmp_path, shift)
+    code, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path), "--leak", "26e-6"], capsys)
+    assert code == 0
+    assert figures["gain_shift_pct"] == pytest.approx(expected, abs=0.005)
+
+
+def test_post_dc_leak_is_taken_after_over_before(tmp_path, capsys):
+    # Before over after would read 2.04 %
+    dc_leak_record(tmp_path, -0.02)
+    _, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path), "--leak", "26e-6"], capsys)
+    assert figures["gain_shift_pct"] == pytest.approx(2.0, abs=0.005)
+    assert abs(figures["gain_shift_pct"] - 100 * (1 / 0.98 - 1)) > 0.03
+
+
+def test_post_dc_leak_unsettled_after_the_step_fails(tmp_path, capsys):
+    dc_leak_record(tmp_path, -0.02, tau_after=6e-6)
+    code, figures, captured = run_post(["dc_leak", "--dir", str(tmp_path), "--leak", "26e-6"], capsys)
     assert code != 0 and not figures
-    assert "outside the run" in captured.err
+    assert "not settled" in captured.err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([], "needs --leak"),
+    (["--leak", "66e-6"], "outside the run"),
+    (["--leak", "25e-6"], "whole number of chopper periods"),
+    (["--leak", "2e-6"], "whole number of chopper periods"),
+    (["--restart", "26e-6"], "needs --leak"),
+])
+def test_post_dc_leak_refuses_bad_steps(tmp_path, capsys, arguments, message):
+    dc_leak_record(tmp_path, -0.02)
+    code, figures, captured = run_post(["dc_leak", "--dir", str(tmp_path)] + arguments, capsys)
+    assert code != 0 and not figures
+    assert message in captured.err
+
+
+def test_post_dc_leak_missing_column_fails(tmp_path, capsys):
+    time = grid(50e-6, points_per_period=60)
+    write_wrdata(tmp_path / "dc_leak.dat", {"time": time, "v(vout)": 0.6 + tone(time, 0.2)})
+    code, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path), "--leak", "26e-6"], capsys)
+    assert code != 0 and not figures
+
+
+def test_post_dc_leak_missing_file_fails(tmp_path, capsys):
+    code, figures, _ = run_post(["dc_leak", "--dir", str(tmp_path), "--leak", "26e-6"], capsys)
+    assert code != 0 and not figures
+
 
 # DRIFT
 
