@@ -8,6 +8,8 @@ atalockin loop error, range A, capacitive DUT
 
 .control
 set num_threads=1
+* trtol stays at the 1 that the generator's XSPICE devices force, because
+* the default of 7 moved this bench's loop error by up to 0.02 %.
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -23,6 +25,8 @@ tran 5n 58u
 set wr_singlescale
 set wr_vecnames
 wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

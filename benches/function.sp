@@ -9,6 +9,8 @@ atalockin function, bench RC DUT, range A then range B, each from reset
 
 .control
 set num_threads=1
+* trtol stays at the 1 that the generator's XSPICE devices force, because
+* the default of 7 moved this bench's loop error by up to 0.02 %.
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -24,6 +26,8 @@ tran 5n 132u
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) i(vsupply) v(vdd) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

@@ -62,6 +62,9 @@ xrq vcm vcm fold2 fold1 lo45 lo45b ib_rq vdd 0 remodulator
 
 .control
 set num_threads=1
+* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
+* circuit, so its default of 7 is set back.
+set xtrtol=7
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -77,5 +80,8 @@ tran 5n $&stop_time
 set wr_singlescale
 set wr_vecnames
 wrdata plant.dat v(vout) i(vdip) i(vdin) i(vdqp) i(vdqn)
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

@@ -12,6 +12,9 @@ atalockin lock-in loop at another f0, one range from reset, capacitive DUT
 
 .control
 set num_threads=1
+* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
+* circuit, so its default of 7 is set back.
+set xtrtol=7
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -27,6 +30,8 @@ tran 5n $&stop_time
 set wr_singlescale
 set wr_vecnames
 wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

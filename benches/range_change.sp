@@ -10,6 +10,9 @@ atalockin range change without reset, range A to range B at 2 MHz
 
 .control
 set num_threads=1
+* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
+* circuit, so its default of 7 is set back.
+set xtrtol=7
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -25,6 +28,8 @@ tran 5n 30u
 set wr_singlescale
 set wr_vecnames
 wrdata range_change.dat v(vout) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

@@ -1,7 +1,9 @@
 atalockin start-up from a supply ramp, range A
 * vdd ramps over 10 us, and the host releases RST_N 2 us after the ramp ends.
 * The summing node starts from 0 V and only the DC servo's 150 nA can lift
-* it, which takes tens of microseconds after the ramp, so the run lasts 150 us.
+* it, which takes tens of microseconds after the ramp. The run ends at 18
+* chopper periods (144 us), the shortest whole number at which the settle
+* check passes at slow_cold with a period to spare.
 .param f0=1meg release=12u restart=1 range_first=0 range_second=0 leak_second=0
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=10u tone=0 tone_frequency=1.025meg
@@ -10,6 +12,9 @@ atalockin start-up from a supply ramp, range A
 
 .control
 set num_threads=1
+* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
+* circuit, so its default of 7 is set back.
+set xtrtol=7
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -21,10 +26,12 @@ if $linked eq 0
 end
 
 save v(vout) v(xip.vocm)
-tran 5n 150u
+tran 5n 144u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vout) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end

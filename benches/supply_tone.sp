@@ -8,6 +8,9 @@ atalockin supply tone, 20 mVpp at f0 + 25 kHz, range A
 
 .control
 set num_threads=1
+* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
+* circuit, so its default of 7 is set back.
+set xtrtol=7
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -23,6 +26,8 @@ tran 5n 74u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_tone.dat v(vout) v(vdd)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end
