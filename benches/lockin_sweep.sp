@@ -12,9 +12,8 @@ atalockin lock-in loop at another f0, one range from reset, capacitive DUT
 
 .control
 set num_threads=1
-* The generator's XSPICE devices make ngspice cut trtol to 1 for the whole
-* circuit, so its default of 7 is set back.
-set xtrtol=7
+* trtol stays at the 1 that the generator's XSPICE devices force, because
+* the default of 7 moved the loop error at 2 MHz by 0.023 %.
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
