@@ -4,6 +4,7 @@ atalockin gain shift from a 20 nA DUT DC current, range A
 * without a reset, and the gain is read again at the end.
 .param f0=1meg release=2u restart=1 range_first=0 range_second=0 leak_second=0
 .param leak_time=58u
+* leak_time must equal the --leak of the configuration's post command.
 .param stimulus_first=0.1 stimulus_second=0.1 rdut=1e12 cdut=2p
 .param ramp=0 tone=0 tone_frequency=1.025meg
 .param range_time={restart}
