@@ -10,7 +10,8 @@ Nearly all of the CI's CPU time goes into the whole-loop transients, at 3.8 to 6
 | D | a scratch copy of the configuration with trtol 1 decks: `range_change` and `dc_leak` at three corners, `error_a_cap` at tt, `zero_input` with 8 samples |
 | E | `git clone` of commit a1918c3, then `make sim` (`function` at tt, trtol 1) |
 | F | `dc_leak` with the step set to 0 A, tt and slow_cold, trtol 7 |
-| G | `lockin_plant` at 1 and 2 MHz and `lockin_sweep` at 2 MHz in range A, tt, both trtol settings (`benches/sweeps.toml` and its scratch copy) |
+| H | `signoff sim signoff/demodulator.toml error_a_res --corner tt,slow_cold,fast_hot -j 2`, trtol 7 |
+| G | `lockin_plant` at 200 kHz, 1 and 2 MHz and `lockin_sweep` at 2 MHz in range A, tt, both trtol settings (`benches/sweeps.toml` and its scratch copy) |
 
 ## Transient tolerance
 
@@ -23,6 +24,7 @@ Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, a
 | `error_a_res` | 0.336 / 0.3368 | 0.329 / 0.3313 | 0.306 / 0.3073 | yes |
 | `error_a_cap` | 0.3461 (D) / 0.3320 | 0.328 / 0.3212 | 0.337 / 0.3208 | no |
 | `error_b_res` | 0.390 / 0.3904 | 0.418 / 0.4213 | 0.316 / 0.3151 | yes |
+| `error_a_res`, demodulator configuration (H) | 0.117 / 0.1176 | 0.119 / 0.1193 | 0.138 / 0.1377 | yes |
 | `error_b_cap` | 0.325 / 0.3084 | 0.423 / 0.4095 | 0.300 / 0.3024 | no |
 | `supply_tone`, dB | 40.7 / 40.61 | 40.6 / 40.70 | 40.3 / 40.27 | yes |
 | `startup`, ready_us | 77 / 77 | 54 / 54 | 82 / 82 | yes |
@@ -36,7 +38,7 @@ Supply power read 1.0623 mW both ways. Both ranges of `function` move (range A 0
 | trtol 1, mV | 0.1039 | 0.0920 | 0.0676 | 0.1397 | 0.0824 | 0.0673 | 0.1586 | 0.0877 |
 | trtol 7, mV | 0.1027 | 0.0923 | 0.0670 | 0.1376 | 0.0828 | 0.0672 | 0.1610 | 0.0851 |
 
-In run G the open plant's rotation moved by 0.02 deg at 1 MHz (-11.73 to -11.75) and 0.04 deg at 2 MHz (17.18 to 17.14), so `lockin_plant` takes trtol 7. `lockin_sweep` keeps trtol 1, since its loop error moved from 0.589 to 0.566 % at 2 MHz. PLANT200
+In run G the open plant's rotation moved by 0.003 deg at 200 kHz (-38.633 to -38.636), 0.02 deg at 1 MHz (-11.73 to -11.75) and 0.04 deg at 2 MHz (17.18 to 17.14), so `lockin_plant` takes trtol 7. `lockin_sweep` keeps trtol 1, since its loop error moved from 0.589 to 0.566 % at 2 MHz. Neither was compared at slow_cold or fast_hot.
 
 ## dc_leak in one run
 
@@ -51,7 +53,7 @@ In run G the open plant's rotation moved by 0.02 deg at 1 MHz (-11.73 to -11.75)
 
 ## CPU per run
 
-CPU seconds of the analyses, from the decks' `rusage time` (`rusage totcputime` prints nothing in ngspice 45). Run A is taken from wall time, which was within 2 s of the CPU time in run B. Estimates scale a measured run by the trtol ratio of `function` (1.48) or `error_a_cap` (1.35) at tt.
+CPU seconds of the analyses, from the decks' `rusage time` (`rusage totcputime` prints nothing in ngspice 45). Run A is taken from wall time, which was within 2 s of the CPU time in run B. The same deck can differ by more between runs: run H's slow_cold took 482 s against 257 s for the top level's. Estimates scale a measured run by the trtol ratio of `function` (1.48) or `error_a_cap` (1.35) at tt.
 
 | Bench | µs | Trtol | tt | slow_cold | fast_hot | Sum | Source |
 |---|---|---|---|---|---|---|---|
@@ -65,10 +67,10 @@ CPU seconds of the analyses, from the decks' `rusage time` (`rusage totcputime` 
 | `startup` | 144 | 7 | 560 | 645 | 584 | 1788 | B, 144/150 |
 | `dc_leak` | 130 | 7 | 524 | 628 | 550 | 1702 | B |
 | `range_change`, 2 MHz | 30 | 7 | 211 | 253 | 209 | 673 | B |
-| `error_a_res`, demodulator configuration | 58 | 7 | 242 | 257 | 221 | 720 | as the top level's |
-| Sum | | | | | | 14072 | 235 CPU-min |
+| `error_a_res`, demodulator configuration | 58 | 7 | 209 | 482 | 291 | 982 | H |
+| Sum | | | | | | 14334 | 239 CPU-min |
 
-With trtol 1 throughout, `dc_leak` in two parts (140 µs) and `startup` at 150 µs, the same table sums to about 306 CPU-minutes. The last CI run took 318, which leaves about 12 for everything else (small-signal benches, faults, drawing, extraction, DRC, LVS, unit tests). The whole `.ci/run` should now take about 247 CPU-minutes, and about 255 with the model bench and the OpenROAD flow. That misses the aim of 200 by about 55, and on two cores it would need at least 124 minutes, above the CI stop at 120. The rest must come from these items:
+With trtol 1 throughout, `dc_leak` in two parts (140 µs) and `startup` at 150 µs, the same table sums to about 306 CPU-minutes. The last CI run took 318, which leaves about 12 for everything else (small-signal benches, faults, drawing, extraction, DRC, LVS, unit tests). The whole `.ci/run` should now take about 251 CPU-minutes, and about 259 with the model bench and the OpenROAD flow. That misses the aim of 200 by about 60, and on two cores it would need at least 126 minutes, above the CI stop at 120. The rest must come from these items:
 
 - trtol 7 in `function`, `error_a_cap` and `error_b_cap`: about 21 CPU-minutes, with their loop errors 0.014 to 0.021 % lower
 - error benches of 50 µs (15 runs): about 10, with loop errors up to 0.029 % higher
