@@ -10,8 +10,8 @@ Nearly all of the CI's CPU time goes into the whole-loop transients, at 3.8 to 6
 | D | a scratch copy of the configuration with trtol 1 decks: `range_change` and `dc_leak` at three corners, `error_a_cap` at tt, `zero_input` with 8 samples |
 | E | `git clone` of commit a1918c3, then `make sim` (`function` at tt, trtol 1) |
 | F | `dc_leak` with the step set to 0 A, tt and slow_cold, trtol 7 |
-| H | `signoff sim signoff/demodulator.toml error_a_res --corner tt,slow_cold,fast_hot -j 2`, trtol 7 |
 | G | `lockin_plant` at 200 kHz, 1 and 2 MHz and `lockin_sweep` at 2 MHz in range A, tt, both trtol settings (`benches/sweeps.toml` and its scratch copy) |
+| H | `signoff sim signoff/demodulator.toml error_a_res --corner tt,slow_cold,fast_hot -j 2`, trtol 7 |
 
 ## Transient tolerance
 
@@ -47,7 +47,7 @@ In run G the open plant's rotation moved by 0.003 deg at 200 kHz (-38.633 to -38
 ## Trims
 
 - `startup` ends at 144 µs, the last whole chopper period of the old 150 µs, so its figures are unchanged. Cut copies of run B's records pass at slow_cold from 136 µs (128 µs: 0.137 % left).
-- The error benches keep 58 µs. Cut to 50 µs they pass the settle check (0.003 to 0.006 % left), but the loop error rises by 0.014 to 0.029 %.
+- The error benches keep 58 µs. Cut copies of run A's records at 50 µs pass the settle check (0.003 to 0.0075 % left), but the loop error rises by 0.004 to 0.029 %.
 - `function` keeps 132 µs. Cut to 124 µs, range B at fast_hot passes with 0.016 % left of 0.02 %.
 - `supply_tone` and `zero_input` have no settle check.
 
