@@ -12,6 +12,7 @@ Nearly all of the CI's CPU time goes into the whole-loop transients, at 3.8 to 6
 | F | `dc_leak` with the step set to 0 A, tt and slow_cold, trtol 7 |
 | G | `lockin_plant` at 200 kHz, 1 and 2 MHz and `lockin_sweep` at 2 MHz in range A, tt, both trtol settings (`benches/sweeps.toml` and its scratch copy) |
 | H | `signoff sim signoff/demodulator.toml error_a_res --corner tt,slow_cold,fast_hot -j 2`, trtol 7 |
+| I | `signoff sim signoff/atalockin.toml startup --corner tt,slow_cold,fast_hot -j 3`, the 144 µs deck: 77, 54 and 82 µs |
 
 ## Transient tolerance
 
@@ -64,13 +65,13 @@ CPU seconds of the analyses, from the decks' `rusage time` (`rusage totcputime` 
 | `error_b_cap` | 58 | 1 | 290 | 317 | 321 | 928 | A scaled |
 | `supply_tone` | 74 | 7 | 269 | 326 | 308 | 903 | B |
 | `zero_input`, 8 samples | 74 | 7 | 2421 | | | 2421 | C |
-| `startup` | 144 | 7 | 560 | 645 | 584 | 1788 | B, 144/150 |
+| `startup` | 144 | 7 | 563 | 616 | 580 | 1759 | I |
 | `dc_leak` | 130 | 7 | 524 | 628 | 550 | 1702 | B |
 | `range_change`, 2 MHz | 30 | 7 | 211 | 253 | 209 | 673 | B |
 | `error_a_res`, demodulator configuration | 58 | 7 | 209 | 482 | 291 | 982 | H |
-| Sum | | | | | | 14334 | 239 CPU-min |
+| Sum | | | | | | 14305 | 238 CPU-min |
 
-With trtol 1 throughout, `dc_leak` in two parts (140 µs) and `startup` at 150 µs, the same table sums to about 306 CPU-minutes. The last CI run took 318, which leaves about 12 for everything else (small-signal benches, faults, drawing, extraction, DRC, LVS, unit tests). The whole `.ci/run` should now take about 251 CPU-minutes, and about 259 with the model bench and the OpenROAD flow. That misses the aim of 200 by about 60, and on two cores it would need at least 126 minutes, above the CI stop at 120. The rest must come from these items:
+With trtol 1 throughout, `dc_leak` in two parts (140 µs) and `startup` at 150 µs, the same table sums to about 306 CPU-minutes. The last CI run took 318, which leaves about 12 for everything else (small-signal benches, faults, drawing, extraction, DRC, LVS, unit tests). The whole `.ci/run` should now take about 250 CPU-minutes, and about 258 with the model bench and the OpenROAD flow. That misses the aim of 200 by about 58, and on two cores it would need at least 125 minutes, above the CI stop at 120. The rest must come from these items:
 
 - trtol 7 in `function`, `error_a_cap` and `error_b_cap`: about 21 CPU-minutes, with their loop errors 0.014 to 0.021 % lower
 - error benches of 50 µs (15 runs): about 10, with loop errors up to 0.029 % higher
