@@ -32,7 +32,7 @@ Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, a
 | `range_change`, mV (D) | 1.309 / 1.262 | 15.092 / 15.075 | 3.820 / 3.874 | yes |
 | `dc_leak`, new form (D) | 0.01624 / 0.01632 % | 0.0500 / 0.0484 % left | 0.00313 / 0.00304 % | yes |
 
-Supply power read 1.0623 mW both ways. Both ranges of `function` move (range A 0.3225 to 0.3361 % at tt). The three benches that keep trtol 1 move by 0.014 to 0.021 %. We do not know which setting is nearer the true error, and a run with a tighter step would show it. `zero_input` (C and D) moved by at most 0.0026 mV in every sample:
+Supply power read 1.0623 mW both ways. Both ranges of `function` move (range A 0.3225 to 0.3361 % at tt). The three benches that keep trtol 1 move by up to 0.021 %, with `function` higher and the capacitive error benches lower. We do not know which setting is nearer the true error, and a run with a tighter step would show it. `zero_input` (C and D) moved by at most 0.0026 mV in every sample:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ CPU seconds of the analyses, from the decks' `rusage time` (`rusage totcputime` 
 
 With trtol 1 throughout, `dc_leak` in two parts (140 µs) and `startup` at 150 µs, the same table sums to about 306 CPU-minutes. The last CI run took 318, which leaves about 12 for everything else (small-signal benches, faults, drawing, extraction, DRC, LVS, unit tests). The whole `.ci/run` should now take about 250 CPU-minutes, and about 258 with the model bench and the OpenROAD flow. That misses the aim of 200 by about 58, and on two cores it would need at least 125 minutes, above the CI stop at 120. The rest must come from these items:
 
-- trtol 7 in `function`, `error_a_cap` and `error_b_cap`: about 21 CPU-minutes, with their loop errors 0.014 to 0.021 % lower
+- trtol 7 in `function`, `error_a_cap` and `error_b_cap`: about 21 CPU-minutes, with their loop errors moved by up to 0.021 %
 - error benches of 50 µs (15 runs): about 10, with loop errors up to 0.029 % higher
 - `zero_input` (40) and `startup` (30), the largest items left, which no settle check lets us cut
 - fewer time points at the switching edges, which set the step count of every run
