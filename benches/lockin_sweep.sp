@@ -12,6 +12,8 @@ atalockin lock-in loop at another f0, one range from reset, capacitive DUT
 
 .control
 set num_threads=1
+* trtol stays at the 1 that the generator's XSPICE devices force, because
+* the default of 7 moved the loop error at 2 MHz by 0.023 %.
 
 * GENERATOR LINK
 * d_cosim opens clockgen.vvp in the run folder, and only warns and then hangs
@@ -27,6 +29,8 @@ tran 5n $&stop_time
 set wr_singlescale
 set wr_vecnames
 wrdata error.dat v(vout) i(vsense) v(cfm) i(vcfm) v(cfmb) i(vcfmb) v(xip.vocm)
-rusage totcputime
+* The analyses' CPU seconds for the run log. ngspice 45 prints nothing for
+* totcputime.
+rusage time
 .endc
 .end
