@@ -91,7 +91,7 @@ model_tb: model/atalockin.sv model/atalockin_tb.sv
 	vvp -n build/model/atalockin_tb.vvp | tee build/model/atalockin_tb.log
 	grep -q "^failures = 0$$" build/model/atalockin_tb.log
 
-model_sweep:
+model_sweep: rtl $(GDS)
 	signoff sim benches/model_sweeps.toml model_sweep --corner tt,slow_cold,fast_hot -j 2 --out build/sweeps/model
 	$(PYTHON) -m measure.model gather --dir build/sweeps/model
 

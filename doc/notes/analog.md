@@ -138,7 +138,7 @@ From the third LO period after reset, C1 tracks VOUT from 135 to 180 degrees and
 | slow_cold | 56.0 deg | 34 to 39 / 33 to 38 kHz | -0.77 to -0.46 mV |
 | fast_hot | 56.0 deg | 33 to 36 / 32 to 34 kHz | -0.30 to 0.00 mV |
 
-`startup` (150 us, 10 us ramp) starts the IP at every corner. VOUT stays at the upper rail while the servo's 150 nA lifts IIN from 0 V, comes off it when IIN reaches VREF03 (22 to 28 us), undershoots VOCM and returns at the rate of the sampled loop. At fast_hot it reaches the lower rail from about 36 to 48 us and the lock-in loop overshoots to 419 mV of amplitude before it settles.
+`startup` (144 us, 10 us ramp) starts the IP at every corner. VOUT stays at the upper rail while the servo's 150 nA lifts IIN from 0 V, comes off it when IIN reaches VREF03 (22 to 28 us), undershoots VOCM and returns at the rate of the sampled loop. At fast_hot it reaches the lower rail from about 36 to 48 us and the lock-in loop overshoots to 419 mV of amplitude before it settles.
 
 ### Open points
 
