@@ -10,6 +10,7 @@ from pathlib import Path
 
 from measure import lockin
 from measure.lockin import MeasureError
+from measure.post import figure, note
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
@@ -27,16 +28,6 @@ SOURCE_CAPACITANCE = 10e-12
 LOAD_CAPACITANCE = 2e-12
 FULL_SCALE = 0.1          # volts behind the DUT
 INTEGRATOR_RESISTANCE = 1e6
-
-
-def figure(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
-
-
-def note(text):
-    print("# " + text.replace("=", " "))
 
 
 # DECKS
