@@ -10,7 +10,7 @@ from pathlib import Path
 
 from measure import lockin
 from measure.lockin import MeasureError
-from measure.post import figure, note
+from measure.post import figure, note, run_in_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
@@ -787,16 +787,8 @@ def main(arguments=None):
     parser.add_argument("command", choices=["agreement", "model_2mhz", "sweep", "gather"])
     parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
-    folder = options.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
-    if folder is None:
-        print("measure.model: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        {"agreement": agreement, "model_2mhz": model_2mhz, "sweep": sweep, "gather": gather}[options.command](folder)
-    except MeasureError as error:
-        print(f"measure.model {options.command}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    commands = {"agreement": agreement, "model_2mhz": model_2mhz, "sweep": sweep, "gather": gather}
+    return run_in_folder("measure.model", options.command, options.dir, commands[options.command])
 
 
 if __name__ == "__main__":

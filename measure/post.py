@@ -294,20 +294,24 @@ def main(arguments=None):
     parser.add_argument("--sweep-range", type=float, help="range of lockin_sweep, 0 or 1 (default: $SIGNOFF_RANGE_FIRST)")
     options = parser.parse_args(arguments)
 
-    folder = options.dir
-    if folder is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("measure.post: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
-            return 2
-        folder = Path(os.environ["SIGNOFF_DIR"])
+    return run_in_folder("measure.post", options.bench, options.dir,
+                         lambda folder: BENCHES[options.bench](folder, options))
 
+
+def run_in_folder(tool, label, folder, action):
+    """Runs action on the run folder (--dir, else $SIGNOFF_DIR) and turns a
+    measurement error into exit 1 and a missing folder into exit 2."""
+    if folder is None and os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    if folder is None:
+        print(f"{tool}: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
     try:
-        BENCHES[options.bench](folder, options)
+        action(folder)
     except MeasureError as error:
-        print(f"measure.post {options.bench}: {error}", file=sys.stderr)
+        print(f"{tool} {label}: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
