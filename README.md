@@ -18,29 +18,34 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone of this design with an empty HOME, in which `signoff run signoff/atalockin.toml` ended SIGNOFF OPEN and the three leaf configurations SIGNOFF PASS. Every row that is not met is listed with its reason in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/notes/layout.md` sets these figures against the schematic.
+Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone of this design with an empty HOME, pinned to two cores, in which all four configurations ended SIGNOFF PASS. Own rows that are not met are listed with their reasons in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/notes/layout.md` sets these figures against the schematic, and `doc/datasheet.md` gives the same table with the view of each figure.
 
 | Row | Bench | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
 | function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.343 % | 0.424 % | 0.298 % | at most 1 % |
-| loop_error_a_res | `error_a_res` | 0.336 % | 0.329 % | 0.306 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | 0.337 % | 0.331 % | 0.307 % | at most 1 % |
 | loop_error_a_cap | `error_a_cap` | 0.346 % | 0.328 % | 0.337 % | at most 1 % |
-| loop_error_b_res | `error_b_res` | 0.390 % | 0.418 % | 0.316 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | 0.390 % | 0.421 % | 0.315 % | at most 1 % |
 | loop_error_b_cap | `error_b_cap` | 0.325 % | 0.423 % | 0.300 % | at most 1 % |
 | lockin_settling | `function` | 38 us | 37 us | 39 us | at most 100 us |
 | lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 76.4 deg | 79.4 deg | 74.8 deg | at least 45 deg |
 | supply_power | `function` | 1.062 mW | | | at most 1.4 mW |
-| supply_tone | `supply_tone` | 40.7 dB | 40.6 dB | 40.3 dB | at least 36 dB |
-| zero_input_output | `zero_input`, 8 mismatch samples | 0.067 to 0.159 mV | | | at most 1 mV |
+| supply_tone | `supply_tone` | 40.6 dB | 40.7 dB | 40.3 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.067 to 0.161 mV | | | at most 1 mV |
 | input_noise | `noise` (.noise estimate, switches static) | 1.38 pA/rtHz | | | at most 2 pA/rtHz |
+| model_agreement | `model_agreement` (model against the transistor loop, range A) | 0.164 % | | | at most 0.5 % |
+| model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | 0.538 % | 0.487 % | 0.615 % | at most 1 % |
 | charge_amp_stability | `charge_amp_loop` | 52.9 deg | 53.9 deg | 52.9 deg | at least 45 deg |
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
 | servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.1 deg | at least 45 deg |
 | startup | `startup` | 77 us | 54 us | 82 us | at most 200 us |
-| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.3 mV | 15.1 mV | 3.8 mV | at most 20 mV |
-| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.013 % | not settled (0.050 % left) | 0.0003 % | at most 1 % |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.3 mV | 15.1 mV | 3.9 mV | at most 20 mV |
+| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.016 % | not settled (0.048 % left) | 0.003 % | at most 1 % |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
+| clockgen_routing | `clockgen_flow` (stock OpenROAD flow) | 0 violations | | | 0 |
+| clockgen_setup | `clockgen_flow`, slow and fast corners, 5 % derate | 3.213 ns | | | at least 0 |
+| clockgen_hold | `clockgen_flow`, slow and fast corners, 5 % derate | 0.089 ns | | | at least 0 |
 
 The drawn leaves' own rows, on their extracted layouts:
 
@@ -48,9 +53,9 @@ The drawn leaves' own rows, on their extracted layouts:
 |---|---|---|---|---|---|
 | `signoff/input_pair.toml` | charge_amp_stability | 50.6 deg | 51.8 deg | 50.7 deg | at least 45 deg |
 | `signoff/cf_bank.toml` | feedback_accuracy (`bank_feedback`) | 0.364 % | 0.358 % | 0.399 % | at most 1 % |
-| `signoff/demodulator.toml` | loop_error_a_res | 0.117 % | 0.119 % | 0.138 % | at most 1 % |
+| `signoff/demodulator.toml` | loop_error_a_res | 0.118 % | 0.119 % | 0.138 % | at most 1 % |
 
-Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The planted faults `vref03_filter_on_wrong_node` (caught by `input_noise`) and `c1_bottom_plates_on_ground` (a layout fault, caught by `bank_feedback`) were caught in the same run. The model rows and the rows of the clock generator's OpenROAD flow have no bench yet. The run took 50 minutes on 8 cores and 318 CPU-minutes of user time.
+Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The four planted faults were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`; it also moves the model's f2 from 92.9 to 62.0 MHz), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). The run took 2 h 47 min on two cores and 318 CPU-minutes of user time (19,100 s) on this machine, which runs the same deck about 1.5 times slower than the one of the earlier CI runs; on that one the last whole run before took 50 minutes on 8 cores and 318 CPU-minutes. `doc/notes/ci.md` has the time of every bench and corner.
 
 ## Pins
 

@@ -57,24 +57,72 @@ Full scale scales with f0 as 0.2 V times 2 pi f0 Cf. IBIAS sets every block curr
 
 ## Modes
 
-- **Reset and acquisition.** While RST_N is low the generator holds `hold` high. `hold` joins each integrator's outputs and inputs, so the lock-in loop is open and the amplifier works alone. `hold` stays high for 16 f0 periods after the release of RST_N. The lock-in loop then acquires, and the output settles to 0.1 % of its final phasor within XX us of the release at 1 MHz.
+- **Reset and acquisition.** While RST_N is low the generator holds `hold` high. `hold` joins each integrator's outputs and inputs, so the lock-in loop is open and the amplifier works alone. `hold` stays high for 16 f0 periods after the release of RST_N. The lock-in loop then acquires, and the output settles to 0.1 % of its final phasor within 37 to 39 us of the release at 1 MHz (`function`, extracted core, CI run).
 - **Range change.** RANGE moves the range switches at once. The feedback bank keeps node X at 0.3 V in both ranges, so no charge moves. The generator synchronises RANGE and restarts `hold` for 16 f0 periods after a change, and no reset is needed.
 - **Clock loss.** If CLK4 stops, the LO and chopper freeze and the integrators can run to a rail. Assert RST_N after CLK4 restarts.
 - **Readout.** The specification's gain is the f0 component of VOUT. The remodulators drive the output node with a square-wave current, so VOUT also carries odd harmonics of f0 (11.3 mV at 3 f0 against 199.4 mV at f0 in range A at tt, extracted core). A readout that samples VOUT must reject them, for example by a DFT over whole chopper periods (8/f0). A window of whole chopper periods also cancels the chopper's ripple at f0.
 
 ## Results
 
-Every figure names the run that made it and says which view it comes from. "Extracted" means the whole loop with the extracted input pair, feedback bank and demodulators and every other block as a schematic. Transistor figures are taken without trim, against the drawn capacitor's value at each corner.
+Every figure names the run that made it and says which view it comes from. "Extracted" means the extracted input pair, feedback bank and demodulators with every other block as a schematic; "schematic" means no drawn leaf is in the bench. Transistor figures are taken without trim, against the drawn capacitor's value at each corner.
 
-XX results table
+Every figure below comes from one `.ci/run` on a clean clone with an empty HOME (run L of the CI notes), in which all four configurations ended SIGNOFF PASS.
+
+| Row | Run | View | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|---|
+| Gain error, RC DUT, 1 MHz, worse range | `function` | extracted | 0.343 % | 0.424 % | 0.298 % | at most 1 % |
+| Gain error, range A, resistive DUT | `error_a_res` | extracted | 0.337 % | 0.331 % | 0.307 % | at most 1 % |
+| Gain error, range A, capacitive DUT | `error_a_cap` | extracted | 0.346 % | 0.328 % | 0.337 % | at most 1 % |
+| Gain error, range B, resistive DUT | `error_b_res` | extracted | 0.390 % | 0.421 % | 0.315 % | at most 1 % |
+| Gain error, range B, capacitive DUT | `error_b_cap` | extracted | 0.325 % | 0.423 % | 0.300 % | at most 1 % |
+| Gain error at 2 MHz, worst case (stretch) | `model_2mhz` | model | 0.538 % | 0.487 % | 0.615 % | at most 1 % |
+| Model against transistors, complex gain | `model_agreement` | model and extracted | 0.164 % | | | at most 0.5 % |
+| Acquisition to 0.1 % | `function` | extracted | 38 us | 37 us | 39 us | at most 100 us |
+| Lock-in loop margin | `function` | extracted | 76.4 deg | 79.4 deg | 74.8 deg | at least 45 deg |
+| Start-up from the supply ramp | `startup` | extracted | 77 us | 54 us | 82 us | at most 200 us |
+| Supply power | `function` | extracted | 1.062 mW | | | at most 1.4 mW |
+| Supply-tone rejection | `supply_tone` | extracted | 40.6 dB | 40.7 dB | 40.3 dB | at least 36 dB |
+| Output at f0 with zero input, 8 mismatch samples | `zero_input` | extracted | 0.067 to 0.161 mV | | | at most 1 mV |
+| Input noise, static estimate | `noise` | extracted | 1.38 pA/rtHz | | | at most 2 pA/rtHz |
+| Charge amplifier phase margin | `charge_amp_loop` | extracted | 52.9 deg | 53.9 deg | 52.9 deg | at least 45 deg |
+| Integrator phase margin | `integrator_loop` | schematic | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
+| DC servo phase margin | `servo_loop` | extracted | 58.0 deg | 56.0 deg | 56.1 deg | at least 45 deg |
+| VOUT's DC after a range change at 2 MHz | `range_change` | extracted | 1.3 mV | 15.1 mV | 3.9 mV | at most 20 mV |
+| Gain shift from 20 nA DC (stretch) | `dc_leak` | extracted | 0.016 % | not settled (0.048 % left) | 0.003 % | at most 1 % |
+| Generator bench failures, unknown outputs after reset | `clockgen_bench`, `clockgen_reset` | RTL | 0, 0 | | | 0 |
+| Generator route violations, setup and hold slack (5 % derate) | `clockgen_flow` | routed layout | 0, 3.213 ns, 0.089 ns | | | 0, at least 0, at least 0 |
+
+The drawn leaves' own rows (extracted): charge amplifier margin with the drawn pair 50.6 / 51.8 / 50.7 deg, feedback accuracy of the bank 0.364 / 0.358 / 0.399 %, loop error with only the demodulators drawn 0.118 / 0.119 / 0.138 % (tt / slow_cold / fast_hot).
 
 ## Noise
 
-The specification's row is a static `.noise` estimate with the switches held static: XX pA/rtHz at 1 MHz in range B with 10 pF of source capacitance, at tt (schematic). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate. Within the lock-in band IIN carries the noise of the sensing path instead, which a static analysis cannot see. Its estimate from the sense amplifier's and VREF03's noise and the demodulator resistors is XX.
+The specification's row is a static `.noise` estimate with the switches held static: 1.38 pA/rtHz at 1 MHz in range B with 10 pF of source capacitance, at tt (`noise`, extracted core, CI run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
+
+Within the lock-in band IIN carries the noise of the sensing path instead, which a static analysis cannot see. Its estimate, 2 pi f0 C sqrt(e_sense^2 + e_R^2) with C the 19 pF on IIN in range B, e_sense the sense amplifier's `.noise` input noise with VREF03 and e_R the demodulator resistors' noise referred through the sense gain, is also an estimate, from block runs of `make model_sweep` (schematic blocks, extracted demodulator):
+
+| Corner | In-band estimate (pA/rtHz) | e_sense (nV/rtHz) | e_R (nV/rtHz) |
+|---|---|---|---|
+| tt | 2.13 | 12.8 | 12.6 |
+| slow_cold | 1.92 | 11.8 | 10.1 |
+| fast_hot | 2.55 | 14.4 | 17.2 |
+
+At tt and fast_hot it is above the 2 pA/rtHz that the specification sets for the input noise, so a user who needs the noise floor within the lock-in band should expect up to about 2.6 pA/rtHz at 1 MHz in range B.
 
 ## Curves
 
-XX plots
+`doc/plots.py` draws these from the run folders of one `make test` and from `make model_sweep` (`make plots`).
+
+![Loop error and lock-in margin against f0](datasheet_loop_error.png)
+
+Loop error at full scale (worse of the resistive and capacitive DUT) and the lock-in loop's margin from 200 kHz to 2 MHz, both ranges, every corner (model, `make model_sweep`). The error stays under 1 % from 500 kHz to 2 MHz. At 200 kHz it reaches 1.56 % in range A at fast_hot, where the DC servo's continuous path bypasses Cf (Known limits).
+
+![Acquisition](datasheet_acquisition.png)
+
+VOUT after the release of RST_N at 1 MHz in range A with the RC DUT, tt (`function`, extracted core, CI run), and the deviation of its f0 phasor, taken over a sliding chopper period, from its final value. `hold` keeps the lock-in loop open for 16 f0 periods; the loop then removes the amplifier's gain error.
+
+![Supply tone](datasheet_supply_tone.png)
+
+Spectrum of VOUT over a 40 us window with 20 mVpp at f0 + 25 kHz on VDD, range A at full scale with the capacitive DUT, at fast_hot, the worst corner of `supply_tone` (extracted core, CI run). The specification's rejection is the tone on VDD against the tone in VOUT.
 
 ## Drawn core
 
@@ -86,8 +134,14 @@ The input pair, the feedback bank and the demodulator are drawn by klayout.db sc
 | Feedback bank, 4 x 4 common centroid with dummies and guard ring | ![feedback bank](layout_cf_bank.png) | 39,428 um2 |
 | Demodulator, mirror-symmetric | ![demodulator](layout_demodulator.png) | 81.2 x 137.1 um |
 
-The clock generator goes through the sg13g2_stdcell OpenROAD flow: XX.
+The clock generator goes through the stock OpenROAD flow for sg13g2_stdcell (`flow/clockgen/run.sh`, `clockgen_flow` in the CI run): 103 cells with 20 flops in 1842 um2 on a 70 um core in a 105 um die, no route violation, worst setup slack 3.213 ns (slow corner, 1.08 V, 125 C, the 5 ns output bound of `dump`) and worst hold slack 0.089 ns (fast corner), with cell delays derated by 5 %.
 
 ## Known limits
 
-XX pending
+Every row that is not met stands in `signoff/pending`, which CI prints. For a user of the IP these matter:
+
+- **200 kHz.** The loop error at full scale reaches 1.55 % in range A and 1.30 % in range B at fast_hot, and 0.83 % at tt (`make lockin_sweep`, extracted core; the model gives 1.56 %). The DC servo's continuous path passes 1.0 % (tt) to 1.9 % (fast_hot) of 2 pi f0 Cf from VOUT into IIN there, beside Cf, where the lock-in loop cannot remove it. The specification sets its 1 % at 1 MHz.
+- **VOUT's DC level.** In range B at slow_cold VOUT's mean sits 25.9 mV below VOCM with no DUT DC current (`function`, extracted core), against the 20 mV that the servo should hold for 50 nA.
+- **DC current at slow_cold.** After a 20 nA step into IIN the gain is still moving by 0.05 % at the end of the 130 us `dc_leak` run at slow_cold, so the stretch row has no figure there. At tt and fast_hot the gain shift is below 0.02 %.
+- **In-band noise.** The estimate within the lock-in band is 2.13 pA/rtHz at tt and 2.55 at fast_hot (Noise).
+- **Clock loss and reset.** The generator's asynchronous reset has no release synchroniser; RST_N must be released away from a CLK4 rising edge, as a host's reset normally is. After CLK4 stops, assert RST_N.
