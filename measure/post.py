@@ -313,5 +313,6 @@ def run_in_folder(tool, label, folder, action):
         return 1
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -67,5 +67,5 @@ xcfmb16 cfmb 0 cap_cmim w=18.2u l=18.2u
 * KLU takes the place of the default Sparse 1.3 solver. It solves the same
 * matrix, and the figures agree to round-off (error_a_res at tt: 0.336845 %
 * with Sparse, 0.336859 % with KLU). It cuts the factor and solve time of a
-* run from about a fifth to about a twentieth.
+* run from about a fifth to about a fourteenth.
 .option method=gear reltol=3e-3 numdgt=12 klu
