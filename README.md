@@ -55,7 +55,7 @@ The drawn leaves' own rows, on their extracted layouts:
 | `signoff/cf_bank.toml` | feedback_accuracy (`bank_feedback`) | 0.364 % | 0.358 % | 0.399 % | at most 1 % |
 | `signoff/demodulator.toml` | loop_error_a_res | 0.118 % | 0.119 % | 0.138 % | at most 1 % |
 
-Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The four planted faults were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`; it also moves the model's f2 from 92.9 to 62.0 MHz), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). The run took 2 h 47 min on two cores and 318 CPU-minutes of user time (19,100 s) on this machine, which runs the same deck about 1.5 times slower than the one of the earlier CI runs; on that one the last whole run before took 50 minutes on 8 cores and 318 CPU-minutes. `doc/notes/ci.md` has the time of every bench and corner.
+Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The four planted faults were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`; it also moves the model's f2 from 92.9 to 62.0 MHz), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). The run took 2 h 47 min on two cores and 318 CPU-minutes of user time (19,100 s) on this machine, which runs the same deck about 1.5 times slower than the one of the earlier CI runs; on that one the last whole run before the CI-cost changes (trtol 1 throughout, no model or flow benches) took 50 minutes on 8 cores and also 318 CPU-minutes. `doc/notes/ci.md` has the time of every bench and corner.
 
 ## Pins
 
