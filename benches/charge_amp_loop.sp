@@ -36,7 +36,7 @@ xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv iin fb vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+xsv iin fb vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 
 .option method=gear reltol=1e-4
 

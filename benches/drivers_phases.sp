@@ -10,11 +10,11 @@ vrange range_source 0 0
 rrange range_source range 50
 
 * GENERATOR AND DRIVERS
-xgen clk4 rst_n range lo0 lo45 lo90 lo135 ch hold track1 track2 dump vdd 0 clockgen
-xdrv lo0 lo45 lo90 lo135 ch hold range track1 track2 dump
+xgen clk4 rst_n range lo0 lo45 lo90 lo135 ch hold track1 track2 share dump vdd 0 clockgen
+xdrv lo0 lo45 lo90 lo135 ch hold range track1 track2 share dump
 + true_lo0 comp_lo0 true_lo45 comp_lo45 true_lo90 comp_lo90 true_lo135 comp_lo135
 + true_ch comp_ch true_hold comp_hold true_rng comp_rng
-+ true_track1 comp_track1 true_track2 comp_track2 true_dump comp_dump vdd 0 drivers
++ true_track1 comp_track1 true_track2 comp_track2 true_share comp_share true_dump comp_dump vdd 0 drivers
 
 * SWITCH LOADS
 .subckt switch_gates gate

@@ -25,9 +25,9 @@ rreset reset_source rst_n 50
 vrange range 0 {range_first*vdd}
 
 * CLOCKS AND BIAS
-xclk clk4 rst_n range c0 c45 c90 c135 cch chold ctrack1 ctrack2 cdump vdd 0 clockgen
-xdrv c0 c45 c90 c135 cch chold range ctrack1 ctrack2 cdump lo0 lo0b lo45 lo45b lo90 lo90b lo135 lo135b
-+ ch chb hold holdb rng rngb track1 track1b track2 track2b dump dumpb vdd 0 drivers
+xclk clk4 rst_n range c0 c45 c90 c135 cch chold ctrack1 ctrack2 cshare cdump vdd 0 clockgen
+xdrv c0 c45 c90 c135 cch chold range ctrack1 ctrack2 cshare cdump lo0 lo0b lo45 lo45b lo90 lo90b lo135 lo135b
++ ch chb hold holdb rng rngb track1 track1b track2 track2b share shareb dump dumpb vdd 0 drivers
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 xnii ib_ii ib_ii 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xniq ib_iq ib_iq 0 0 sg13_lv_nmos w=4u l=2u ng=2
@@ -35,7 +35,7 @@ xniq ib_iq ib_iq 0 0 sg13_lv_nmos w=4u l=2u ng=2
 * CHARGE AMPLIFIER
 xca iin vout vref03 fold1 fold2 ib_ca vdd 0 charge_amp
 xcf iin vout vpark rng rngb 0 cf_bank
-xsv iin vout vocm rng rngb track1 track1b track2 track2b dump dumpb ib_sv vdd 0 dc_servo
+xsv iin vout vocm rng rngb track1 track1b track2 track2b share shareb dump dumpb ib_sv vdd 0 dc_servo
 csource iin 0 10p
 cload vout 0 2p
 cw1 iin 0 20f

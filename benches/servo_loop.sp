@@ -36,7 +36,7 @@ xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
 * The servo's track switches stay open and its dump switches closed, as at
 * the operating point of a transient.
-xsv servo vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+xsv servo vout vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 
 * SAMPLER, AVERAGED
 * The servo's sampler moves 2 Cs (VOUT - vg) into vg once per f0 period, in

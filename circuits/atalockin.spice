@@ -1,8 +1,8 @@
 .subckt atalockin vdd vss iin vout ibias clk4 rst_n range
 * CLOCKS
-xclk clk4 rst_n range c0 c45 c90 c135 cch chold ctrack1 ctrack2 cdump vdd vss clockgen
-xdrv c0 c45 c90 c135 cch chold range ctrack1 ctrack2 cdump lo0 lo0b lo45 lo45b lo90 lo90b lo135 lo135b
-+ ch chb hold holdb rng rngb track1 track1b track2 track2b dump dumpb vdd vss drivers
+xclk clk4 rst_n range c0 c45 c90 c135 cch chold ctrack1 ctrack2 cshare cdump vdd vss clockgen
+xdrv c0 c45 c90 c135 cch chold range ctrack1 ctrack2 cshare cdump lo0 lo0b lo45 lo45b lo90 lo90b lo135 lo135b
++ ch chb hold holdb rng rngb track1 track1b track2 track2b share shareb dump dumpb vdd vss drivers
 
 * BIAS
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd vss bias
@@ -28,7 +28,7 @@ xri oip oin fold2 fold1 lo135b lo135 ib_ri vdd vss remodulator
 xrq oqp oqn fold2 fold1 lo45 lo45b ib_rq vdd vss remodulator
 
 * DC SERVO
-xsv iin vout vocm rng rngb track1 track1b track2 track2b dump dumpb ib_sv vdd vss dc_servo
+xsv iin vout vocm rng rngb track1 track1b track2 track2b share shareb dump dumpb ib_sv vdd vss dc_servo
 
 * WIRE ESTIMATES
 cw1 iin vss 20f

@@ -1,4 +1,24 @@
-.subckt dc_servo iin vout vocm rng rngb track1 track1b track2 track2b dump dumpb ib vdd vss
+.subckt sampling_switch in out on onb vdd vss width=1u
+* BOOTSTRAPPED NMOS SWITCH
+* While on is low, cb charges to vdd between its plates top and bottom.
+* While on is high, cb sits between in and the switch gate, so the gate
+* stays vdd above the input at any VOUT and no device sees more than vdd
+* across its oxide. The gate's pull-down has a cascode because the gate
+* reaches VOUT + vdd.
+xsw in gate out vss sg13_lv_nmos w={width} l=0.13u
+xcb top bottom cap_cmim w=8.2u l=8.2u                     ; 100 fF, about five times the switch gate
+xbot bottom onb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtop top gate vdd top sg13_lv_pmos w=1u l=0.13u
+xin bottom gate in vss sg13_lv_nmos w=1u l=0.13u
+xgate gate control top top sg13_lv_pmos w=1u l=0.13u
+xcn control on bottom vss sg13_lv_nmos w=0.5u l=0.13u
+xcp control onb bottom top sg13_lv_pmos w=0.5u l=0.13u
+xcoff control on vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffc gate vdd off vss sg13_lv_nmos w=0.5u l=0.13u
+xoff off onb vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends sampling_switch
+
+.subckt dc_servo iin vout vocm rng rngb track1 track1b track2 track2b share shareb dump dumpb ib vdd vss
 * BIAS FROM IB
 * The copy into the PMOS units is cascoded from the ib pin, 0.35 V above the
 * diode, so that the gate of the fixed source on iin follows a supply tone.
@@ -9,18 +29,21 @@ xn5c pu ib n5 vss sg13_lv_nmos w=1u l=0.5u         ; cascode
 xpu pu pu vdd vdd sg13_lv_pmos w=25u l=2u ng=25    ; 25 units of 100 nA
 
 * LOW-PASS INPUT
-* Both continuous paths see VOUT through a 40 kHz pole, which leaves about
-* 8 mV of a full-scale f0 swing at the pair.
+* Only the integral path is continuous. Its 10 kHz pole and the second pole
+* inside the input resistor keep its transadmittance at 200 kHz far below
+* that of Cf.
 xrl vout vf vss rhigh w=0.5u l=990u                ; 3.2 Mohm
-xcl vf vss cap_cmim w=28u l=28u                    ; 1.2 pF
+xcl vf vss cap_cmim w=56u l=56u                    ; 4.7 pF
 
 * PROPORTIONAL PAIR
 * Weak-inversion PMOS pair whose output current adds to the V-to-I current
-* ahead of the attenuator. An NMOS pair here would conduct backwards into the
+* ahead of the attenuator. Its input is the held average of each period's
+* two samples, which is constant in steady state, so it carries no f0 and
+* keeps the margin at the low end of the band, where the charge path is slow. An NMOS pair here would conduct backwards into the
 * attenuator diode once VOUT ran high, which latched the loop at its operating
 * point. The tail follows Cf (100 nA in range A, 800 nA in range B), so the
 * normal crossover is about the same in both ranges.
-xq1 na vf qt vdd sg13_lv_pmos w=4u l=1u
+xq1 na h qt vdd sg13_lv_pmos w=4u l=1u
 xq2 qm vocm qt vdd sg13_lv_pmos w=4u l=1u
 xqm qm qm vss vss sg13_lv_nmos w=2u l=2u
 xqo na qm vss vss sg13_lv_nmos w=2u l=2u
@@ -59,6 +82,7 @@ xrn1 vf rn1 vss rhigh w=0.5u l=990u
 xrn2 rn1 rn2 vss rhigh w=0.5u l=990u
 xrn3 rn2 rn3 vss rhigh w=0.5u l=990u
 xrn4 rn3 rn4 vss rhigh w=0.5u l=990u
+xcn rn4 vss cap_cmim w=26u l=26u                   ; 1 pF, second pole near 20 kHz
 xrn5 rn4 rn5 vss rhigh w=0.5u l=990u
 xrn6 rn5 rn6 vss rhigh w=0.5u l=990u
 xrn7 rn6 rn7 vss rhigh w=0.5u l=990u
@@ -74,35 +98,93 @@ xdg vg vg vf vss sg13_lv_nmos w=1u l=1u
 
 * SAMPLING
 * C1 samples VOUT at 180 deg and C2 at 360 deg, each after a 45 deg track
-* window, and both are dumped into vg in the next 45 to 90 deg window. The
-* sum of two samples half a period apart holds no f0 nor any odd harmonic, so
-* the integrator moves once per period and never carries f0. The charge per
-* period does not depend on f0, so the crossover scales with f0. The sampler
-* runs from the third LO period of hold onwards and does not stop at the
-* release, so the loop and its sink current do not change there. Range B
-* adds seven more units to each sampler for its 8 pF. The generator leaves
-* dump asserted at the operating point so that no sampler node floats there.
-* The range-B units are parked at vocm, not vss, because an off switch with
-* 0.55 V across it leaks nanoamperes at fast_hot, and 25.6 Mohm turns that
-* into tens of millivolts at VOUT.
-xc1 s1 vss cap_cmim w=18.2u l=18.2u                ; 0.5 pF
-xc1b s1b vss cap_cmim w=48u l=48u                  ; 3.5 pF, range B
-xt1n vout track1 s1 vss sg13_lv_nmos w=1u l=0.13u
-xt1p vout track1b s1 vdd sg13_lv_pmos w=2u l=0.13u
-xd1n s1 dump vg vss sg13_lv_nmos w=1u l=0.13u
-xd1p s1 dumpb vg vdd sg13_lv_pmos w=2u l=0.13u
-xb1n s1 rng s1b vss sg13_lv_nmos w=2u l=0.13u
-xb1p s1 rngb s1b vdd sg13_lv_pmos w=4u l=0.13u
-xg1 s1b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u  ; parked at vocm in range A
-xc2 s2 vss cap_cmim w=18.2u l=18.2u
-xc2b s2b vss cap_cmim w=48u l=48u
-xt2n vout track2 s2 vss sg13_lv_nmos w=1u l=0.13u
-xt2p vout track2b s2 vdd sg13_lv_pmos w=2u l=0.13u
-xd2n s2 dump vg vss sg13_lv_nmos w=1u l=0.13u
-xd2p s2 dumpb vg vdd sg13_lv_pmos w=2u l=0.13u
-xb2n s2 rng s2b vss sg13_lv_nmos w=2u l=0.13u
-xb2p s2 rngb s2b vdd sg13_lv_pmos w=4u l=0.13u
-xg2 s2b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u
+* window. The share window (0 to 45 deg) joins the range-A units to Ch, which
+* then holds the average of the two samples for the proportional pair, and
+* the dump window (45 to 90 deg) moves every sample into vg. The sum of two
+* samples half a period apart holds no f0 nor any odd harmonic, so neither
+* the integrator nor Ch carries f0. The charge per period does not depend on
+* f0, so the crossover scales with f0. The dumps run from the third LO period
+* of hold onwards and do not stop at the release, so the loop and its sink
+* current do not change there. The generator leaves share and dump asserted
+* at the operating point so that no sampler node floats there.
+
+* SAMPLE TIMING
+* The bottom plates let go of vss at the end of each track window, and the
+* track switches open one RC later, so their channel charge, which depends on
+* VOUT, has no path onto the capacitors. The bottom switches close again one
+* slower RC later, once the track switches are surely open.
+xi1 track1n track1 vdd vss sg13g2_inv_1
+xr1 track1n late1 vss rppd w=0.5u l=34u            ; 18 kohm
+xk1 late1 vss cap_cmim w=8.2u l=8.2u               ; 100 fF, about 1.5 ns
+xg1 gate1 track1n late1 vdd vss sg13g2_nand2_1
+xg1b gate1b gate1 vdd vss sg13g2_inv_1
+xr1s track1n later1 vss rppd w=0.5u l=34u
+xk1s later1 vss cap_cmim w=14.2u l=14.2u           ; 300 fF, about 4.5 ns
+xl1 later1n later1 vdd vss sg13g2_inv_1
+xb1 bottom1 track1n later1n vdd vss sg13g2_nand2_1
+xi2 track2n track2 vdd vss sg13g2_inv_1
+xr2 track2n late2 vss rppd w=0.5u l=34u
+xk2 late2 vss cap_cmim w=8.2u l=8.2u
+xg2 gate2 track2n late2 vdd vss sg13g2_nand2_1
+xg2b gate2b gate2 vdd vss sg13g2_inv_1
+xr2s track2n later2 vss rppd w=0.5u l=34u
+xk2s later2 vss cap_cmim w=14.2u l=14.2u
+xl2 later2n later2 vdd vss sg13g2_inv_1
+xb2 bottom2 track2n later2n vdd vss sg13g2_nand2_1
+
+* RANGE-A UNITS
+* Every switch sits near VOCM, where neither device of a transmission gate
+* has much overdrive at slow_cold. A track gate's lag behind the f0 ramp would
+* then depend on which side of VOCM it sits, and the two samples of a period
+* would no longer cancel, so the track switches are bootstrapped and settle
+* in about 1 ns. The other gates end their windows with every node at vg or
+* h, so they are transmission gates whose PMOS has its well on that node,
+* which lowers its threshold.
+xc1 s1 p1 cap_cmim w=18.2u l=18.2u                 ; 0.5 pF
+xp1 p1 bottom1 vss vss sg13_lv_nmos w=4u l=0.13u
+xt1 vout s1 gate1 gate1b vdd vss sampling_switch width=1u
+xs1n s1 share h vss sg13_lv_nmos w=4u l=0.13u
+xs1p s1 shareb h h sg13_lv_pmos w=4u l=0.13u
+xd1n s1 dump vg vss sg13_lv_nmos w=4u l=0.13u
+xd1p s1 dumpb vg vg sg13_lv_pmos w=4u l=0.13u
+xc2 s2 p2 cap_cmim w=18.2u l=18.2u
+xp2 p2 bottom2 vss vss sg13_lv_nmos w=4u l=0.13u
+xt2 vout s2 gate2 gate2b vdd vss sampling_switch width=1u
+xs2n s2 share h vss sg13_lv_nmos w=4u l=0.13u
+xs2p s2 shareb h h sg13_lv_pmos w=4u l=0.13u
+xd2n s2 dump vg vss sg13_lv_nmos w=4u l=0.13u
+xd2p s2 dumpb vg vg sg13_lv_pmos w=4u l=0.13u
+
+* HELD AVERAGE
+* Ch keeps a fifth of its old value at each share, a lag of about a quarter
+* period.
+xch h vss cap_cmim w=12.9u l=12.9u                 ; 0.25 pF
+
+* RANGE-B UNITS
+* Seven more units for each sample follow Cf's 8 pF. They have their own
+* switches, enabled by rng, so that no switch sits in series with a unit.
+* They stay out of the share, which averages the same two samples. In range A
+* they are parked at vocm, not vss, because an off switch with 0.55 V across
+* it leaks nanoamperes at fast_hot, and 25.6 Mohm turns that into tens of
+* millivolts at VOUT.
+xe1 gate1r gate1b rngb vdd vss sg13g2_nor2_1
+xe1b gate1rb gate1r vdd vss sg13g2_inv_1
+xe2 gate2r gate2b rngb vdd vss sg13g2_nor2_1
+xe2b gate2rb gate2r vdd vss sg13g2_inv_1
+xed dumpr dumpb rngb vdd vss sg13g2_nor2_1
+xedb dumprb dumpr vdd vss sg13g2_inv_1
+xc1b s1b p1b cap_cmim w=48u l=48u                  ; 3.5 pF
+xp1b p1b bottom1 vss vss sg13_lv_nmos w=28u l=0.13u
+xt1b vout s1b gate1r gate1rb vdd vss sampling_switch width=6u
+xd1bn s1b dumpr vg vss sg13_lv_nmos w=28u l=0.13u
+xd1bp s1b dumprb vg vg sg13_lv_pmos w=28u l=0.13u
+xq1b s1b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u  ; parked at vocm in range A
+xc2b s2b p2b cap_cmim w=48u l=48u
+xp2b p2b bottom2 vss vss sg13_lv_nmos w=28u l=0.13u
+xt2b vout s2b gate2r gate2rb vdd vss sampling_switch width=6u
+xd2bn s2b dumpr vg vss sg13_lv_nmos w=28u l=0.13u
+xd2bp s2b dumprb vg vg sg13_lv_pmos w=28u l=0.13u
+xq2b s2b rngb vocm vss sg13_lv_nmos w=0.5u l=0.13u
 
 * VOLTAGE TO CURRENT
 * 120 kohm of rppd. A narrow, long device lifts vi by its threshold, so the
@@ -116,11 +198,12 @@ xpo na pv vdd vdd sg13_lv_pmos w=4u l=1u
 * 16 units to 1 in weak inversion sink 50 to 250 nA from iin against a fixed
 * 150 nA source whose gate is referred to vdd.
 xad na na vss vss sg13_lv_nmos w=16u l=2u ng=16
-xao iin na vss vss sg13_lv_nmos w=1u l=2u
+xsink iin na vss vss sg13_lv_nmos w=1u l=2u
 xso iin pu vdd vdd sg13_lv_pmos w=1.5u l=2u        ; 150 nA
 
 * WIRE ESTIMATES
 cw1 vg vss 5f
 cw2 vi vss 5f
 cw3 vf vss 5f
+cw4 h vss 5f
 .ends dc_servo

@@ -1,5 +1,5 @@
-.subckt drivers lo0 lo45 lo90 lo135 ch hold range track1 track2 dump lo0o lo0b lo45o lo45b lo90o lo90b lo135o lo135b cho chb holdo holdb rng rngb
-+ track1o track1b track2o track2b dumpo dumpb vdd vss
+.subckt drivers lo0 lo45 lo90 lo135 ch hold range track1 track2 share dump lo0o lo0b lo45o lo45b lo90o lo90b lo135o lo135b cho chb holdo holdb rng rngb
++ track1o track1b track2o track2b shareo shareb dumpo dumpb vdd vss
 
 * BREAK-BEFORE-MAKE PAIRS
 * Each output NOR takes the input and a copy delayed by one RC and squared by an
@@ -76,12 +76,28 @@ xrange_comp rngb range vdd vss sg13g2_inv_1
 xrange_true rng rngb vdd vss sg13g2_inv_1
 
 * SERVO SAMPLER
-* The windows are 45 deg apart, so no gap is needed between them either.
+* The track windows are 45 deg away from every other window, and the servo
+* times their ends itself. Share starts on the edge that ends track2 and dump
+* on the edge that ends share, so both rise one RC late and fall at once.
+* Their complements are the delayed true outputs inverted, because each
+* drives a transmission gate whose PMOS must not open ahead of its NMOS.
 xtrack1_comp track1b track1 vdd vss sg13g2_inv_1
 xtrack1_true track1o track1b vdd vss sg13g2_inv_1
 xtrack2_comp track2b track2 vdd vss sg13g2_inv_1
 xtrack2_true track2o track2b vdd vss sg13g2_inv_1
-xdump_comp dumpb dump vdd vss sg13g2_inv_1
-xdump_true dumpo dumpb vdd vss sg13g2_inv_1
+
+xshare_inv share_n share vdd vss sg13g2_inv_1
+xshare_rise_r share share_rise_rc vss rppd w=0.5u l=34u $ as the LO gaps
+xshare_rise_c share_rise_rc vss cap_cmim w=8.2u l=8.2u
+xshare_rise_sq share_rise_late share_rise_rc vdd vss sg13g2_inv_1
+xshare_true shareo share_n share_rise_late vdd vss sg13g2_nor2_1
+xshare_comp shareb shareo vdd vss sg13g2_inv_1
+
+xdump_inv dump_n dump vdd vss sg13g2_inv_1
+xdump_rise_r dump dump_rise_rc vss rppd w=0.5u l=34u
+xdump_rise_c dump_rise_rc vss cap_cmim w=8.2u l=8.2u
+xdump_rise_sq dump_rise_late dump_rise_rc vdd vss sg13g2_inv_1
+xdump_true dumpo dump_n dump_rise_late vdd vss sg13g2_nor2_1
+xdump_comp dumpb dumpo vdd vss sg13g2_inv_1
 
 .ends drivers

@@ -85,7 +85,7 @@ eon oin cmr dif 0 -0.5
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq cmr cmr fold2 fold1 hi 0 ib_rq vdd 0 remodulator
 
-xsv iin vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+xsv iin vout vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 rhelp xsv.vg xsv.vi 1g
 
 cw1 iin 0 20f

@@ -56,7 +56,7 @@ def measure_range(signals, options, label, bank="cfm"):
     note(f"{label}: error {error:.4f} %, phase {math.degrees(math.atan2(ratio.imag, ratio.real)):.3f} deg, "
          f"|G| {abs(vout / iin):.5g} V/A, Cf {cf.real * 1e12:.5g} pF, "
          f"|Vout| {abs(vout) * 1e3:.5g} mV, vout - vocm {level * 1e3:.3f} mV, left {remaining * 100:.5f} %")
-    return error
+    return error, level
 
 
 def acquisition(signals, options, label):
@@ -76,10 +76,12 @@ def bench_function(folder, options):
     range_a, range_b = split_at_restart(lockin.read_waveforms(folder / "function.dat", columns), options, "function")
 
     # Range B has its own 16-unit standalone bank, driven by vcfmb.
-    errors, settles, margins = [], [], []
+    errors, levels, settles, margins = [], [], [], []
     parts = (("range a", range_a, "cfm"), ("range b", range_b, "cfmb"))
     for label, part, bank in parts:
-        errors.append(measure_range(part, options, label, bank))
+        error, level = measure_range(part, options, label, bank)
+        errors.append(error)
+        levels.append(abs(level))
         settle, margin = acquisition(part, options, label)
         settles.append(settle)
         margins.append(margin)
@@ -92,13 +94,14 @@ def bench_function(folder, options):
     figure("settle_us", lockin.worst(settles, "max") * 1e6)
     figure("supply_mw", power * 1e3)
     figure("lockin_margin_deg", lockin.worst(margins, "min"))
+    figure("level_mv", lockin.worst(levels, "max") * 1e3)
 
 
 def bench_error(folder, options):
     bank = options.bank
     signals = lockin.read_waveforms(folder / "error.dat",
                                     ["v(vout)", "i(vsense)", f"v({bank})", f"i(v{bank})", "v(xip.vocm)"])
-    error = measure_range(signals, options, "error", bank)
+    error, _ = measure_range(signals, options, "error", bank)
     figure("error_pct", error)
 
 
@@ -237,7 +240,7 @@ def bench_lockin_sweep(folder, options):
     signals = lockin.read_waveforms(folder / "error.dat", ["v(vout)", "i(vsense)", "v(cfm)", "i(vcfm)", "v(cfmb)",
                                                            "i(vcfmb)", "v(xip.vocm)"])
     label = f"{f0 * 1e-6:g} MHz, range {'b' if range_b else 'a'}"
-    error = measure_range(signals, swept_options, label, bank)
+    error, _ = measure_range(signals, swept_options, label, bank)
     settle, margin = acquisition(signals, swept_options, label)
     figure("error_pct", error)
     figure("settle_us", settle * 1e6)

@@ -13,6 +13,7 @@ module clockgen (
     output logic hold,
     output logic track1, // servo sampler, 135 to 180 deg
     output logic track2, // servo sampler, 315 to 360 deg
+    output logic share,  // servo sampler, 0 to 45 deg
     output logic dump    // servo sampler, 45 to 90 deg
 );
 
@@ -88,7 +89,9 @@ module clockgen (
 
     // SERVO SAMPLER
     // Each window is the product of a retimed phase and a rising-edge phase,
-    // so its two ends fall on different clk4 edges. The enables change on
+    // so its two ends fall on different clk4 edges. The share window sits
+    // between the second sample and the dump, and the drivers open a gap at
+    // both of its ends. The enables change on
     // rising edges only, where every window is closed or closing. Dumps start
     // after two whole sample pairs and then run on through the release of
     // hold, because the servo keeps its sink current across the release only
@@ -98,6 +101,7 @@ module clockgen (
 
     assign track1 = track_enable && lo135 && lo0;
     assign track2 = track_enable && !lo135 && !lo0;
+    assign share  = track_enable && lo0 && !lo45;
     assign dump   = dump_enable && lo45 && !lo90;
 
 endmodule

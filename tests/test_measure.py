@@ -263,12 +263,14 @@ def test_post_function_on_cases():
             continue
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"error_pct", "settle_us", "supply_mw", "lockin_margin_deg"}
+    assert set(figures) == {"error_pct", "settle_us", "supply_mw", "lockin_margin_deg", "level_mv"}
     assert figures["error_pct"] == pytest.approx(1.3244, abs=0.005)
     assert figures["settle_us"] == pytest.approx(11)
     assert figures["supply_mw"] == pytest.approx(1.8, rel=1e-3)
     # Rotations of 30 and 20 degrees; the fast envelopes of the case leave a few degrees of bias
     assert figures["lockin_margin_deg"] == pytest.approx(60, abs=4)
+    # 3 mV above VOCM in range A and 7 mV below in range B
+    assert figures["level_mv"] == pytest.approx(7.0, abs=0.1)
 
 
 def test_post_garbled_case_fails():

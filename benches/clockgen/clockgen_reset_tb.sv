@@ -9,17 +9,17 @@ module clockgen_reset_tb;
     logic clk4 = 1'b0;
     logic rst_n = 1'bx;
     logic range = 1'bx;
-    logic lo0, lo45, lo90, lo135, chop, hold, track1, track2, dump;
-    logic [8:0] outputs;
+    logic lo0, lo45, lo90, lo135, chop, hold, track1, track2, share, dump;
+    logic [9:0] outputs;
 
-    logic [8:0] unknown = '0;  // one flag for each output
+    logic [9:0] unknown = '0;  // one flag for each output
     bit         asserted = 1'b0;
     int         seed = 7;
     int         count;
 
     clockgen dut (.*);
 
-    assign outputs = {lo0, lo45, lo90, lo135, chop, hold, track1, track2, dump};
+    assign outputs = {lo0, lo45, lo90, lo135, chop, hold, track1, track2, share, dump};
 
     // CLOCK
     initial forever begin

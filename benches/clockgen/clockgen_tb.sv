@@ -6,7 +6,7 @@ module clockgen_tb;
     logic clk4 = 1'b0;
     logic rst_n = 1'b0;
     logic range = 1'b0;
-    logic lo0, lo45, lo90, lo135, chop, hold, track1, track2, dump;
+    logic lo0, lo45, lo90, lo135, chop, hold, track1, track2, share, dump;
 
     real period = 250.0;  // clk4, ns
     int  failures = 0;
@@ -90,11 +90,12 @@ module clockgen_tb;
     // Every window must sit at its place in the LO period and keep running
     // after hold. The counts are cleared at each reset and read at the
     // release and again after it.
-    int track1_count, track2_count, dump_count;
+    int track1_count, track2_count, share_count, dump_count;
 
     always @(negedge rst_n) begin
         track1_count = 0;
         track2_count = 0;
+        share_count = 0;
         dump_count = 0;
     end
 
@@ -114,9 +115,19 @@ module clockgen_tb;
         check(near($realtime - 0.001 - lo0_rise, 0.0), "track2 does not fall at 360 deg");
     end
 
+    always @(posedge share) if (rst_n) begin
+        #0.001;
+        check(lo0_seen && near($realtime - 0.001 - lo0_rise, 0.0), "share does not rise at 0 deg");
+        check(!track1 && !track2 && !dump, "share overlaps a track or dump window");
+        share_count++;
+    end
+    always @(negedge share) if (rst_n)
+        check(near($realtime - lo0_rise, 0.5 * period), "share does not fall at 45 deg");
+
     always @(posedge dump) if (rst_n) begin
-        check(lo0_seen && near($realtime - lo0_rise, 0.5 * period), "dump does not rise at 45 deg");
-        check(!track1 && !track2, "dump overlaps a track window");
+        #0.001;
+        check(lo0_seen && near($realtime - 0.001 - lo0_rise, 0.5 * period), "dump does not rise at 45 deg");
+        check(!track1 && !track2 && !share, "dump overlaps a track or share window");
         dump_count++;
     end
     always @(negedge dump) if (rst_n)
@@ -124,7 +135,7 @@ module clockgen_tb;
 
     // STEPS
     task automatic check_reset_values();
-        check({lo0, lo45, lo90, lo135, chop, hold, track1, track2, dump} === 9'b000001000,
+        check({lo0, lo45, lo90, lo135, chop, hold, track1, track2, share, dump} === 10'b0000010000,
               "outputs are not at their reset values");
     endtask
 
@@ -168,14 +179,16 @@ module clockgen_tb;
         check(near(lo0_rise, $realtime - 0.001), "hold release is not on a lo0 rising edge");
         check(track1_count == 16 && track2_count == 16,
               $sformatf("hold after reset held %0d and %0d track windows", track1_count, track2_count));
+        check(share_count == 16, $sformatf("hold after reset held %0d shares", share_count));
         check(dump_count == 14, $sformatf("hold after reset held %0d dumps", dump_count));
         track1_count = 0;
         track2_count = 0;
+        share_count = 0;
         dump_count = 0;
         run_lo(40);
-        check(track1_count == 40 && track2_count == 40 && dump_count == 40,
-              $sformatf("40 LO periods after hold held %0d, %0d track windows and %0d dumps",
-                        track1_count, track2_count, dump_count));
+        check(track1_count == 40 && track2_count == 40 && share_count == 40 && dump_count == 40,
+              $sformatf("40 LO periods after hold held %0d, %0d track windows, %0d shares and %0d dumps",
+                        track1_count, track2_count, share_count, dump_count));
 
         change_range(1'b1, 3);
         run_lo(20);

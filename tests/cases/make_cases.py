@@ -33,7 +33,7 @@ def write(path, columns):
     path.write_text("".join(lines))
 
 
-def function_case(seed, cf_actual, iin_amplitude, ratio, tau, rotation, supply_ma):
+def function_case(seed, cf_actual, iin_amplitude, ratio, tau, rotation, supply_ma, level):
     time = grid(seed)
     omega = 2 * math.pi * F0
 
@@ -44,7 +44,7 @@ def function_case(seed, cf_actual, iin_amplitude, ratio, tau, rotation, supply_m
     # The approach turns as it decays, as a lock-in loop with a rotation does
     rate = (1 - 1j * math.tan(math.radians(rotation))) / tau
     envelope = 1 - np.exp(-after * rate)
-    vout = 0.6 + np.real(vout_final * envelope * np.exp(1j * omega * time))
+    vout = 0.6 + level + np.real(vout_final * envelope * np.exp(1j * omega * time))
     vout += 2e-3 * np.cos(3 * omega * time)  # third harmonic
     vout += 1e-3 * np.sin(omega * time + 2 * math.pi * time / CHOP)  # chopper sideband
 
@@ -73,11 +73,11 @@ def bank(time, cf, name):
 
 def main():
     # Loop errors of 0.531 % and 1.324 %, rotations of 30 and 20 degrees,
-    # supply 1.8 mW. The run is shortened to a 4 us chopper period and a release
+    # VOUT 3 mV above and 7 mV below VOCM, supply 1.8 mW. The run is shortened to a 4 us chopper period and a release
     # at 1 us, and range B restarts at STOP, as the function bench does with its
     # second reset.
-    range_a = function_case(1, 1.03e-12, 1.294e-6, 1.004 * np.exp(1j * math.radians(0.2)), 1.0e-6, 30, 1.5)
-    range_b = function_case(2, 8.2e-12, 10.3e-6, 0.99 * np.exp(-1j * math.radians(0.5)), 1.2e-6, 20, 1.5)
+    range_a = function_case(1, 1.03e-12, 1.294e-6, 1.004 * np.exp(1j * math.radians(0.2)), 1.0e-6, 30, 1.5, 3e-3)
+    range_b = function_case(2, 8.2e-12, 10.3e-6, 0.99 * np.exp(-1j * math.radians(0.5)), 1.2e-6, 20, 1.5, -7e-3)
     range_a.update(bank(range_a["time"], 8.2e-12, "cfmb"))
     range_b.update(bank(range_b["time"], 8.2e-12, "cfmb"))
     range_b.update(bank(range_b["time"], 1.03e-12, "cfm"))
