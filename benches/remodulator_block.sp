@@ -5,7 +5,8 @@ atalockin remodulator block, f0 current for a static integrator output of 70 mV
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ihost=10u
+ibias vdd ibias {ihost}
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 rca ib_ca 0 60k
 rsa ib_sa 0 60k

@@ -9,7 +9,8 @@ atalockin DC servo loop gain, both ranges, DUT DC current -50, 0 and +50 nA
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ihost=10u
+ibias vdd ibias {ihost}
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES

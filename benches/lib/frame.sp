@@ -9,7 +9,8 @@
 vsupply vdd supply_node 0
 bsupply supply_node 0 v={vdd}*({ramp}>0?min(1,time/max({ramp},1e-12)):1)+{tone}*sin(2*pi*{tone_frequency}*time)
 vhost host 0 {vdd}
-ibias host ibias 10u
+.param ihost=10u
+ibias host ibias {ihost}
 
 * CLOCK, RESET AND RANGE
 * Every pin is driven through 50 ohm with 1 ns edges.
