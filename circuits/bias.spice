@@ -36,10 +36,10 @@ xc11 ib_sa pc d11 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * LEVELS
 * Each level is a fraction of an NMOS diode's gate voltage, taken by an rppd
-* divider, so neither the resistor corner nor the host's current sets it. Each
-* diode takes about 4 uA of its half unit. Its gate voltage then rises by only
-* 9 mV from -40 to 85 C, and a level that falls in the cold suits the tail of
-* the input pair, which has least headroom at slow_cold.
+* divider, so the resistor corner drops out and the host's current enters only
+* through the diode. Each diode takes about 4 uA of its half unit. The level
+* then rises by only 9 mV from -40 to 85 C, and a level that falls in the cold
+* suits the tail of the input pair, which has least headroom at slow_cold.
 
 * VREF03
 * Then 1 Mohm and 15 pF. The noise falls with the product of capacitance and
