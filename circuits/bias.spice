@@ -42,8 +42,8 @@ xc11 ib_sa pc d11 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * suits the tail of the input pair, which has least headroom at slow_cold.
 
 * VREF03
-* Then 1 Mohm and 15 pF. The noise falls with the product of capacitance and
-* time constant, and 15 us is as slow as start-up allows.
+* The tap feeds 1 Mohm and 15 pF. The noise falls with the product of
+* capacitance and time constant, and 15 us is as slow as start-up allows.
 xp7 d7 pd vdd vdd sg13_lv_pmos w=8u l=1u               ; half unit, 5 uA
 xc7 g7 pc d7 vdd sg13_lv_pmos w=4u l=0.5u
 xd7 g7 g7 vss vss sg13_lv_nmos w=1u l=3u               ; small temperature coefficient at 4 uA
