@@ -50,10 +50,11 @@ bench: rtl $(GDS)
 mismatch: rtl $(GDS)
 	signoff sim $(CONFIG) zero_input --corner tt --samples 30 --out build/sweeps/mismatch
 
-CROSSING_BENCHES ?= charge_amp_loop integrator_loop servo_loop sense_amp remodulator_block error_a_res
+CROSSING_BENCHES ?= swing_window charge_amp_loop integrator_loop servo_loop sense_amp remodulator_block error_a_res
+CROSSING_CORNERS ?= ss_cold_fast_passives,ff_hot_low,ff_hot_low_slow_passives,ff_hot_low_slow_res_9u,ff_hot_low_slow_res_11u,ff_hot_low_fast_res_9u,ff_hot_low_fast_res_11u
 crossings: rtl $(GDS)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
-		--corner ss_cold_fast_passives,ff_hot_low,ff_hot_low_slow_passives --out build/sweeps/crossings
+		--corner $(CROSSING_CORNERS) --out build/sweeps/crossings
 
 lockin_sweep: rtl $(GDS)
 	signoff sim benches/sweeps.toml lockin_sweep --corner tt,slow_cold,fast_hot \

@@ -112,14 +112,15 @@ xdg vg vg vf vss sg13_lv_nmos w=1u l=1u
 * The bottom plates let go of vss at the end of each track window, and the
 * track switches open one RC later, so their channel charge, which depends on
 * VOUT, has no path onto the capacitors. The bottom switches close again one
-* slower RC later, once the track switches are surely open.
+* slower RC later, once the track switches are surely open, and before the
+* share window, which the drivers start later still.
 xi1 track1n track1 vdd vss sg13g2_inv_1
 xr1 track1n late1 vss rppd w=0.5u l=34u            ; 18 kohm
 xk1 late1 vss cap_cmim w=8.2u l=8.2u               ; 100 fF, about 1.5 ns
 xg1 gate1 track1n late1 vdd vss sg13g2_nand2_1
 xg1b gate1b gate1 vdd vss sg13g2_inv_1
 xr1s track1n later1 vss rppd w=0.5u l=34u
-xk1s later1 vss cap_cmim w=14.2u l=14.2u           ; 300 fF, about 4.5 ns
+xk1s later1 vss cap_cmim w=11.6u l=11.6u           ; 200 fF, about 3 ns
 xl1 later1n later1 vdd vss sg13g2_inv_1
 xb1 bottom1 track1n later1n vdd vss sg13g2_nand2_1
 xi2 track2n track2 vdd vss sg13g2_inv_1
@@ -128,7 +129,7 @@ xk2 late2 vss cap_cmim w=8.2u l=8.2u
 xg2 gate2 track2n late2 vdd vss sg13g2_nand2_1
 xg2b gate2b gate2 vdd vss sg13g2_inv_1
 xr2s track2n later2 vss rppd w=0.5u l=34u
-xk2s later2 vss cap_cmim w=14.2u l=14.2u
+xk2s later2 vss cap_cmim w=11.6u l=11.6u
 xl2 later2n later2 vdd vss sg13g2_inv_1
 xb2 bottom2 track2n later2n vdd vss sg13g2_nand2_1
 

@@ -78,7 +78,8 @@ xrange_true rng rngb vdd vss sg13g2_inv_1
 * SERVO SAMPLER
 * The track windows are 45 deg away from every other window, and the servo
 * times their ends itself. Share starts on the edge that ends track2 and dump
-* on the edge that ends share, so both rise one RC late and fall at once.
+* on the edge that ends share, so both rise late and fall at once. Share waits
+* about 6 ns, until the servo has closed C2's bottom plate again.
 * Their complements are the delayed true outputs inverted, because each
 * drives a transmission gate whose PMOS must not open ahead of its NMOS.
 xtrack1_comp track1b track1 vdd vss sg13g2_inv_1
@@ -88,7 +89,7 @@ xtrack2_true track2o track2b vdd vss sg13g2_inv_1
 
 xshare_inv share_n share vdd vss sg13g2_inv_1
 xshare_rise_r share share_rise_rc vss rppd w=0.5u l=34u $ as the LO gaps
-xshare_rise_c share_rise_rc vss cap_cmim w=8.2u l=8.2u
+xshare_rise_c share_rise_rc vss cap_cmim w=16.4u l=16.4u $ 400 fF
 xshare_rise_sq share_rise_late share_rise_rc vdd vss sg13g2_inv_1
 xshare_true shareo share_n share_rise_late vdd vss sg13g2_nor2_1
 xshare_comp shareb shareo vdd vss sg13g2_inv_1
