@@ -172,3 +172,43 @@ These cases were worked from the plan and the specification without simulation, 
      - blocks a range change
      - No charge moves at a range change (row 18).
      - own row ``range_change``
+
+The drawn core in the whole loop
+--------------------------------
+
+The landed design with its drawn leaves was read again in the whole loop: a CI run on a clean clone, DFTs of its waveforms, AC runs of the whole IP with the generator in reset, and block runs of the servo and the bias. A reading of the planned repairs before any design work added items 33 and 34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At 200 kHz the loop error reached 1.55 % (range A) and 1.30 % (range B) at fast_hot. The servo's continuous proportional path, VOUT through a 40 kHz low-pass into the pair, passed 0.95 % (tt) to 1.7 % (fast_hot) of j 2 pi f0 Cf into IIN beside Cf, falling as 1/f0 squared.
+     - blocks the low end of the band
+     - The pair takes the held average of each period's two samples instead of filtered VOUT. The only continuous path left is the integral path behind a 10 kHz low-pass and a second pole near 20 kHz.
+     - own row ``servo_feedthrough`` (every path at most 0.05 % from 200 kHz to 2 MHz, both ranges, every corner); ``make lockin_sweep``
+   * - 30
+     - slow_cold, range B: VOUT's DC sat 25.9 mV below VOCM. The sampler's transmission gates had 116 kohm (track, dump) and 49 kohm (join) at VOCM, so 4 pF did not settle in a 45 deg window and samples above and below VOCM settled unequally.
+     - blocks the servo's +-20 mV
+     - Bootstrapped track switches, bottom-plate sampling, range-B units with their own switches, share and dump gates with their PMOS well on the node they settle to.
+     - own rows ``sampler_error`` (sampler bench, range B, 2 MHz) and ``servo_level`` (VOUT - VOCM in ``function``)
+   * - 31
+     - VOCM, VREF03, VPARK and VCM were IBIAS times rppd. At ff, 85 C, 1.08 V with slow resistors VOCM was 0.647 V and the swing's top left the output cascode 73 mV out of saturation (140 mV with IBIAS 10 % high).
+     - degrades margin at the crossings
+     - VREF03, VPARK and VCM are ratios of a diode voltage and VOCM is 0.505 VDD, the middle of the window. The case of slow resistors with 11 uA stays short by 25 mV, because the window's ends are the amplifier's own IBIAS times rppd drops.
+     - ``swing_window`` at every corner and at the seven crossings of ``make crossings``; listed in ``signoff/pending``
+   * - 33
+     - With every continuous servo path removed, the integrator would have no DC state, and after power-up the sampler alone would need 36 to 300 us to bring it from a rail.
+     - blocks start-up
+     - The integral path stays, behind the low-pass, with the slew diodes across its resistor.
+     - ``startup``; ``servo_feedthrough``
+   * - 34
+     - Without the proportional pair the sampled loop's margin falls with f0 (26 deg at 200 kHz in a loop model), since its proportional gain scales with f0 against a fixed zero.
+     - blocks servo stability at the low end of the band
+     - The pair stays, fed from the held average.
+     - own row ``servo_band`` (``servo_loop`` at 200 kHz and 2 MHz with the sampling delays)

@@ -32,9 +32,9 @@ Once the loop has settled, the f0 component of the summing-node error is held at
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the drivers |
-| IIN | analog in | 0.3 V DC | summing node, DUT plus up to 10 pF source capacitance |
-| VOUT | analog out | 0.55 V, +-0.2 V at full scale | drives up to 2 pF |
-| IBIAS | analog in | 10 uA into the pin, which sits near 0.7 V | reference current from the host |
+| IIN | analog in | 0.26 to 0.32 V DC (0.293 V at tt) | summing node, DUT plus up to 10 pF source capacitance |
+| VOUT | analog out | 0.505 VDD (0.606 V at tt), +-0.2 V at full scale | drives up to 2 pF |
+| IBIAS | analog in | 10 uA +-10 % into the pin, which sits at 0.56 to 0.84 V | reference current from the host |
 | CLK4 | digital in | 0.8 to 8 MHz, 50 +- 2 % duty | 4 f0 |
 | RST_N | digital in | active low | clears the generator and asserts `hold` |
 | RANGE | digital in | 0 = range A (1 pF), 1 = range B (8 pF) | drives the range switches directly |
@@ -51,9 +51,10 @@ Once the loop has settled, the f0 component of the summing-node error is held at
 | Source capacitance on IIN | 0 | 10 | 10 | pF |
 | DUT DC current into IIN | -50 | 0 | 50 | nA |
 | Load on VOUT | | | 2 | pF |
-| IBIAS | | 10 | | uA |
+| IBIAS | 9 | 10 | 11 | uA |
+| Compliance of the host's IBIAS source, VDD - pin | 0.24 | | | V |
 
-Full scale scales with f0 as 0.2 V times 2 pi f0 Cf. IBIAS sets every block current and, through on-chip rppd resistors, the levels VREF03, VPARK, VCM and VOCM. Its tolerance has not been characterised.
+Full scale scales with f0 as 0.2 V times 2 pi f0 Cf. IBIAS sets every block current. The levels do not follow it: VREF03, VPARK and VCM are 3/5 of an NMOS diode's gate voltage, taken by a divider of equal rppd units, and VOCM is 0.505 VDD behind a 10 kHz filter, which is the middle of the output stage's saturated window. Over the three corners and the seven crossings of the bias notes (IBIAS 9 to 11 uA, either resistor extreme) VREF03 spans 0.260 to 0.317 V, VPARK and VCM stay within 1.3 mV of it, and VOCM is 0.545 V at 1.08 V, 0.606 V at 1.2 V and 0.666 V at 1.32 V (`swing_window`, schematic). The IBIAS pin sits at 0.69 V at tt and at most 0.84 V (ss, -40 C, 1.08 V, slow resistors, 11 uA), so the host's source must work with 0.24 V across it at 1.08 V.
 
 ## Modes
 

@@ -120,45 +120,23 @@ Range B at 2 MHz needs 30 uA at f0. The ratio of the conversion to gm1 is 0.215 
 
 The servo holds VOUT's DC at VOCM by sinking the DUT's DC current from IIN. An integrator compares VOUT with VOCM, a V-to-I turns its output into a few microamperes, and a 16:1 subthreshold attenuator sinks a sixteenth of it from IIN against a fixed 150 nA source whose gate is referred to VDD. The sink covers about 50 to 250 nA, which takes +-50 nA of DUT current at every corner.
 
-- The integrator is a two-stage amplifier (1 uA and 2 uA) with 24.6 pF in series with Rz = 625 kohm as feedback and 1.6 pF across both. Its input sits at VOCM, so its DC gain is the amplifier's.
-- VOUT also reaches the integrator through a 40 kHz low-pass and 25.6 Mohm of rhigh, and the same filtered VOUT drives a weak-inversion PMOS pair whose current adds to the V-to-I. Its tail is 100 nA in range A and 800 nA in range B, so the proportional gain follows Cf.
-- The V-to-I is a 0.5/2 um NMOS over 120 kohm of rppd. Two back-to-back MOS diodes across the input resistor conduct only above about 0.3 V of filtered error, after a supply ramp.
+- The integrator is a two-stage amplifier (1 uA and 2 uA) with 24.6 pF in series with Rz = 625 kohm as feedback and 1.6 pF across both. Its input vg sits at VOCM.
+- The sampler feeds both terms. Its charge enters vg once per period (integral, and proportional through Rz), and the held average of its two samples drives a weak-inversion PMOS pair whose current adds to the V-to-I (proportional). The pair's tail is 100 nA in range A and 800 nA in range B, so its gain follows Cf.
+- The only continuous path is the integral path that sets the state after power-up and reset: VOUT through a 10 kHz low-pass and 25.6 Mohm of rhigh, with a second pole of about 20 kHz inside the resistor. Two back-to-back MOS diodes across the resistor conduct only above about 0.3 V of filtered error, after a supply ramp.
+- The V-to-I is a 0.5/2 um NMOS over 120 kohm of rppd.
 
 ### Sampler
 
-From the third LO period after reset, C1 tracks VOUT from 135 to 180 degrees and C2 from 315 to 360 degrees, and both are dumped into the integrator input from 45 to 90 degrees of the next period (0.5 pF each, 4 pF in range B). The two samples are half a period apart, so their sum holds no f0 and no odd harmonic, and the loop crosses over at a fixed fraction of f0, near f0/30. Even harmonics of VOUT alias to DC in the samples, which has not been measured. Nothing in the servo changes at the release of `hold`, so its state and its sink current carry across it.
+C1 tracks VOUT from 135 to 180 degrees and C2 from 315 to 360 degrees (0.5 pF each, 4 pF in range B). From 0 to 45 degrees the share window joins the range-A units to Ch (0.25 pF), which then holds the average of the two samples for a whole period, and from 45 to 90 degrees the dump window moves every sample into vg. The two samples are half a period apart, so their sum holds no f0 and no odd harmonic, and Ch carries none either. The charge path's gain scales with f0 and the pair's does not, so the pair keeps the margin at the low end of the band. Dumps start in the third LO period of `hold` and nothing changes at the release.
 
-### Results
-
-`servo_loop` (`signoff sim signoff/atalockin.toml servo_loop --corner CORNER`), both ranges, -50, 0 and +50 nA, the sampler replaced by its average:
-
-| Corner | Worst margin | Crossover A / B | VOUT - VOCM over +-50 nA |
-|---|---|---|---|
-| tt | 58.0 deg | 34 to 37 / 33 to 36 kHz | -0.49 to -0.20 mV |
-| slow_cold | 56.0 deg | 34 to 39 / 33 to 38 kHz | -0.77 to -0.46 mV |
-| fast_hot | 56.0 deg | 33 to 36 / 32 to 34 kHz | -0.30 to 0.00 mV |
-
-`startup` (144 us, 10 us ramp) starts the IP at every corner. VOUT stays at the upper rail while the servo's 150 nA lifts IIN from 0 V, comes off it when IIN reaches VREF03 (22 to 28 us), undershoots VOCM and returns at the rate of the sampled loop. At fast_hot it reaches the lower rail from about 36 to 48 us and the lock-in loop overshoots to 419 mV of amplitude before it settles.
-
-### Open points
-
-- The crossover in normal operation is that of the sampled loop, near f0/30, against about 200 Hz in the plan. A 200 Hz crossover with the attenuator would need a 20 Gohm input resistor.
-- After a supply ramp VOUT's DC undershoots VOCM by about 0.3 V at tt. A clamp on the integrator output at the low end of the sink range would shorten this.
-- The servo current (about 11 uA besides its 10 uA bias) is an estimate from the design currents.
-- The sampled loop cannot be shown by an AC run. `servo_loop` replaces the sampler by its average (1/(2 Cs f0)) and leaves out the sampling delay of about 0.6 f0 period.
+- The track switches are bootstrapped NMOS switches. A transmission gate at VOCM has almost no overdrive at slow_cold (116 kohm for the old track gate), and its lag behind the f0 ramp then depends on the side of VOCM it sits on, so the two samples stop cancelling.
+- A sample is taken when its capacitor's bottom plate lets go of vss. The track switch opens about 1.5 ns later and the bottom switch closes again about 3 ns later, before share starts (the drivers delay share by about 6 ns and dump by about 1.5 ns).
+- The range-B units have their own switches, enabled by RANGE, and are parked at VOCM in range A.
+- Share and dump end with every node at vg or h, so they are transmission gates whose PMOS well sits on that node.
 
 ## Bias
 
-IBIAS enters an NMOS diode through 35 kohm and is mirrored, through a copy cascoded from the pin, to a VDD-referred PMOS unit. Every PMOS output is cascoded from a gate one gate voltage below 40 kohm from VDD, so every unit has a fixed drop across it. All units use 8 um fingers.
-
-| Output | Level at tt | Current |
-|---|---|---|
-| `ib_ca`, `ib_sa`, `ib_ii`, `ib_iq`, `ib_ri`, `ib_rq`, `ib_sv` | into the block's diode | 10 uA each |
-| VREF03 | 0.300 V | 5 uA in 60 kohm, then 1 Mohm and 3 x 5 pF |
-| VPARK, VCM | 0.300 V | 5 uA in 60 kohm, 2 pF |
-| VOCM | 0.552 V | 5 uA in 110 kohm, 2 pF |
-
-The block draws about 33 uA besides its outputs. VREF03 noise at 1 MHz is 1.78 nV/rtHz at tt, 1.19 at slow_cold and 2.68 at fast_hot (scratch `vref_noise`).
+The block currents and the four levels are described in the bias notes, with the output swing window at every corner and crossing.
 
 ## Sweeps beyond CI
 
@@ -211,12 +189,13 @@ Figures come from scratch runs of the schematic made before each fix unless a ru
 - **Sense amplifier cascodes in triode at fast_hot.** 40/0.13 um cascodes had 70 mV across them and the input capacitance rose to 111 fF. Fix: 20/0.3 um.
 - **Lock-in crossover.** With the degenerated remodulator the joined loop crossed at 120 to 139 kHz (`function`, tt). Fix: the demodulator resistors rose by 1.5 and C_int to 14.7 pF, 47.6 to 52.8 kHz.
 - **Servo out of range.** The first servo could not reach +-50 nA at tt. Fix: a minimum-length V-to-I device, the attenuator and a larger fixed source.
-- **Hold clamp.** A proportional clamp into IIN during `hold` shared IIN's DC with the PI path, and at the release its 12 nA stepped away and VOUT ran to 0.95 V. The clamp was removed.
 - **Servo with the DC gain of a loaded transconductor.** VOUT's DC sat at 0.485 to 0.806 V over the corners with no DUT current. Fix: the integrator with capacitive feedback.
 - **Operating point latched by an NMOS proportional pair.** Current ran backwards through the pair into the attenuator diode and VOUT settled at 1.2 V. Fix: a PMOS pair.
 - **Floating sampler nodes.** With every sampler switch open the operating point did not converge. Fix: `dump` is sent inverted, so the capacitors sit on the integrator input at the operating point.
-- **Leakage of the range-B sampler units.** Parked at VSS, the off switches leaked nanoamperes at fast_hot into 25.6 Mohm, and VOUT sat 84 mV high. Fix: the units are parked at VOCM.
 - **Operating point lost at slow_cold.** The servo loop's DC gain is near 1e8, and gmin and source stepping failed in up to four of twelve `servo_loop` cases. Fix: a 150 nA source, and the bench solves each case first with 1 Gohm across the integrator.
 - **Latch at the lower rail after a supply ramp.** With the sampler stopped at the release, only the slow continuous paths were left, IIN passed VREF03 by 0.1 V and the I integrator railed. Fix: the sampled loop keeps running after `hold`.
 - **Hold loop too slow for a DUT current step.** With 0.12 pF samplers and Rz = 2.5 Mohm a step of DUT current needed about 80 us. Fix: 0.5 pF samplers and Rz = 625 kohm, later Ci of 24.6 pF, which puts the zero near 10 kHz.
 - **Loop bench operating point at slow_cold.** `charge_amp_loop` at slow_cold fell back to a transient operating point with VREF03 at 0.1 V. With an ideal servo integrator the margin is 53.8 deg (scratch `loop_ideal_servo`). The drawn-core CI run gives 53.9 deg there.
+- **Continuous proportional path beside Cf.** The pair took VOUT through a 40 kHz low-pass, which passed 1.10 % (A) and 0.85 % (B) of j 2 pi f0 Cf into IIN at 200 kHz at tt (`servo_feedthrough`). Fix: the pair takes the held average of the samples.
+- **Track gates at VOCM.** The first fix, transmission gates three times wider with their PMOS wells on VOUT, cut the lag error at the zero crossings from -11.4 to -0.8 mV (`sampler`, slow_cold), but their channel charge, which depends on VOUT, gave +12.5 mV at the peaks, and at tt and fast_hot the wells on VOUT forward-biased the held samples (-7 to -8 mV). Fix: bootstrapped NMOS track switches and bottom-plate sampling, at most 2.9 mV at every corner.
+- **Share with C2's bottom plate floating.** The bottom switch closed 4.5 ns after the track window, later than share started, so C2 shared with its bottom plate at -0.25 V. The held average sat 34 to 53 mV high and the sampler read -5.7 to -8.6 mV (`sampler`). Fix: the bottom switch closes after 3 ns and share starts after 6 ns.
