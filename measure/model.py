@@ -56,7 +56,9 @@ def amplifier_deck(environment, frequencies, range_b, sweep_file="limit.dat"):
     The lock-in blocks sit as in operation with their switches static: the
     demodulators into 0.3 V virtual grounds, the remodulators with LO high
     and their inputs driven, the servo with 1 Gohm across its integrator so
-    that its operating point exists.
+    that its operating point exists. The servo's iin pin reaches IIN through
+    a source of its own, so that its share of the VOUT-to-IIN current can be
+    told from the amplifier's.
     """
     sweep = " ".join(f"{value:.9g}" for value in frequencies)
     rng, rngb = ("{vdd}", "0") if range_b else ("0", "{vdd}")
@@ -85,7 +87,9 @@ eon oin cmr dif 0 -0.5
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq cmr cmr fold2 fold1 hi 0 ib_rq vdd 0 remodulator
 
-xsv iin vout vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+vsvi iin servo_iin 0
+xsv servo_iin vout vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+ehold xsv.h 0 vob 0 1
 rhelp xsv.vg xsv.vi 1g
 
 cw1 iin 0 20f
@@ -107,7 +111,7 @@ foreach f {sweep}
   alter vii acmag = 0
   alter vvo acmag = 1
   ac lin 1 $f $f
-{echo_row("output", ["i(vii)", "i(vvo)"])}
+{echo_row("output", ["i(vii)", "i(vvo)", "i(vsvi)"])}
   alter vvo acmag = 0
   alter vdiff acmag = 1
   ac lin 1 $f $f
@@ -246,6 +250,31 @@ foreach f {sweep}
   alter vsi_b acmag = 1
   ac lin 1 $f $f
 {echo_row("drive_in", ["i(vsi_a)", "i(vsi_b)"])}
+end
+echo "row done"
+.endc
+.end
+"""
+
+
+def servo_deck(environment, frequencies):
+    """The servo_feedthrough bench's circuit: the servo's transadmittance from its vout pin into IIN, both ranges."""
+    text = (ROOT / "benches" / "servo_feedthrough.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.split(".control", 1)[0].replace("$ROOT", str(ROOT))
+    sweep = " ".join(f"{value:.9g}" for value in frequencies)
+    return preamble(title, environment) + body + f"""
+.control
+set num_threads=1
+foreach range 0 1
+  alterparam range_b = $range
+  reset
+  op
+  alter vdrive acmag = 1
+  foreach f {sweep}
+    ac lin 1 $f $f
+{echo_row("servo_$range", ["i(vground) / v(servo_vout)"], "    ")}
+  end
 end
 echo "row done"
 .endc
@@ -410,7 +439,10 @@ def amplifier_parameters(rows, f0, sweep):
     high = at_frequency(rows, "input", HIGH_FREQUENCY)
     remodulator_low = at_frequency(rows, "remodulator", f0 / 10)[0]
     into_iin, into_vout, sense = input_f0
-    servo, output = output_f0
+    # i(vsvi) flows into the servo's iin pin, so the sum is the amplifier's own
+    # current into IIN per VOUT volt.
+    total, output, servo_pin = output_f0
+    own = total + servo_pin
     gain, pole = single_pole(sense, f0)
     transconductance = remodulator_low.real
     return {
@@ -420,8 +452,8 @@ def amplifier_parameters(rows, f0, sweep):
         "f2": pole_fit(low[1], high[1], f0 / 10, HIGH_FREQUENCY),
         "cout": -output.imag / omega,
         "go": -output.real,
-        "gsv": servo.real,
-        "csv": servo.imag / omega,
+        "gsv": own.real,
+        "csv": own.imag / omega,
         "asense": gain,
         "fsense": pole,
         "gr": transconductance,
@@ -465,12 +497,18 @@ def bank_parameters(rows, f0, range_b):
     }
 
 
+def servo_admittance(rows, f0, range_b):
+    """The servo's current into IIN per volt at its vout pin, at f0, from the servo_feedthrough circuit."""
+    return at_frequency(rows, f"servo_{1 if range_b else 0}", f0)[0]
+
+
 def block_runs(folder, environment, frequencies, ranges=(False, True)):
     """Every block run of one corner, each deck once for all the frequencies."""
     points = sorted({HIGH_FREQUENCY, *frequencies, *(f / 10 for f in frequencies)})
     runs = {"integrator": run_deck(folder, "integrator", integrator_deck(environment)),
             "demodulator": run_deck(folder, "demodulator", demodulator_deck(environment)),
-            "bank": run_deck(folder, "bank", bank_deck(environment, sorted(set(frequencies))))}
+            "bank": run_deck(folder, "bank", bank_deck(environment, sorted(set(frequencies)))),
+            "servo": run_deck(folder, "servo", servo_deck(environment, sorted(set(frequencies))))}
     for range_b in ranges:
         name = "amplifier_" + ("b" if range_b else "a")
         rows = run_deck(folder, name, amplifier_deck(environment, points, range_b, f"{name}_limit.dat"))
@@ -486,7 +524,13 @@ def parameters_at(runs, f0, range_b):
     parameters.update(integrator_parameters(runs["integrator"]))
     parameters.update(demodulator_parameters(runs["demodulator"]))
     parameters.update(bank_parameters(runs["bank"], f0, range_b))
-    return parameters
+    return with_servo(parameters, servo_admittance(runs["servo"], f0, range_b))
+
+
+def with_servo(parameters, servo):
+    """gsv and csv: the amplifier's own VOUT-to-IIN admittance plus the servo's."""
+    omega = 2 * math.pi * parameters["f0"]
+    return dict(parameters, gsv=parameters["gsv"] + servo.real, csv=parameters["csv"] + servo.imag / omega)
 
 
 def dut_parameters(parameters, range_b, capacitive):

@@ -36,8 +36,9 @@ def test_amplifier_rows_give_the_logged_figures():
     lag = (complex(-2.15e-3, 2.0e-6) / complex(-1.9e-3, 6.0e-4)).imag
     assert parameters["f2"] == close((20e6 - 1e5) / lag)
     assert parameters["cout"] == close(0.3e-12, rel=1e-5)
-    assert parameters["gsv"] == close(-2.0e-8)
-    assert parameters["csv"] == close(6.0e-10 / OMEGA)
+    # the servo pin's 5.0e-9 - 2.0e-10j leaves the amplifier's own part
+    assert parameters["gsv"] == close(-1.5e-8)
+    assert parameters["csv"] == close(4.0e-10 / OMEGA)
     assert parameters["gr"] == close(3.9e-4)
     assert parameters["imax"] == close(50e-6, rel=0.01)
     # 8.829 - 3.05j is 9.34 with one pole at 2.89 MHz
@@ -52,6 +53,21 @@ def test_garbled_or_cut_block_run_fails():
         model.at_frequency(rows_of(CASES / "amplifier.log"), "input", 2e6)
     with pytest.raises(MeasureError):
         model.table([["input", "1"]], "output")
+
+
+def test_servo_admittance_adds_to_the_amplifier_and_keeps_its_range():
+    rows = model.parse_rows("row servo_0 1000000 3.0e-9 -1.3e-8\nrow servo_1 1000000 2.0e-8 -8.0e-8\n"
+                            "row servo_0 2000000 -2.0e-10 -1.5e-9\n")
+    assert model.servo_admittance(rows, F0, False) == complex(3.0e-9, -1.3e-8)
+    assert model.servo_admittance(rows, F0, True) == complex(2.0e-8, -8.0e-8)
+    parameters = model.with_servo({"f0": F0, "gsv": -1.5e-8, "csv": 4.0e-10 / OMEGA},
+                                  model.servo_admittance(rows, F0, False))
+    assert parameters["gsv"] == close(-1.2e-8)
+    assert parameters["csv"] == close((4.0e-10 - 1.3e-8) / OMEGA)
+    with pytest.raises(MeasureError):
+        model.servo_admittance(rows, 2e6, True)
+    with pytest.raises(MeasureError):
+        model.parse_rows("row servo_0 1000000 3.0e-9 -1.3e-8j\n")
 
 
 def test_pole_fit_finds_a_known_pole_and_refuses_a_lead():

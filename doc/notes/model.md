@@ -22,7 +22,7 @@ Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (
 |---|---|---|
 | cf, gf, cbi, cbo, cref | `bank`: IIN and VOUT held, AC at f0 | Y21, Y11 + Y21, Y22 + Y21, and 2 or 16 lone units |
 | cin, gin, gm1, f2, cout, go | `amplifier_a/b`: amplifier and every block on its nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
-| gsv, csv | same deck, 1 Gohm across the servo integrator | IIN current per VOUT volt at f0 |
+| gsv, csv | same deck, and `servo` (the circuit of `servo_feedthrough`) | the amplifier's own IIN current per VOUT volt at f0, with the servo's iin pin apart, plus the servo's transadmittance at f0 with its operating point from the DC loop |
 | asense, fsense | same deck | (sap − san)/vi at f0, one pole |
 | gr, imax | same deck, remodulator inputs driven, LO high | output current at f0/10, DC sweep ±0.3 V fitted to tanh |
 | a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static | 1/H at 100 Hz, output offset |
