@@ -10,7 +10,8 @@ atalockin charge amplifier loop gain, both ranges, 0 and 10 pF source capacitanc
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ihost=10u
+ibias vdd ibias {ihost}
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES
@@ -36,7 +37,7 @@ xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv iin fb vocm rng rngb 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+xsv iin fb vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 
 .option method=gear reltol=1e-4
 
