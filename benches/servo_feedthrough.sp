@@ -11,7 +11,8 @@ atalockin DC servo feedthrough from VOUT to IIN, 200 kHz to 2 MHz, both ranges
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ihost=10u
+ibias vdd ibias {ihost}
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES

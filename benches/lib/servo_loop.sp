@@ -8,7 +8,8 @@
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ihost=10u
+ibias vdd ibias {ihost}
 xbias ibias ib_ca ib_sa ib_ii ib_iq ib_ri ib_rq ib_sv vref03 vpark vcm vocm vdd 0 bias
 
 * STATIC PHASES
