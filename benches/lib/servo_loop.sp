@@ -77,12 +77,11 @@ rend out 0 1k
 .ends delay
 
 * OPERATING POINT AID
-* The servo loop's DC gain is near 1e8. Besides its solution the circuit has
-* a latched one, with IIN near 0.1 V, VOUT near 0.28 V and the servo
-* integrator at the rail, which ngspice's transient fallback finds once gmin
-* and source stepping fail (range B, 200 kHz, slow_cold). 1e12 ohm from
-* every node to ground lets gmin stepping converge in every case. A case
-* whose VOUT ends more than 20 mV from VOCM gives no figure.
+* The servo loop's DC gain is near 1e8, and where gmin and source stepping
+* fail, ngspice's transient fallback can end far from the servo's solution,
+* with IIN near 0.1 V or VOCM off its level. 1e12 ohm from every node to
+* ground lets gmin stepping converge in most cases. A case whose VOUT ends
+* more than 20 mV from VOCM gives no figure, so the bench then fails.
 .option rshunt=1e12
 
 .param leak=0 range_b=0
@@ -188,6 +187,6 @@ end
 if ($missing = 0) & ($cases = $expected)
   echo "phase_margin_deg = $worst"
 else
-  echo "phase margin not printed: $missing of $cases cases had no unity crossing, $expected expected"
+  echo "phase margin not printed: $missing of $cases cases lost the operating point or had no unity crossing, $expected expected"
 end
 .endc
