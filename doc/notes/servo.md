@@ -27,6 +27,8 @@ Every delay is a lossless line (ngspice T element, supported in AC) matched at b
 
 Runs of `signoff sim signoff/atalockin.toml BENCH --corner CORNER` on the servo with the share window and the held average, extracted input pair and feedback bank, every other block from its schematic.
 
+The three benches were repeated at every corner after C2's bottom-plate timing changed, with the same figures. `model_agreement` ran before that change.
+
 `servo_feedthrough`, worst of 200 kHz to 2 MHz, which is 200 kHz in every case:
 
 | Corner | Range A | Range B | Y at 1 MHz, range A (pS) | Row |
