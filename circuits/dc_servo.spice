@@ -65,15 +65,16 @@ xcc ob vi cap_cmim w=11.5u l=11.5u                 ; 0.2 pF Miller
 
 * INTEGRATOR FEEDBACK
 * Rz turns the charge packets of the sampler into the proportional term of
-* the loop, and Cp spreads each packet over about 1 us. Ci has three units,
-* which put the zero near 10 kHz. With four, the slow closed-loop pole sat
-* near the 8 kHz zero, and VOUT's DC took about 24 us per time constant to
-* recover from a step of DUT current.
-xci1 vg nz cap_cmim w=74u l=74u                    ; 3 x 8.2 pF
+* the loop, and Cp spreads each packet over about 0.5 us. Ci has four units,
+* which put the zero near 8 kHz, below the crossover of about 17 kHz at
+* 200 kHz, where the pair's delay costs most. With three units and 1.6 pF of
+* Cp the margin at 200 kHz was 41 deg at fast_hot.
+xci1 vg nz cap_cmim w=74u l=74u                    ; 4 x 8.2 pF
 xci2 vg nz cap_cmim w=74u l=74u
 xci3 vg nz cap_cmim w=74u l=74u
+xci4 vg nz cap_cmim w=74u l=74u
 xrz nz vi vss rhigh w=0.5u l=193u                  ; 625 kohm
-xcp vg vi cap_cmim w=32u l=32u                     ; 1.6 pF
+xcp vg vi cap_cmim w=22.6u l=22.6u                 ; 0.8 pF
 
 * CONTINUOUS INPUT
 * 25.6 Mohm into 25 pF, about 8e-4 A/V/s at iin with the attenuator. A
@@ -157,9 +158,10 @@ xd2n s2 dump vg vss sg13_lv_nmos w=4u l=0.13u
 xd2p s2 dumpb vg vg sg13_lv_pmos w=4u l=0.13u
 
 * HELD AVERAGE
-* Ch keeps a fifth of its old value at each share, a lag of about a quarter
-* period.
-xch h vss cap_cmim w=12.9u l=12.9u                 ; 0.25 pF
+* With the pair's gate and the wells, h holds about 0.1 pF, so each share
+* keeps a tenth of its old value. A larger Ch lags the pair at the low end of
+* the band, where the pair sets the margin.
+xch h vss cap_cmim w=5.8u l=5.8u                   ; 50 fF
 
 * RANGE-B UNITS
 * Seven more units for each sample follow Cf's 8 pF. They have their own

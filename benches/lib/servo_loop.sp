@@ -48,7 +48,7 @@ iinj 0 servo dc 0 ac 0
 * carry their own samples. The hold node follows that value a further half
 * period later, the centre of its zero-order hold.
 .param period={1/f0}
-.param cs_a=0.5p cs_b=3.5p c_hold=0.25p
+.param cs_a=0.5p cs_b=3.5p c_hold=0.1p
 .param share_gain={2*cs_a/(2*cs_a+c_hold)}
 .param r_open=1e15
 
@@ -83,6 +83,9 @@ rend out 0 1k
 * ground lets gmin stepping converge in most cases. A case whose VOUT ends
 * more than 20 mV from VOCM gives no figure, so the bench then fails.
 .option rshunt=1e12
+* Without a starting point the solver can settle at slow_cold on a state with
+* VOCM near 0.15 V, which the bias block cannot hold in operation.
+.nodeset v(vocm)={0.505*vdd} v(vout)={0.505*vdd} v(xsv.vg)={0.505*vdd} v(xsv.h)={0.505*vdd}
 
 .param leak=0 range_b=0
 .csparam f0_first={f0}

@@ -120,14 +120,14 @@ Range B at 2 MHz needs 30 uA at f0. The ratio of the conversion to gm1 is 0.215 
 
 The servo holds VOUT's DC at VOCM by sinking the DUT's DC current from IIN. An integrator compares VOUT with VOCM, a V-to-I turns its output into a few microamperes, and a 16:1 subthreshold attenuator sinks a sixteenth of it from IIN against a fixed 150 nA source whose gate is referred to VDD. The sink covers about 50 to 250 nA, which takes +-50 nA of DUT current at every corner.
 
-- The integrator is a two-stage amplifier (1 uA and 2 uA) with 24.6 pF in series with Rz = 625 kohm as feedback and 1.6 pF across both. Its input vg sits at VOCM.
+- The integrator is a two-stage amplifier (1 uA and 2 uA) with 32.8 pF in series with Rz = 625 kohm as feedback and 0.8 pF across both. Its input vg sits at VOCM.
 - The sampler feeds both terms. Its charge enters vg once per period (integral, and proportional through Rz), and the held average of its two samples drives a weak-inversion PMOS pair whose current adds to the V-to-I (proportional). The pair's tail is 100 nA in range A and 800 nA in range B, so its gain follows Cf.
 - The only continuous path is the integral path that sets the state after power-up and reset: VOUT through a 10 kHz low-pass and 25.6 Mohm of rhigh, with a second pole of about 20 kHz inside the resistor. Two back-to-back MOS diodes across the resistor conduct only above about 0.3 V of filtered error, after a supply ramp.
 - The V-to-I is a 0.5/2 um NMOS over 120 kohm of rppd.
 
 ### Sampler
 
-C1 tracks VOUT from 135 to 180 degrees and C2 from 315 to 360 degrees (0.5 pF each, 4 pF in range B). From 0 to 45 degrees the share window joins the range-A units to Ch (0.25 pF), which then holds the average of the two samples for a whole period, and from 45 to 90 degrees the dump window moves every sample into vg. The two samples are half a period apart, so their sum holds no f0 and no odd harmonic, and Ch carries none either. The charge path's gain scales with f0 and the pair's does not, so the pair keeps the margin at the low end of the band. Dumps start in the third LO period of `hold` and nothing changes at the release.
+C1 tracks VOUT from 135 to 180 degrees and C2 from 315 to 360 degrees (0.5 pF each, 4 pF in range B). From 0 to 45 degrees the share window joins the range-A units to node h (50 fF, about 0.1 pF with the pair's gate and the wells), which then holds the average of the two samples for a whole period, and from 45 to 90 degrees the dump window moves every sample into vg. The two samples are half a period apart, so their sum holds no f0 and no odd harmonic, and Ch carries none either. The charge path's gain scales with f0 and the pair's does not, so the pair keeps the margin at the low end of the band. Dumps start in the third LO period of `hold` and nothing changes at the release.
 
 - The track switches are bootstrapped NMOS switches. A transmission gate at VOCM has almost no overdrive at slow_cold (116 kohm for the old track gate), and its lag behind the f0 ramp then depends on the side of VOCM it sits on, so the two samples stop cancelling.
 - A sample is taken when its capacitor's bottom plate lets go of vss. The track switch opens about 1.5 ns later and the bottom switch closes again about 3 ns later, before share starts (the drivers delay share by about 6 ns and dump by about 1.5 ns).

@@ -16,7 +16,7 @@ Any servo path from VOUT to IIN at f0 acts as an admittance beside Cf, which the
 
 `benches/lib/servo_loop.sp` holds the loop-gain deck, which `servo_loop` (f0 = 1 MHz) and `servo_band` (200 kHz, then 2 MHz) include with their own f0. The loop is broken between the servo's iin pin and the summing node and measured by double injection. The sampler is replaced by averaged elements, each behind the age of its samples. Ages are counted from the end of each track window (180 and 360 deg) to the middle of the share window (22.5 deg) or the dump window (67.5 deg).
 
-- The share sets the range-A units and Ch to a (s1 + s2)/2 + (1 - a) h, with a = 2 Cs/(2 Cs + Ch) = 0.8. This is built as a B source with the two samples at 0.5625 and 0.0625 periods of age and its own value one period back.
+- The share sets the range-A units and h to a (s1 + s2)/2 + (1 - a) h, with a = 2 Cs/(2 Cs + Ch) = 0.91 for the 0.1 pF on h (0.8 with the 0.25 pF of the first cut, for which the check below was made). This is built as a B source with the two samples at 0.5625 and 0.0625 periods of age and its own value one period back.
 - The range-A charge 2 Cs f0 (h_new - vg) reaches vg 0.125 period after the share, as a resistor 1/(2 Cs f0) from the delayed share value into vg (Cs = 0.5 pF).
 - In range B the seven extra units of each sampler carry their own samples, 3.5 pF each, at 0.6875 and 0.1875 periods of age, as two resistors of 1/(Cs f0).
 - The hold node follows the share value half a period later, the centre of its zero-order hold, through a VCVS onto the servo's node h.
