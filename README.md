@@ -62,9 +62,9 @@ Each passed DRC in the kit's deck (without density and antenna rules) and LVS. T
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the drivers |
-| IIN | analog in | 0.3 V DC | summing node, DUT plus up to 10 pF source capacitance |
-| VOUT | analog out | 0.55 V, +-0.2 V at full scale | drives up to 2 pF |
-| IBIAS | analog in | 10 uA into the pin, which sits near 0.7 V | reference current from the host |
+| IIN | analog in | 0.26 to 0.32 V DC (0.293 V at tt) | summing node, DUT plus up to 10 pF source capacitance |
+| VOUT | analog out | 0.505 VDD (0.606 V at tt), +-0.2 V at full scale | drives up to 2 pF |
+| IBIAS | analog in | 10 uA +-10 % into the pin, which sits at 0.56 to 0.84 V | reference current from the host |
 | CLK4 | digital in | 0.8 to 8 MHz | 4 f0 |
 | RST_N | digital in | active low | clears the generator and asserts `hold` |
 | RANGE | digital in | 0 = range A (1 pF), 1 = range B (8 pF) | drives the range switches directly |
@@ -80,10 +80,10 @@ Each passed DRC in the kit's deck (without density and antenna rules) and LVS. T
 | demodulator (x2) | `circuits/demodulator.spice` | fully differential harmonic-reject switch mixer, resistor pairs at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
 | chopper integrator (x2) | `circuits/chopper_integrator.spice` | fully differential active-RC integrator with 14.7 pF integrating capacitors, chopped OTA, SC CMFB, hold switches |
 | remodulator (x2) | `circuits/remodulator.spice` | NMOS switch quad into a degenerated PMOS pair on the folding nodes, 30 uA peak within +-70 mV |
-| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, sampled at 180 and 360 degrees of every LO period from the third period after reset, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
-| bias | `circuits/bias.spice` | block currents and VREF03, VPARK, VCM, VOCM from IBIAS |
+| DC servo | `circuits/dc_servo.spice` | two-stage PI integrator from VOUT against VOCM, fed by bootstrapped bottom-plate samples at 180 and 360 degrees of every LO period, a proportional pair on the held average of each period's two samples, V to I and 16:1 subthreshold attenuator on IIN against a 150 nA source |
+| bias | `circuits/bias.spice` | block currents from IBIAS, VREF03, VPARK and VCM as ratios of a diode voltage, VOCM as 0.505 VDD |
 | drivers | `circuits/drivers.spice` | kit standard cells, break-before-make pairs |
-| clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo sampler windows, RANGE synchroniser |
+| clock generator | `rtl/clockgen.sv`, `rtl/clockgen_cosim.sv`, `circuits/clockgen.spice` | LO phases, chopper at f0/8, hold, servo track, share and dump windows, RANGE synchroniser |
 | generator layout | `flow/clockgen/` | the generator through the stock OpenROAD flow for sg13g2_stdcell, then timed at the slow and fast corners with a 5 % derate |
 | loop model | `model/atalockin.sv`, `measure/model.py` | real-number model of the whole loop, with its parameters from block runs at the same corner |
 

@@ -59,7 +59,7 @@ Full scale scales with f0 as 0.2 V times 2 pi f0 Cf. IBIAS sets every block curr
 ## Modes
 
 - **Reset and acquisition.** While RST_N is low the generator holds `hold` high. `hold` joins each integrator's outputs and inputs, so the lock-in loop is open and the amplifier works alone. `hold` stays high for 16 f0 periods after the release of RST_N. The lock-in loop then acquires, and the output settles to 0.1 % of its final phasor within 37 to 39 us of the release at 1 MHz (`function`, extracted core, CI run).
-- **Range change.** RANGE moves the range switches at once. The feedback bank keeps node X at 0.3 V in both ranges, so no charge moves. The generator synchronises RANGE and restarts `hold` for 16 f0 periods after a change, and no reset is needed.
+- **Range change.** RANGE moves the range switches at once. The feedback bank keeps node X at VPARK, which is built like VREF03 and so sits at IIN's level, in both ranges, so no charge moves. The generator synchronises RANGE and restarts `hold` for 16 f0 periods after a change, and no reset is needed.
 - **Clock loss.** If CLK4 stops, the LO and chopper freeze and the integrators can run to a rail. Assert RST_N after CLK4 restarts.
 - **Readout.** The specification's gain is the f0 component of VOUT. The remodulators drive the output node with a square-wave current, so VOUT also carries odd harmonics of f0 (11.3 mV at 3 f0 against 199.4 mV at f0 in range A at tt, extracted core). A readout that samples VOUT must reject them, for example by a DFT over whole chopper periods (8/f0). A window of whole chopper periods also cancels the chopper's ripple at f0.
 

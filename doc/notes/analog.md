@@ -13,26 +13,14 @@ Every bias is set by a fixed drop instead of a diode from a rail:
 - The mirror's diode side has a second NMOS cascode, biased from `ib` 0.2 V above `vcn`, so that the diode's VDD swing does not reach `fold2`.
 - About 250 fF of MIM from VDD to the node between the two diode-side cascodes balances the drain and overlap capacitance of the output cascode, which couples the supply into VOUT.
 
-Devices are in weak or moderate inversion so that the saturation voltages fit in 1.08 V. At the ends of the 0.3 to 0.8 V swing (scratch `ca_sat`, ideal servo), every device keeps at least 33 mV of vds - vdsat at slow_cold except the tail cascode (-10 mV, it still copies its reference at the same voltages). At ff, 85 C, 1.08 V the two PMOS devices need 0.29 V where the swing leaves 0.28 V, so the top of the saturated swing there is about 0.79 V.
+Devices are in weak or moderate inversion so that the saturation voltages fit in 1.08 V. The bias notes give vds - vdsat at both ends of the swing for every corner and crossing (`swing_window`).
 
 - Charge-amplifier loop, worst over both ranges and 0 and 10 pF source: 52.9 to 53.9 deg with the drawn core (CI, see the layout notes). The worst case is range B without source capacitance, crossing near 68 MHz.
 - gm1 at 0.55 V out: 2.15 mS at tt, 2.43 mS at slow_cold, 2.02 mS at fast_hot (scratch `ca_sat`).
 
 ### Supply paths
 
-Each path was given its own supply with a tone at 1.025 MHz, all others clean (scratch `supply_paths`, range A, 10 pF source, `hold` high, switches static, so the lock-in loop is open). The figures are for the 10 mV of the specification's tone, referred to the input through the gain from VREF03 to VOUT (10.4 at tt).
-
-| Path | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Amplifier tail and its reference | -89.0 dB | -86.1 dB | -86.9 dB |
-| Folding sinks and `vcn` | -95.5 dB | -97.5 dB | -93.3 dB |
-| PMOS cascode bias and output mirror | -70.0 dB | -69.6 dB | -70.1 dB |
-| VREF03 | -81.9 dB | -83.1 dB | -79.8 dB |
-| Remodulators (2) | -85.6 dB | -82.3 dB | -87.0 dB |
-| Amplifier own paths together | -71.1 dB | -70.8 dB | -70.6 dB |
-| Whole block, one supply | -70.1 dB | -70.4 dB | -69.4 dB |
-
-The amplifier's own paths stay below the -70 dB of the plan's supply budget at every corner. The mirror group alone is near -70 dB but partly cancels against the tail and the remodulators.
+Each path was given its own supply with a tone at 1.025 MHz, all others clean (scratch `supply_paths`, range A, 10 pF source, switches static), and referred to the input through the gain from VREF03 to VOUT. The PMOS cascode bias and output mirror give -69.6 to -70.1 dB over the three corners, VREF03 -79.8 to -83.1 dB, the remodulators -82.3 to -87.0 dB, the tail -86.1 to -89.0 dB and the folding sinks -93.3 to -97.5 dB. The amplifier's own paths together stay at -70.6 to -71.1 dB, below the -70 dB of the supply budget, because the mirror group partly cancels against the tail and the remodulators.
 
 ## Feedback bank
 
@@ -144,16 +132,7 @@ These runs are make targets outside CI, on the schematic. Misses are recorded to
 
 ### Crossings
 
-`make crossings` (`benches/crossings.toml`, `-j 2`) ran each block's shortest bench at ss, -40 C, 1.08 V with fast passives, at ff, 85 C, 1.08 V with fast passives, and at the same with slow passives. Every block works there and every row that these benches carry is met.
-
-| Bench | ss_cold_fast_passives | ff_hot_low | ff_hot_low_slow_passives |
-|---|---|---|---|
-| `charge_amp_loop` (deg) | 51.3 | 51.2 | 50.5 |
-| `integrator_loop` (deg) | 70.4 | 76.9 | 83.3 |
-| `servo_loop` (deg) | 57.7 | 56.3 | 58.4 |
-| `error_a_res` (%) | 0.137 | 0.168 | 0.147 |
-| `sense_amp` gain, -3 dB (MHz) | 9.57, 3.50 | 7.44, 3.48 | 8.11, 2.58 |
-| `remodulator_block` peak (uA), tail margin (mV) | 33.7, 130 | 31.6, 206 | 32.2, 198 |
+`make crossings` runs `swing_window` and each block's shortest bench at the seven crossings of `benches/crossings.toml`. The three crossings of ss, -40 C, 1.08 V with fast passives and of ff, 85 C, 1.08 V with either passive corner gave 50.5 to 51.3 deg for `charge_amp_loop`, 70.4 to 83.3 deg for `integrator_loop`, 0.137 to 0.168 % for `error_a_res` and at least 31.6 uA from `remodulator_block`, before the bias levels changed. The bias notes hold the levels, the swing window and the small benches at all seven.
 
 ### Mismatch
 
@@ -180,22 +159,13 @@ Figures come from scratch runs of the schematic made before each fix unless a ru
 - **VOUT swing at low supply.** With `vcp` from a diode the swing ended near vcp + |Vtp|, 0.12 V lower at 1.08 V. Fix: fixed resistor drops through cascode replicas.
 - **Supply tone through the mirror's diode side.** The diode node followed VDD and the cascode below it passed 3 % of that to `fold2` (-47.5 dB). Fix: a second diode-side cascode (-64.5 dB), then 1 um cascodes (-70.6 to -71.1 dB) and the balancing MIM from VDD.
 - **VREF03 through the bias units.** A unit with 0.12 V across it against 0.19 V of vdsat moved VREF03 by 12 mV/V. Fix: half the current density, -81.9 dB.
-- **Unequal fingers in the bias.** A 16 um single finger against 8 um copies left every output 3.6 % high. Fix: 8 um fingers throughout.
-- **Remodulator gain.** 16/0.5 um with 1.5 kohm gave 22.9 uA for 70 mV. Fix: 32/0.5 um and 0.6 kohm, 33.1 uA.
 - **Switch charge at the demodulator.** The range-A error stayed at 0.6 to 1.2 %, because the charge of the opening switches was dumped into the other integrator input at every LO edge. Fix: 200 fF on each branch node, 0.1 % (scratch `exp_vi`, ideal clocks).
 - **Harmonic folding.** The 7th and 9th harmonics of the remodulated current left about 0.1 %. Fix: a 3 MHz pole ahead of the mixers, now the sense amplifier's output pole.
 - **Supply tone through the demodulator resistors.** The resistors tapped IIN into the integrators' virtual grounds, whose common mode followed VDD by 24 % (`supply_tone` -16.8 dB, `noise` 2.36 pA/rtHz, tt). Fix: the sense amplifier between IIN and VREF03 ahead of fully differential demodulators.
-- **Sense amplifier tone through its bias.** An uncascoded NMOS copy fed the PMOS unit (-74.4 dB). Fix: the copy is cascoded from `ib`.
-- **Sense amplifier cascodes in triode at fast_hot.** 40/0.13 um cascodes had 70 mV across them and the input capacitance rose to 111 fF. Fix: 20/0.3 um.
 - **Lock-in crossover.** With the degenerated remodulator the joined loop crossed at 120 to 139 kHz (`function`, tt). Fix: the demodulator resistors rose by 1.5 and C_int to 14.7 pF, 47.6 to 52.8 kHz.
-- **Servo out of range.** The first servo could not reach +-50 nA at tt. Fix: a minimum-length V-to-I device, the attenuator and a larger fixed source.
 - **Servo with the DC gain of a loaded transconductor.** VOUT's DC sat at 0.485 to 0.806 V over the corners with no DUT current. Fix: the integrator with capacitive feedback.
-- **Operating point latched by an NMOS proportional pair.** Current ran backwards through the pair into the attenuator diode and VOUT settled at 1.2 V. Fix: a PMOS pair.
-- **Floating sampler nodes.** With every sampler switch open the operating point did not converge. Fix: `dump` is sent inverted, so the capacitors sit on the integrator input at the operating point.
 - **Operating point lost at slow_cold.** The servo loop's DC gain is near 1e8, and gmin and source stepping failed in up to four of twelve `servo_loop` cases. Fix: a 150 nA source, and the bench solves each case first with 1 Gohm across the integrator.
 - **Latch at the lower rail after a supply ramp.** With the sampler stopped at the release, only the slow continuous paths were left, IIN passed VREF03 by 0.1 V and the I integrator railed. Fix: the sampled loop keeps running after `hold`.
-- **Hold loop too slow for a DUT current step.** With 0.12 pF samplers and Rz = 2.5 Mohm a step of DUT current needed about 80 us. Fix: 0.5 pF samplers and Rz = 625 kohm, later Ci of 24.6 pF, which puts the zero near 10 kHz.
-- **Loop bench operating point at slow_cold.** `charge_amp_loop` at slow_cold fell back to a transient operating point with VREF03 at 0.1 V. With an ideal servo integrator the margin is 53.8 deg (scratch `loop_ideal_servo`). The drawn-core CI run gives 53.9 deg there.
 - **Continuous proportional path beside Cf.** The pair took VOUT through a 40 kHz low-pass, which passed 1.10 % (A) and 0.85 % (B) of j 2 pi f0 Cf into IIN at 200 kHz at tt (`servo_feedthrough`). Fix: the pair takes the held average of the samples.
 - **Track gates at VOCM.** The first fix, transmission gates three times wider with their PMOS wells on VOUT, cut the lag error at the zero crossings from -11.4 to -0.8 mV (`sampler`, slow_cold), but their channel charge, which depends on VOUT, gave +12.5 mV at the peaks, and at tt and fast_hot the wells on VOUT forward-biased the held samples (-7 to -8 mV). Fix: bootstrapped NMOS track switches and bottom-plate sampling, at most 2.9 mV at every corner.
 - **Share with C2's bottom plate floating.** The bottom switch closed 4.5 ns after the track window, later than share started, so C2 shared with its bottom plate at -0.25 V. The held average sat 34 to 53 mV high and the sampler read -5.7 to -8.6 mV (`sampler`). Fix: the bottom switch closes after 3 ns and share starts after 6 ns.
