@@ -37,7 +37,10 @@ xii dip din oip oin hi 0 hold 0 vcm ib_ii vdd 0 chopper_integrator
 xiq dqp dqn oqp oqn hi 0 hold 0 vcm ib_iq vdd 0 chopper_integrator
 xri oip oin fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq oqp oqn fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv iin fb vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+xsv iin fb vocm rng rngb 0 hi 0 hi hi 0 hi 0 ib_sv vdd 0 dc_servo
+* The pair's reference input is refreshed only by the running sampler, so it
+* is held at VOCM here.
+ereference xsv.hr 0 vocm 0 1
 
 .option method=gear reltol=1e-4
 

@@ -37,7 +37,10 @@ rfqp oqp dqp 1g
 rfqn oqn dqn 1g
 xri vcm vcm fold2 fold1 hi 0 ib_ri vdd 0 remodulator
 xrq vcm vcm fold2 fold1 hi 0 ib_rq vdd 0 remodulator
-xsv iin vout vocm rng 0 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
+xsv iin vout vocm rng 0 0 hi 0 hi hi 0 hi 0 ib_sv vdd 0 dc_servo
+* The pair's reference input is refreshed only by the running sampler, so it
+* is held at VOCM here.
+ereference xsv.hr 0 vocm 0 1
 
 * CMFB CONTROL DC
 * With the phases static the control nodes see only capacitors and gates, so

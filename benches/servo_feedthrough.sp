@@ -47,12 +47,14 @@ liin iin servo_iin 1e6
 cground servo_iin ground_level 1
 vground ground_level 0 dc 0.3 ac 0
 ehold xsv.h 0 vout 0 1
+ereference xsv.hr 0 vocm 0 1
 
 * OPERATING POINT AID
 * As in servo_loop, 1e12 ohm from every node to ground lets gmin stepping
-* converge, and a range whose IIN ends more than 20 mV from VREF03 gives no
-* figure. This bench has no sampled path, so VOUT's DC is that of the
-* continuous path alone and may sit some millivolts from VOCM.
+* converge, and a range whose IIN and VOUT end more than 20 mV in all from
+* VREF03 and VOCM gives no figure. This bench has no sampled path, so VOUT's
+* DC is that of the continuous path alone and may sit some millivolts from
+* VOCM (4.3 mV at fast_hot in range B).
 .option rshunt=1e12
 
 .param range_b=0
@@ -79,7 +81,7 @@ foreach range 0 1
   let vout_dc = v(vout)
   let iin_dc = v(iin)
   let vocm_dc = v(vocm)
-  let offset = abs(v(iin) - v(vref03))
+  let offset = abs(v(iin) - v(vref03)) + abs(v(vout) - v(vocm))
   set offset = "$&offset"
   echo "range $name: vout $&vout_dc V, iin $&iin_dc V, vocm $&vocm_dc V"
   alter vdrive acmag = 1
@@ -122,7 +124,7 @@ foreach range 0 1
   end
 
   if $offset gt 0.02
-    echo "range $name: operating point lost, IIN $offset V from VREF03"
+    echo "range $name: operating point lost, IIN and VOUT together $offset V from VREF03 and VOCM"
   else
     if $peak gt 0
       echo "range $name: worst $peak % at $fpeak Hz"

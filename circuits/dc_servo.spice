@@ -44,7 +44,7 @@ xcl vf vss cap_cmim w=56u l=56u                    ; 4.7 pF
 * point. The tail follows Cf (100 nA in range A, 800 nA in range B), so the
 * normal crossover is about the same in both ranges.
 xq1 na h qt vdd sg13_lv_pmos w=4u l=1u
-xq2 qm vocm qt vdd sg13_lv_pmos w=4u l=1u
+xq2 qm hr qt vdd sg13_lv_pmos w=4u l=1u
 xqm qm qm vss vss sg13_lv_nmos w=2u l=2u
 xqo na qm vss vss sg13_lv_nmos w=2u l=2u
 xqa qt pu vdd vdd sg13_lv_pmos w=1u l=2u           ; 100 nA
@@ -65,14 +65,13 @@ xcc ob vi cap_cmim w=11.5u l=11.5u                 ; 0.2 pF Miller
 
 * INTEGRATOR FEEDBACK
 * Rz turns the charge packets of the sampler into the proportional term of
-* the loop, and Cp spreads each packet over about 0.5 us. Ci has four units,
-* which put the zero near 8 kHz, below the crossover of about 17 kHz at
-* 200 kHz, where the pair's delay costs most. With three units and 1.6 pF of
-* Cp the margin at 200 kHz was 41 deg at fast_hot.
-xci1 vg nz cap_cmim w=74u l=74u                    ; 4 x 8.2 pF
+* the loop, and Cp spreads each packet over about 0.5 us, half as long as
+* 1.6 pF did, which cost 8 deg at 2 MHz. Ci has three units, which put the
+* zero near 10 kHz. A fourth unit gained 4 deg at 200 kHz, but VOUT's DC
+* then recovered too slowly after start-up, a range change and a DUT step.
+xci1 vg nz cap_cmim w=74u l=74u                    ; 3 x 8.2 pF
 xci2 vg nz cap_cmim w=74u l=74u
 xci3 vg nz cap_cmim w=74u l=74u
-xci4 vg nz cap_cmim w=74u l=74u
 xrz nz vi vss rhigh w=0.5u l=193u                  ; 625 kohm
 xcp vg vi cap_cmim w=22.6u l=22.6u                 ; 0.8 pF
 
@@ -158,10 +157,35 @@ xd2n s2 dump vg vss sg13_lv_nmos w=4u l=0.13u
 xd2p s2 dumpb vg vg sg13_lv_pmos w=4u l=0.13u
 
 * HELD AVERAGE
-* With the pair's gate and the wells, h holds about 0.1 pF, so each share
-* keeps a tenth of its old value. A larger Ch lags the pair at the low end of
-* the band, where the pair sets the margin.
-xch h vss cap_cmim w=5.8u l=5.8u                   ; 50 fF
+* h has no capacitor of its own. The pair's gate and the wells hold about
+* 50 fF, so each share keeps a twentieth of the old value. A 0.25 pF Ch
+* lagged the pair by 7 deg at the low end of the band, where the pair sets
+* the margin. The share gates kick h by about 100 mV at fast_hot as they
+* open. The pair's other input hr therefore comes from a replica of the two
+* range-A units, which sample VOCM with the same bottom-plate timing and
+* share into hr through the same gates, so both inputs take the same kick.
+* With VOCM fed to hr through the share gates alone, the inputs differed by
+* 10 mV at fast_hot, and the eightfold tail of range B turned that into a
+* current step that the slow integral path took tens of us to absorb. The
+* replica is also reset to VOCM in the dump window, so that it has a DC path
+* whenever the phases stand still with dump asserted, as at the operating
+* point.
+xcr1 r1 pr1 cap_cmim w=18.2u l=18.2u               ; 0.5 pF, as C1
+xpr1 pr1 bottom1 vss vss sg13_lv_nmos w=4u l=0.13u
+xr1n vocm gate1 r1 vss sg13_lv_nmos w=2u l=0.13u
+xr1p vocm gate1b r1 vdd sg13_lv_pmos w=4u l=0.13u
+xr3n r1 share hr vss sg13_lv_nmos w=4u l=0.13u
+xr3p r1 shareb hr hr sg13_lv_pmos w=4u l=0.13u
+xcr2 r2 pr2 cap_cmim w=18.2u l=18.2u
+xpr2 pr2 bottom2 vss vss sg13_lv_nmos w=4u l=0.13u
+xr2n vocm gate2 r2 vss sg13_lv_nmos w=2u l=0.13u
+xr2p vocm gate2b r2 vdd sg13_lv_pmos w=4u l=0.13u
+xr4n r2 share hr vss sg13_lv_nmos w=4u l=0.13u
+xr4p r2 shareb hr hr sg13_lv_pmos w=4u l=0.13u
+xr5n vocm dump r1 vss sg13_lv_nmos w=1u l=0.13u
+xr5p vocm dumpb r1 vdd sg13_lv_pmos w=2u l=0.13u
+xr6n vocm dump r2 vss sg13_lv_nmos w=1u l=0.13u
+xr6p vocm dumpb r2 vdd sg13_lv_pmos w=2u l=0.13u
 
 * RANGE-B UNITS
 * Seven more units for each sample follow Cf's 8 pF. They have their own
@@ -209,4 +233,5 @@ cw1 vg vss 5f
 cw2 vi vss 5f
 cw3 vf vss 5f
 cw4 h vss 5f
+cw5 hr vss 5f
 .ends dc_servo

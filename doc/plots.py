@@ -69,7 +69,7 @@ def acquisition(run, out, corner):
     path = run / "function" / corner / "function.dat"
     signals = lockin.read_waveforms(path, ["v(vout)"])
     time, vout = signals["time"], signals["v(vout)"]
-    keep = time <= 66e-6
+    keep = time <= 90e-6
     time, vout = time[keep], vout[keep]
     starts, phasors = lockin.sliding_phasors(time, vout, F0, CHOP, RELEASE)
     final = phasors[-1]

@@ -90,6 +90,7 @@ xrq cmr cmr fold2 fold1 hi 0 ib_rq vdd 0 remodulator
 vsvi iin servo_iin 0
 xsv servo_iin vout vocm rng rngb 0 hi 0 hi 0 hi hi 0 ib_sv vdd 0 dc_servo
 ehold xsv.h 0 vob 0 1
+ereference xsv.hr 0 vocm 0 1
 rhelp xsv.vg xsv.vi 1g
 
 cw1 iin 0 20f

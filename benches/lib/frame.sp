@@ -70,3 +70,6 @@ xcfmb16 cfmb 0 cap_cmim w=18.2u l=18.2u
 * with Sparse, 0.336859 % with KLU). It cuts the factor and solve time of a
 * run from about a fifth to about a fourteenth.
 .option method=gear reltol=3e-3 numdgt=12 klu
+* 1 pS on every node lets the transient's operating point converge at
+* slow_cold, where gmin and source stepping fail on the sampler's nodes.
+.option rshunt=1e12

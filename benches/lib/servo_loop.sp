@@ -48,7 +48,7 @@ iinj 0 servo dc 0 ac 0
 * carry their own samples. The hold node follows that value a further half
 * period later, the centre of its zero-order hold.
 .param period={1/f0}
-.param cs_a=0.5p cs_b=3.5p c_hold=0.1p
+.param cs_a=0.5p cs_b=3.5p c_hold=0.05p
 .param share_gain={2*cs_a/(2*cs_a+c_hold)}
 .param r_open=1e15
 
@@ -66,6 +66,7 @@ rdump_b2 dumped_b2 xsv.vg {range_b>0.5?1/(cs_b*f0):r_open}
 
 xhold share hold_value delay td={0.5*period}
 ehold xsv.h 0 hold_value 0 1
+ereference xsv.hr 0 vocm 0 1
 
 * An ideal delay of td in AC and a wire at DC: a lossless line, matched at
 * both ends, behind a gain of 2.
@@ -79,13 +80,17 @@ rend out 0 1k
 * OPERATING POINT AID
 * The servo loop's DC gain is near 1e8, and where gmin and source stepping
 * fail, ngspice's transient fallback can end far from the servo's solution,
-* with IIN near 0.1 V or VOCM off its level. 1e12 ohm from every node to
-* ground lets gmin stepping converge in most cases. A case whose VOUT ends
-* more than 20 mV from VOCM gives no figure, so the bench then fails.
-.option rshunt=1e12
-* Without a starting point the solver can settle at slow_cold on a state with
-* VOCM near 0.15 V, which the bias block cannot hold in operation.
-.nodeset v(vocm)={0.505*vdd} v(vout)={0.505*vdd} v(xsv.vg)={0.505*vdd} v(xsv.h)={0.505*vdd}
+* with IIN near 0.1 V or VOCM off its level. 1e10 ohm from every node to
+* ground lets gmin stepping converge in every case (1e12 ohm left range B at
+* 200 kHz and slow_cold to the fallback). That is 0.01 % of Cf's admittance
+* at 200 kHz. Some cases at slow_cold still fall to the fallback (VOCM
+* 0.468 V against 0.545 V), range B at 200 kHz and +50 nA with gmin stepping
+* and range B at 1 MHz and -50 nA with source stepping alone (noopiter). The
+* deck therefore starts with source stepping and, where that is lost, solves
+* again with gmin stepping from the point it reached. A case whose VOUT and
+* IIN still end more than 20 mV in all from VOCM and VREF03 gives no figure,
+* so the bench then fails.
+.option rshunt=1e10 noopiter
 
 .param leak=0 range_b=0
 .csparam f0_first={f0}
@@ -117,10 +122,16 @@ foreach frequency $frequencies
 
       * operating point
       op
+      let offset = abs(v(vout) - v(vocm)) + abs(v(iin) - v(vref03))
+      if offset gt 0.02
+        option noopiter=0
+        op
+        option noopiter
+      end
       let vout_dc = v(vout)
       let servo_dc = v(xsv.vi)
       let vocm_dc = v(vocm)
-      let offset = abs(vout_dc - vocm_dc)
+      let offset = abs(vout_dc - vocm_dc) + abs(v(iin) - v(vref03))
       set offset = "$&offset"
       echo "f0 $frequency Hz, range $range, DUT DC $leak: vout $&vout_dc V, vocm $&vocm_dc V, servo integrator $&servo_dc V"
 
@@ -166,7 +177,7 @@ foreach frequency $frequencies
       end
       let lowgain = mag[0]
       if $offset gt 0.02
-        echo "f0 $frequency Hz, range $range, DUT DC $leak: operating point lost, VOUT $offset V from VOCM"
+        echo "f0 $frequency Hz, range $range, DUT DC $leak: operating point lost, VOUT and IIN together $offset V from VOCM and VREF03"
         let count = $missing + 1
         set missing = "$&count"
       else

@@ -1,64 +1,52 @@
 # Clock generator and switch drivers
 
-The clock generator (`rtl/clockgen.sv`) makes the four LO phases, the chopper and `hold` from CLK4. It runs inside every ngspice transient through `d_cosim` and Icarus, and the `drivers` block turns its outputs into break-before-make pairs for the switches, using kit standard cells only.
+The clock generator (`rtl/clockgen.sv`) makes the four LO phases, the chopper, `hold` and the DC servo's sampler windows from CLK4, and runs inside every ngspice transient through `d_cosim` and Icarus. The `drivers` block turns its outputs into switch drive from kit standard cells.
 
 ## Generator
 
-A 2-bit Johnson counter on rising CLK4 edges gives `lo0` and `lo90`. Retiming both on falling edges gives `lo45` and `lo135`, an eighth of a period later. A 4-bit counter toggles `chop` on the edge that raises `lo0`, so the chopper runs at f0/8 and each half-period holds four whole LO periods. RANGE passes through two synchroniser flops and a third flop detects a change.
+A 2-bit Johnson counter on rising CLK4 edges gives `lo0` and `lo90`, and retiming both on falling edges gives `lo45` and `lo135` an eighth of a period later. A 4-bit counter toggles `chop` on the edge that raises `lo0`, so each chopper half-period holds four whole LO periods. RANGE passes through two synchroniser flops, and a third flop detects a change.
 
-`hold` is asserted by reset and released on the 65th rising CLK4 edge after `rst_n` goes high. That edge also raises `lo0`, so `hold` covers 16 whole LO periods and two whole chopper periods of running clocks. A change of the synchronised RANGE clears the count and asserts `hold` again on the third CLK4 edge after the pin moves, and `hold` then lasts 65 edges. The synchroniser resets to range A, so a part that leaves reset in range B sees one restart and holds for three edges more.
+`hold` is asserted by reset and released on the 65th rising CLK4 edge after `rst_n` goes high. That edge also raises `lo0`, so `hold` covers 16 whole LO periods and two whole chopper periods. A RANGE change asserts `hold` again on the third CLK4 edge after the pin moves, for another 65 edges. The synchroniser resets to range A, so a part that leaves reset in range B holds for three edges more.
 
 | Port | Direction | Function |
 |---|---|---|
-| `clk4` | in | 4·f0, 0.8 to 8 MHz |
+| `clk4` | in | 4 f0, 0.8 to 8 MHz |
 | `rst_n` | in | active low, asynchronous assert |
 | `range` | in | pin level, synchronised inside |
 | `lo0`, `lo45`, `lo90`, `lo135` | out | LO phases at f0 |
 | `chop` | out | chopper at f0/8, edges on `lo0` rising edges |
 | `hold` | out | high in reset and for 16 f0 periods after release or a range change |
-| `track1`, `track2` | out | servo sampler, 135 to 180 and 315 to 360 degrees, from the second edge after reset or a range change |
-| `dump` | out | servo sampler, 45 to 90 degrees, from count 8 after reset or a range change |
+| `track1` | out | servo sample, 135 to 180 deg (`track_enable && lo135 && lo0`) |
+| `track2` | out | servo sample, 315 to 360 deg (`track_enable && !lo135 && !lo0`) |
+| `share` | out | servo held average, 0 to 45 deg (`track_enable && lo0 && !lo45`) |
+| `dump` | out | servo integrator, 45 to 90 deg (`dump_enable && lo45 && !lo90`) |
 
-Three more outputs drive the DC servo's sampler, in `hold` and after it. `track1` is high from 135 to 180 degrees of the LO period and `track2` from 315 to 360 degrees, so the servo holds two samples of VOUT exactly half a period apart. `dump` is high from 45 to 90 degrees and moves both samples into the servo integrator. Each window is the product of one falling-edge phase and one rising-edge phase (`lo135 & lo0`, `!lo135 & !lo0`, `lo45 & !lo90`), so its two ends fall on different CLK4 edges and the windows never overlap. The enables come from the hold count and change only on rising edges, where every window is closed or closing. The track windows run in every period after the first edge. The dumps start at count 8, so that both capacitors hold a sample, and then run on through the release of `hold`, which leaves the servo's loop unchanged there. After reset that is 14 dumps in the 16 periods of `hold`. A range change clears the count, so the dumps pause for two periods while the range-B units join or leave the samplers.
+The servo takes two samples of VOUT half a period apart. `share` follows the second one and joins the range-A samples to the servo's held average, and `dump` then moves every sample into the servo integrator. Each window is the product of one falling-edge phase and one rising-edge phase, so its two ends fall on different CLK4 edges and no two windows overlap. The enables come from the hold count and change only on rising edges, where every window is closed or closing. Track and share windows run in every period after the first edge. Dumps start at count 8, once both capacitors hold a sample, and run on through the release of `hold` so that the servo's loop does not change there. After a range change the dumps pause for two periods while the range-B units join or leave the samplers.
 
-The LO, chopper and `hold` outputs come straight from flops with an asynchronous reset, and the three sampler outputs from one AND gate each. Yosys (`read_slang`, `synth`) still maps the design to 20 flops. Its place and route is in Flow below.
+The LO, chopper and `hold` outputs come straight from flops, and each sampler output from one AND gate. Yosys (`read_slang`, `synth`) mapped the design to 20 flops in the run before `share` was added.
 
 ## Co-simulation
 
-`rtl/clockgen_cosim.sv` wraps the generator in one input vector and one output vector of nine bits for `d_cosim`. The SPICE port lists map to these vectors MSB first, so `[clk4 rst_n range]` is `pins[2:0]`. The cell `clockgen` in `circuits/clockgen.spice` holds the input bridges (threshold vdd/2, 10 ps), the `d_cosim` instance (10 ps output delay) and the output bridges (0 to vdd, 100 ps edges).
+`rtl/clockgen_cosim.sv` wraps the generator in a 3-bit input vector `{clk4, rst_n, range}` and a 10-bit output vector `{lo0, lo45, lo90, lo135, chop, hold_n, track1, track2, share_n, dump_n}`. `d_cosim` maps the SPICE port lists to them MSB first. The cell `clockgen` in `circuits/clockgen.spice` adds the bridges (threshold vdd/2 in, 0 to vdd with 100 ps edges out) and one `d_inverter` each for `hold`, `share` and `dump`.
 
-The compiled model is built with:
+`make rtl` builds `build/clockgen/clockgen.vvp`. Every deck that uses the cell must respect two things:
 
-```
-mkdir -p build/clockgen
-iverilog -g2012 -o build/clockgen/clockgen.vvp rtl/clockgen_cosim.sv rtl/clockgen.sv
-```
-
-We found three things that every deck using the cell must respect:
-
-- signoff replaces `$ROOT` in a deck but not in a cell file, so the cell opens `clockgen.vvp` from the run folder. The deck links it there before the transient, as `benches/drivers_phases.sp` does in its control section.
-- With the file missing, `d_cosim` prints only a warning and ngspice then hangs. The same lines in the deck test the link and end the run with exit code 1.
-- `d_cosim` keeps its outputs low until Icarus first runs, which is after the operating point. The wrapper sends `hold` and `dump` out inverted and a `d_inverter` in the cell restores each, so the operating point is solved with `hold` high and the servo's sampling capacitors joined to its integrator input. With `dump` low there, those capacitors float between open switches and the operating point does not converge. The other outputs are low in reset anyway.
+- signoff replaces `$ROOT` in a deck but not in a cell file, so the cell opens `clockgen.vvp` from the run folder. The deck must link it there before the transient and end with exit code 1 if the link fails (as `benches/drivers_phases.sp` does), because with the file missing `d_cosim` only warns and ngspice hangs.
+- `d_cosim` keeps its outputs low until Icarus first runs, which is after the operating point. `hold`, `share` and `dump` therefore leave the generator inverted, so that they are asserted at the operating point and no servo sampler node floats. With `dump` low there, the operating point did not converge.
 
 ## Drivers
 
-The three servo sampler outputs each get a complement from an `sg13g2_inv_1` and a true output from a second one, like `hold`, because their windows are 45 degrees apart. Each of the five clocked pairs (four LO phases and the chopper) is gated by two `sg13g2_nor2_2` output stages. The true output is the NOR of the inverted input and a delayed inverted copy, and the complement is the NOR of the input and a delayed copy. Either output falls with the input and rises only once the delayed copy has followed, so both are low for about the delay around every edge.
+The four LO phases and the chopper each get a break-before-make pair of `sg13g2_nor2_2` stages. The true output is the NOR of the inverted input and a delayed inverted copy, and the complement the NOR of the input and a delayed copy. Either output falls with the input and rises only after the delay, so both are low for about the delay around every edge.
 
-Each delayed copy is one RC (`rppd` of about 18 kΩ into a `cap_cmim` of about 100 fF) squared by an `sg13g2_inv_1`. The rising-side RC hangs straight on the input pin and the falling-side RC on the input inverter. We chose `rppd` for its small temperature coefficient. With `rhigh` and a 15 fF capacitor the gap spread from 1.15 ns (fast_hot) to 3.5 ns (slow_cold) in scratch runs of one pair (schematic), against 1.31 to 2.62 ns with `rppd`. The x2 NOR keeps the rising edge through its series PMOS under 0.5 ns into 12 gates of 1 µm by 0.13 µm plus 30 fF. `hold` and RANGE need no gap, so each complement comes from an `sg13g2_inv_1` and the true output from a second one.
+Each delay is one RC (`rppd` of about 18 kΩ into a `cap_cmim` of about 100 fF) squared by an `sg13g2_inv_1`. `rppd` was chosen for its small temperature coefficient (gap 1.31 to 2.62 ns over the corners in scratch runs of one pair, schematic, against 1.15 to 3.5 ns with `rhigh` and 15 fF). The x2 NOR keeps the rising edge under 0.5 ns into 12 gates of 1 µm by 0.13 µm plus 30 fF. A pair thus contains three `sg13g2_inv_1`, two `sg13g2_nor2_2`, and two `rppd` (w=0.5 µm, l=34 µm) and `cap_cmim` (8.2 µm square) delays.
 
-| Per clocked pair | Cells | MOS devices |
-|---|---|---|
-| input inverter, two squaring inverters | `sg13g2_inv_1` | 6 |
-| output stages | `sg13g2_nor2_2` | 8 |
-| two delays | `rppd` w=0.5 µm l=34 µm, `cap_cmim` 8.2 µm by 8.2 µm | |
+`hold`, RANGE, `track1` and `track2` need no gap. Each complement comes from an `sg13g2_inv_1` and the true output from a second one. The servo times the end of each track window itself: its bottom-plate switches open first, then the track switches, and then the bottom plates close again.
 
-The block holds 90 MOS devices, 10 resistors and 10 MIM capacitors.
-
-Kit cells used: `sg13g2_inv_1`, `sg13g2_nor2_2`.
+`share` and `dump` fall at once and rise late, through one RC squared by an inverter into an `sg13g2_nor2_1`. The rising edge of `share` is delayed by about 6 ns (400 fF), so that the servo has closed C2's bottom plate again, and that of `dump` by about 1.5 ns (100 fF). Each complement is the delayed true output inverted, because each drives a transmission gate whose PMOS must not open ahead of its NMOS.
 
 ## Results
 
-The drivers figures were taken before the three sampler outputs were added and have not been repeated since. They come from scratch runs of `benches/drivers_phases.sp` (clockgen cell plus drivers with the switch loads, schematic) with the kit's corner libraries. Gaps are taken at vdd/2 over eight rising and eight falling edges of every LO pair and three chopper edges.
+The drivers figures come from scratch runs of `benches/drivers_phases.sp` (clockgen cell and drivers with the switch loads, schematic). They were taken before the sampler outputs were added and have not been repeated since. Gaps are taken at vdd/2.
 
 | Figure | tt | slow_cold | fast_hot | Required |
 |---|---|---|---|---|
@@ -70,47 +58,32 @@ The drivers figures were taken before the three sampler outputs were added and h
 | `drivers_uw` | 1.63 | 1.22 | 2.66 | below 20 |
 | CPU-s per simulated us | 2.9 | 2.7 | 2.9 | about 1.5 at tt |
 
-The Icarus benches run without corners:
+The Icarus benches run without corners (`sh benches/clockgen/run.sh clockgen_tb failures` and `sh benches/clockgen/run.sh clockgen_reset_tb unknown_outputs`). The self-checking testbench runs at CLK4 periods of 250, 1250 and 125 ns and checks every output edge and the hold length after reset and range changes. `share` must rise at 0 deg and fall at 45 deg, and no track, share or dump window may overlap another. It counts 16 windows of each track, 16 shares and 14 dumps in `hold` after reset, and 40 of each in the 40 LO periods after. The reset test starts with `rst_n` and RANGE unknown, moves RANGE at random over 3000 cycles, pulses reset now and then and samples all ten outputs every nanosecond. Each bench ends itself with `$fatal` after a fixed number of cycles, so a hung wait ends the run.
 
-| Bench | Command | Result |
-|---|---|---|
-| `clockgen_bench` | `sh benches/clockgen/run.sh clockgen_tb failures` | `failures = 0` |
-| `clockgen_reset` | `sh benches/clockgen/run.sh clockgen_reset_tb unknown_outputs` | `unknown_outputs = 0` |
-
-The self-checking bench runs at CLK4 periods of 250, 1250 and 125 ns. It checks every LO edge against `lo0`, the LO period and duty, that each chopper edge lands on a `lo0` rising edge four LO periods after the last, the hold length after reset and its restart on range changes, and each edge of the sampler windows, with no dump overlapping a track window. Mutated copies of the RTL (positive-edge retiming, `lo135` from `lo0`, wrong chopper counts, a short hold, a synchroniser flop too few, a wrong Johnson reset, four sampler mutations) each gave between 3 and 1944 failures. The planted fault `lo45_retimed_on_rising_edge` gives 978. The reset test starts with `rst_n` and RANGE unknown, moves RANGE at random times over 3000 cycles with a fixed seed, pulses reset now and then and samples all nine outputs every nanosecond. A copy without the reset of `chop` gave `unknown_outputs = 1`. Each bench stops itself with `$fatal` after a fixed number of CLK4 cycles, so a hung wait ends the run.
+In the run before `share` was added, mutated copies of the RTL (LO retiming, chopper count, hold, synchroniser, Johnson reset and four sampler mutations) each gave between 3 and 1944 failures, the planted fault `lo45_retimed_on_rising_edge` gave 978, and a copy without the reset of `chop` gave `unknown_outputs = 1`.
 
 ## Flow
 
-`flow/clockgen/run.sh` runs `rtl/clockgen.sv` through the stock ORFS flow for `sg13g2_stdcell` (`config.mk`, `constraint.sdc` beside it) into `build/flow/clockgen`, then times the routed design in one OpenROAD session for each corner (`sta.tcl`) with only that corner's Liberty, the flow's SPEF and cell delays derated by 0.95 early and 1.05 late. `measure/flow.py` reads the reports.
+`flow/clockgen/run.sh` runs the generator through the stock ORFS flow for `sg13g2_stdcell`, then times the routed design per corner (`sta.tcl`) with that corner's Liberty, the flow's SPEF and cell delays derated by 0.95 early and 1.05 late.
 
-Choices:
-- Yosys reads the SystemVerilog through `read_slang` (`SYNTH_HDL_FRONTEND = slang`).
-- `CORNERS = slow fast`, so that repair sees both, with `HOLD_SLACK_MARGIN = 0.1` ns against the derate the flow does not apply. Timing repair after the tree added 8 hold buffers (`sg13g2_dlygate4sd3_1`).
-- Core 70 by 70 µm in a 105 µm die (cells fill 39 % of the rows). A 55 µm core stopped the PDN (PDN-0185): the platform's TopMetal stripes, 75.6 µm pitch at a 13.6 µm offset, need about 54 µm.
-- `CTS_CLUSTER_SIZE = 8` and `CTS_BUF_DISTANCE = 100` for the fanout limit of 8; own tracks (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5) and a layer adjustment of 0.3; fill with `sg13g2_fill_1` and `_2`, no decaps.
-- The SDC: CLK4 at 125 ns, with a setup uncertainty of 2.75 ns, which is the 2.5 ns that a duty of 48 % takes from a half-period path plus jitter; 0.1 ns for hold. `rst_n` and RANGE are asynchronous: an input delay of 0 only gives a start, `set_max_delay 10 -ignore_clock_latency` bounds the wire (recovery on the reset pins included) and `set_false_path -hold` drops hold. Each output settles within 5 ns of the CLK4 edge at the pin (`set_max_delay 5`, tree included), with no hold check since the drivers take it asynchronously. Drive `sg13g2_buf_4`, load 20 fF.
+- `CORNERS = slow fast`, so that repair sees both, with `HOLD_SLACK_MARGIN = 0.1` ns to cover the derate that the flow does not apply.
+- CLK4 at 125 ns with a setup uncertainty of 2.75 ns, which is the 2.5 ns that a 48 % duty takes from a half-period path plus jitter.
+- `rst_n` and RANGE are asynchronous. `set_max_delay 10 -ignore_clock_latency` bounds the wire (recovery at the reset pins included), and `set_false_path -hold` drops hold.
+- Each output must settle within 5 ns of the CLK4 edge at the pin (`set_max_delay 5`, tree included). The outputs have no hold check, because the drivers take them asynchronously.
 
-Figures from `signoff sim signoff/atalockin.toml clockgen_flow --out build/signoff_flow` (sizes from `make flow`):
+The size, route violations and slacks in the datasheet (Drawn core) come from `clockgen_flow` in the run before `share` was added and have not been repeated. The worst setup slack is the output bound of `dump` (slow corner), the worst hold slack is on `chop_count[2]` (fast corner), and the worst CLK4 setup slack was 59.15 ns (`lo0` to `lo45`, half period). Timing repair added 8 hold buffers.
 
-| | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
-|---|---|---|
-| worst setup slack | 3.213 ns (`dump`, 5 ns output bound) | 4.256 ns |
-| worst hold slack | 0.349 ns | 0.089 ns (`chop_count[2]`) |
-| worst CLK4 setup slack | 59.15 ns (`lo0` to `lo45`, half period) | 59.51 ns |
+## Design failures
 
-Detailed route: 0 violations (22, 4, 0 over three iterations). 103 cells without fill (20 flops, 6 clock buffers, 22 buffers from repair), 1842 µm² of cells. The flow took 55 to 65 s wall on this machine.
-
-Design failures: none met; the only failure was the PDN one above. Open: the RTL releases its reset asynchronously, and the 10 ns bound only keeps the release at every flop within about 1 ns of the pin. A release that close to a rising CLK4 edge may leave the counters one edge apart; nothing in the flow or the benches covers that.
-
-## Problems met
-
-- The first co-simulation ran with the clock on the RANGE input. `d_cosim` maps its port list MSB first, and the wrapper follows that order.
-- The reset test first counted six unknown outputs, because its samples fell in the time step of the reset edge. Sampling now sits half a nanosecond off the stimulus grid.
-- In the ngspice control section `<` and `>` are redirections, so the deck uses `lt`, `gt` and `le`.
-- The first drivers used chains of four `sg13g2_dlygate4sd3_1` cells for each delay and cost about 11 CPU-s per simulated us, because every edge rippled through about 16 gate transitions. One RC and one squaring inverter per delay brought the tt run from 200 s to 53 s.
+- The first co-simulation had the clock on the RANGE input, because `d_cosim` maps its port list MSB first. The wrapper now follows that order.
+- The reset test counted six unknown outputs, because its samples fell in the time step of the reset edge. Sampling now sits 0.5 ns off the stimulus grid.
+- `<` and `>` are redirections in the ngspice control section, so the deck uses `lt`, `gt` and `le`.
+- A 55 µm core stopped the PDN (PDN-0185), because the TopMetal stripes need about 54 µm. The core is now 70 µm in a 105 µm die.
+- Delays of four `sg13g2_dlygate4sd3_1` cells cost about 11 CPU-s per simulated us, because every edge rippled through about 16 gates. One RC and a squaring inverter per delay fixed it.
 
 ## Open points
 
-- The drivers cost 2.9 CPU-s per simulated us at tt against about 1.5. Plain cells without a gap gave 0.65, because the second burst of activity that a gap needs after every edge roughly doubles the Newton iterations.
-- The rising-side delay depends a little on what drives the input pin. A real flop adds a few kohm to the 18 kohm.
-- The gap relies on the delays and not on feedback from the outputs. A mismatch between the two RCs of a pair shifts it by tens of picoseconds against 1.7 ns.
+- The drivers cost 2.9 CPU-s per simulated us at tt against about 1.5. Plain cells without a gap gave 0.65, because the second burst of activity after every edge roughly doubles the Newton iterations.
+- The rising-side RC hangs straight on the input pin, so its delay depends a little on what drives the pin. A real flop adds a few kohm to the 18 kohm.
+- The gap relies on the delays, not on feedback from the outputs. A mismatch between the two RCs of a pair shifts it by tens of picoseconds against 1.7 ns.
+- The reset is released asynchronously, and the 10 ns bound only keeps the release at every flop within about 1 ns of the pin. A release that close to a rising CLK4 edge may leave the counters one edge apart, and nothing in the flow or the benches covers that.

@@ -1,6 +1,6 @@
 # Loop model
 
-`model/atalockin.sv` describes the loop in small signal, with 512 fixed steps per f0 period, and runs in Icarus (`make model`, `make model_tb`). `measure/model.py` measures its parameters on the blocks at the bench's corner, writes them to `model_parameters*.txt` and the log, and runs it.
+`model/atalockin.sv` describes the loop in small signal with 512 fixed steps per f0 period and runs in Icarus. `measure/model.py` measures its parameters on the blocks at the bench's corner, writes them to `model_parameters*.txt` and the log, and runs it.
 
 ## Equations
 
@@ -12,9 +12,9 @@ The core has five states, stepped by the trapezoidal rule:
 - sense amplifier: vs' = 2π fsense (asense vi − vs)
 - servo high-pass: w' = 2π (f0/100)(vo − w)
 
-The servo is known at f0 alone (gsv + jωcsv). A negative gsv taken down to DC would run away where the real servo holds VOUT, so Gs acts above f0/100, with Gs and Cs set to the measured admittance at f0.
+The servo is known at f0 alone (gsv + jωcsv). A negative gsv taken down to DC would run away where the real servo holds VOUT, so Gs and Cs are set to the measured admittance at f0 and act above f0/100.
 
-Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (I, and about 90° for Q), sq being ±1 and high for the half period after its LO edge, and follows V' = −(di + (2 g1 + gc)(V/a0 − chop(t) vos)) / cint, held at zero for the 16 periods of `hold`. The remodulators give ir = −sq(t − 135°) imax tanh(gr VI/imax) + sq(t − 45°) imax tanh(gr VQ/imax), the derotated phases of `circuits/atalockin.spice`. The DUT is a current source with its admittance on IIN, starting at its peak so that VOUT takes no DC step. G = VOUT/Iin comes from a detrended DFT over the last two chopper periods, with a settle check of 0.02 % between them, and the error is taken against the standalone units, as in the transistor benches. Left out: the servo's DC loop, switch charge, break-before-make gaps, OTA bandwidth and mismatch.
+Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (I, and about 90° for Q), sq being ±1 and high for the half period after its LO edge, and follows V' = −(di + (2 g1 + gc)(V/a0 − chop(t) vos)) / cint, held at zero for the 16 periods of `hold`. The remodulators give ir = −sq(t − 135°) imax tanh(gr VI/imax) + sq(t − 45°) imax tanh(gr VQ/imax). The DUT is a current source with its admittance on IIN, starting at its peak so that VOUT takes no DC step. G = VOUT/Iin comes from a detrended DFT over the last two chopper periods with a settle check of 0.02 %, against the standalone units as in the transistor benches. Left out: the servo's DC loop and sampler, switch charge, break-before-make gaps, OTA bandwidth and mismatch.
 
 ## Parameters
 
@@ -22,13 +22,13 @@ Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (
 |---|---|---|
 | cf, gf, cbi, cbo, cref | `bank`: IIN and VOUT held, AC at f0 | Y21, Y11 + Y21, Y22 + Y21, and 2 or 16 lone units |
 | cin, gin, gm1, f2, cout, go | `amplifier_a/b`: amplifier and every block on its nodes, IIN and VOUT held | Y11 at f0, Y21 at f0/10 and its lag at 20 MHz, Y22 at f0 |
-| gsv, csv | same deck, and `servo` (the circuit of `servo_feedthrough`) | the amplifier's own IIN current per VOUT volt at f0, with the servo's iin pin apart, plus the servo's transadmittance at f0 with its operating point from the DC loop |
+| gsv, csv | same deck, and `servo` (the circuit of `servo_feedthrough`) | the amplifier's own IIN current per VOUT volt at f0, plus the servo's transadmittance at f0 with its operating point from the DC loop |
 | asense, fsense | same deck | (sap − san)/vi at f0, one pole |
 | gr, imax | same deck, remodulator inputs driven, LO high | output current at f0/10, DC sweep ±0.3 V fitted to tanh |
 | a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static | 1/H at 100 Hz, output offset |
 | g1, gc | `demodulator`: one branch closed at a time | differential current per volt |
 
-At 1 MHz in range A (`make model_sweep`, extracted leaves; cbi and cbo stay near 151 and 458 fF):
+At 1 MHz in range A (`make model_sweep`, extracted leaves, with cbi and cbo near 151 and 458 fF):
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -44,7 +44,7 @@ At 1 MHz in range A (`make model_sweep`, extracted leaves; cbi and cbo stay near
 
 ## Model against transistors
 
-`signoff sim signoff/atalockin.toml model_agreement --corner tt` runs the block decks and the transistor loop of `error_a_res` (same frame, stimulus and 58 us, `set xtrtol=7`, reltol 3e-3, gear, 5 ns) on the extracted leaves, and measures it as `measure.post` does, settle check included.
+`model_agreement` runs the block decks and the transistor loop of `error_a_res` (same frame, stimulus and 58 us, `set xtrtol=7`, reltol 3e-3, gear, 5 ns) on the extracted leaves, measured as `measure.post` does.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -54,31 +54,22 @@ At 1 MHz in range A (`make model_sweep`, extracted leaves; cbi and cbo stay near
 | VOUT at 3 f0 transistors / model (mV) | 12.2 / 9.5 | 9.4 / 6.8 | 15.3 / 13.2 |
 | `gain_dev_pct` | 0.164 % | 0.161 % | 0.179 % |
 
-Most of the loop error is the extracted bank's excess over its units (0.27 %), which both see. The deviation is mostly phase: the model lags by 0.09 to 0.10 deg, and the magnitudes agree within 0.06 %. The model lacks switch charge, break-before-make gaps, OTA bandwidth and the servo sampler, and underrates the 3 f0 content by 15 to 30 %. Which sets the phase is not known.
+Most of the loop error is the extracted bank's excess over its units, which both see. The deviation is mostly phase (the model lags by 0.09 to 0.10 deg), and the magnitudes agree within 0.06 %. The model underrates the 3 f0 content by 15 to 30 %. Which of the omitted effects sets the phase is not known.
 
-## Planted fault
+## Planted faults
 
-- **Remodulator tails halved** (first choice, no clean catch). With both tails at 12 um, gr falls from 321 to 227 uS and imax from 51.9 to 27.4 uA. The transistor loop settles (0.3688 % against 0.3368 %) and every loop-error row passes. The model follows (loop error 0.3455 %, gain 0.169 % off), but its slower loop leaves 0.058 % between the last two chopper periods, so `model_agreement` fails on the model's settle check, not on its figure.
-- **Folding cascodes at 2 um** (`folding_cascodes_too_long`, caught by `charge_amp_stability`). Both NMOS folding cascodes at 2 um, not 1 um, move the model's f2 from 92.9 to 62.0 MHz, gm1 from −1.768 to −1.732 mS and go from 7.06 to 5.87 uS, and its loop error from 0.311 % to 0.320 % (transistors 0.3367 %, deviation 0.149 %). `charge_amp_loop` gives 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot, against 45 deg.
+Both ran on a patched copy, with the present model on their parameter files.
 
-Both faults ran on a patched copy, with the present model on their parameter files.
+- Remodulator tails halved (12 um) gave no clean catch. gr fell to 227 uS and imax to 27.4 uA, the transistor loop settled at 0.3688 % and every loop-error row passed. `model_agreement` failed only on the model's settle check (0.058 % between the last two chopper periods).
+- `folding_cascodes_too_long` (both NMOS folding cascodes at 2 um) moves the model's f2 from 92.9 to 62.0 MHz and its loop error from 0.311 % to 0.320 % (deviation 0.149 %). `charge_amp_loop` catches it with 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot.
 
 ## Loop error at 2 MHz
 
-`signoff sim signoff/atalockin.toml model_2mhz --corner tt,slow_cold,fast_hot`, full scale, runs of 104 f0 periods:
-
-| Case | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| range A, resistive | 0.535 % | 0.454 % | 0.611 % |
-| range A, capacitive | 0.538 % | 0.456 % | 0.615 % |
-| range B, resistive | 0.428 % | 0.482 % | 0.447 % |
-| range B, capacitive | 0.433 % | 0.487 % | 0.455 % |
-
-The stretch row `model_error_2mhz` (at most 1 %) is met at every corner. A first model gave 1.2 to 1.7 %: its servo term ran away at DC and its 56-period runs ended before the loop settled at 2 MHz.
+`model_2mhz` runs the model at full scale for 104 f0 periods in both ranges with a resistive and a capacitive DUT. Its worst case at each corner is given in the datasheet (Results) and meets the stretch row's 1 %. Range A is the worse range at tt and fast_hot, range B at slow_cold.
 
 ## Sweeps
 
-`make model_sweep` writes `build/sweeps/model/loop_error.txt`. The error is the worse DUT, the margin 90 deg less the open plant's rotation (integrators held, DUT off), the settling from reset to 0.1 %.
+`make model_sweep` writes `build/sweeps/model/loop_error.txt`, with the error of the worse DUT and the margin from the open plant's rotation (integrators held, DUT off).
 
 | f0 | Range A, tt / slow_cold / fast_hot | Range B, tt / slow_cold / fast_hot |
 |---|---|---|
@@ -87,16 +78,8 @@ The stretch row `model_error_2mhz` (at most 1 %) is met at every corner. A first
 | 1 MHz | 0.317 / 0.292 / 0.312 %, 72.3 / 73.4 / 69.9 deg | 0.333 / 0.350 / 0.331 %, 67.3 / 69.8 / 63.1 deg |
 | 2 MHz | 0.538 / 0.456 / 0.616 %, 84.3 / 83.3 / 88.3 deg | 0.433 / 0.487 / 0.455 %, 86.2 / 89.5 / 79.7 deg |
 
-Settling takes 95 to 100 us at 200 kHz and 31 to 36 us at 1 and 2 MHz. The worst margin, 48.3 deg (200 kHz, fast_hot, range B), compares with 49.6 deg from the transistors' open plant.
+Settling from reset to 0.1 % takes 95 to 100 us at 200 kHz and 31 to 36 us at 1 and 2 MHz. The worst margin, 48.3 deg (200 kHz, fast_hot, range B), compares with 49.6 deg from the transistors' open plant.
 
-The model repeats the transistors' excess at 200 kHz (`make lockin_sweep`: 1.55 % in range A at fast_hot) and its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole. It bypasses Cf, out of the loop's reach. With gsv and csv at zero the resistive case falls from 1.54 to 0.42 % at fast_hot and from 0.67 to 0.34 % at tt.
+The model repeats the transistors' excess at 200 kHz and its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole, which bypasses Cf out of the loop's reach. With gsv and csv at zero the resistive case falls from 1.54 to 0.42 % at fast_hot and from 0.67 to 0.34 % at tt.
 
-In-band input noise estimate, range B, 1 MHz: ωC·sqrt(e_sense² + e_R²), C being IIN's capacitance (18.9 pF at tt), e_sense the sense amplifier's `.noise` input noise with VREF03, e_R = sqrt(4kT/g1)/|A(f0)|.
-
-| Corner | Estimate (pA/rtHz) | e_sense (nV/rtHz) | VREF03 alone (nV/rtHz) | e_R (nV/rtHz) |
-|---|---|---|---|---|
-| tt | 2.13 | 12.8 | 1.9 | 12.6 |
-| slow_cold | 1.92 | 11.8 | 1.3 | 10.1 |
-| fast_hot | 2.55 | 14.4 | 2.8 | 17.2 |
-
-The estimate is above 2 pA/rtHz at tt and fast_hot.
+The in-band input noise estimate from the same block runs (range B, 1 MHz) is in the datasheet (Noise). It is above 2 pA/rtHz at tt and fast_hot. VREF03 alone contributes 1.9, 1.3 and 2.8 nV/rtHz of e_sense at tt, slow_cold and fast_hot.

@@ -1,60 +1,53 @@
-# DC servo benches
+# DC servo
 
-The servo's sampled loop and its continuous paths are checked by three small-signal benches. Each solves the operating point in the servo's DC loop with the charge amplifier, the feedback bank, the bias block and the lock-in blocks as loads, with 1 Gohm across the servo integrator for a first solution and 1e18 ohm from there. The switches are static as after `hold`: track and share open, dump closed. Figures below come from `signoff sim`, on the extracted input pair and feedback bank with every other block as its schematic.
+The servo holds VOUT's DC at VOCM and sinks the DUT's DC current from IIN. Only its sampled paths are fast, so nothing but a 10 kHz path reaches IIN at f0.
+
+- C1 samples VOUT at 180 deg and C2 at 360 deg (0.5 pF each, 4 pF in range B). The bottom plates open at the end of each track window, the bootstrapped NMOS track switches about 1.5 ns later, and the bottom plates close again after about 3 ns.
+- Share (0 to 45 deg) joins the two range-A samples to node h, which then holds their average. Dump (45 to 90 deg) moves every sample into the integrator's input vg.
+- A weak-inversion PMOS pair compares h with hr and adds its current to the V-to-I. Its tail follows Cf (100 nA in range A, 800 nA in range B).
+- hr comes from a replica of the two range-A units. It samples VOCM with the same bottom-plate timing and shares into hr through the same gates, so that h and hr take the same kick as share opens (about 100 mV at fast_hot). The replica is also reset to VOCM in the dump window, so it has a DC path whenever the phases stand still.
+- The integrator has 24.6 pF (three units) in series with Rz = 625 kohm and 0.8 pF across both. The continuous path, VOUT through a 10 kHz low-pass and 25.6 Mohm of rhigh with a second pole near 20 kHz, sets its state after power-up and reset.
+
+The sum of two samples half a period apart holds no f0, so neither the integrator nor h carries f0. The sampled charge per period is fixed, so the crossover scales with f0. The pair's gain does not, and it holds the margin at the low end of the band.
+
+## Benches
+
+Each small-signal bench solves the servo's DC loop with the charge amplifier, the feedback bank, the bias block and the lock-in blocks as loads. The switches stand as after `hold` (track and share open, dump closed). h and hr are driven by VCVSs (h from VOUT's DC or the held value, hr from VOCM).
 
 | Bench | Row | Limit | Figure |
 |---|---|---|---|
-| `servo_feedthrough` | servo_feedthrough (own row) | at most 0.05 % | \|Y(f)\| / (2 pi f Cf), worst over 200 kHz to 2 MHz and both ranges |
+| `servo_feedthrough` | servo_feedthrough (own) | at most 0.05 % | \|Y(f)\| / (2 pi f Cf), VOUT to IIN, worst over 200 kHz to 2 MHz and both ranges |
 | `servo_loop` | servo_stability | at least 45 deg | loop margin at f0 = 1 MHz, both ranges, DUT DC -50, 0 and +50 nA |
-| `servo_band` | servo_band (own row) | at least 45 deg | the same at f0 = 200 kHz and 2 MHz |
+| `servo_band` | servo_band (own) | at least 45 deg | the same at f0 = 200 kHz and 2 MHz |
+| `sampler` | sampler_error (own) | at most 5 mV | range B at 2 MHz, DC error that a full-scale sine leaves, peaks or zero crossings on the samples |
+| `function` | servo_level (own) | at most 20 mV | \|VOUT - VOCM\| over the last two chopper periods, worse range |
 
-## Feedthrough
+`servo_feedthrough` drives only the vout pin in AC. Each of the vout and iin pins reaches the loop through 1e6 H for the DC and takes its AC through 1 F, from a 1 V source at vout and into a DC source at iin, whose AC current is the transadmittance.
 
-Any servo path from VOUT to IIN at f0 acts as an admittance beside Cf, which the lock-in loop cannot remove. The sampled paths carry no f0, because the two samples of each period are half a period apart and cancel there, so the bench measures the continuous ones. Only the servo's vout pin is driven in AC. Each of its vout and iin pins reaches the loop through 1e6 H, which carries the DC, and takes its AC through 1 F: from a 1 V source at the vout pin, and to a DC source at the iin pin, whose AC current is the transadmittance Y. The hold node is driven from VOUT by a unity VCVS, so it has VOUT's DC and no AC. The deck sweeps 200 kHz to 2 MHz at 20 points a decade and adds 200 kHz, 1 MHz and 2 MHz, and prints for each range the worst figure with its frequency, the three points, and Y and the vout pin's input admittance there. Cf is taken as 1 pF (A) and 8 pF (B).
-
-## Sampled loop
-
-`benches/lib/servo_loop.sp` holds the loop-gain deck, which `servo_loop` (f0 = 1 MHz) and `servo_band` (200 kHz, then 2 MHz) include with their own f0. The loop is broken between the servo's iin pin and the summing node and measured by double injection. The sampler is replaced by averaged elements, each behind the age of its samples. Ages are counted from the end of each track window (180 and 360 deg) to the middle of the share window (22.5 deg) or the dump window (67.5 deg).
-
-- The share sets the range-A units and h to a (s1 + s2)/2 + (1 - a) h, with a = 2 Cs/(2 Cs + Ch) = 0.91 for the 0.1 pF on h (0.8 with the 0.25 pF of the first cut, for which the check below was made). This is built as a B source with the two samples at 0.5625 and 0.0625 periods of age and its own value one period back.
-- The range-A charge 2 Cs f0 (h_new - vg) reaches vg 0.125 period after the share, as a resistor 1/(2 Cs f0) from the delayed share value into vg (Cs = 0.5 pF).
-- In range B the seven extra units of each sampler carry their own samples, 3.5 pF each, at 0.6875 and 0.1875 periods of age, as two resistors of 1/(Cs f0).
-- The hold node follows the share value half a period later, the centre of its zero-order hold, through a VCVS onto the servo's node h.
-
-Every delay is a lossless line (ngspice T element, supported in AC) matched at both ends behind a gain of 2, an exact delay in AC and a wire at DC. At 100 kHz, 0.3125 us gives -11.25 deg, and the recursive share block gives 0.9452 at -7.98 deg against 0.8/(1 - 0.2 e^(-jwT)) = 0.9452 at -7.99 deg (scratch `tline`). The averaged model holds well below f0. At the sampled crossover, near f0/12 at 200 kHz, it leaves out the sample-and-hold's aliasing.
+`benches/lib/servo_loop.sp` holds the loop-gain deck that `servo_loop` and `servo_band` include with their own f0. The loop is broken between the iin pin and the summing node and measured by double injection. The sampler is replaced by averaged elements behind the age of each sample: the share as a B source of the two samples and its own value one period back, the range-A charge 2 Cs f0 (h - vg) as a resistor into vg 0.125 period after the share, and the range-B units as two resistors of 1/(Cs f0). Every delay is a lossless line matched at both ends, exact in AC and a wire at DC. The averaged model holds well below f0 and leaves out the sample-and-hold's aliasing near the sampled crossover.
 
 ## Results
 
-Runs of `signoff sim signoff/atalockin.toml BENCH --corner CORNER` on the servo with the share window and the held average, extracted input pair and feedback bank, every other block from its schematic.
+Schematic runs of `signoff sim signoff/atalockin.toml BENCH --corner CORNER` on the final servo (three Ci units, 0.8 pF Cp, hr replica), extracted input pair and feedback bank, every other block from its schematic.
 
-The three benches were repeated at every corner after C2's bottom-plate timing changed, with the same figures. `model_agreement` ran before that change.
-
-`servo_feedthrough`, worst of 200 kHz to 2 MHz, which is 200 kHz in every case:
-
-| Corner | Range A | Range B | Y at 1 MHz, range A (pS) | Row |
+| Corner | servo_feedthrough, A / B | servo_loop, 1 MHz | servo_band, 200 kHz and 2 MHz | sampler_error |
 |---|---|---|---|---|
-| tt | 0.00130 % | 0.00017 % | -0.47 - 2.72j | met |
-| slow_cold | 0.00066 % | 0.00009 % | -0.33 - 1.39j | met |
-| fast_hot | 0.0152 % | 0.0020 % | -18.3 - 6.9j | met |
+| tt | 0.00176 % / 0.00024 % | LOOPTT | BANDTT | 2.64 mV |
+| slow_cold | 0.00104 % / 0.00015 % | LOOPSC | BANDSC | 2.75 mV |
+| fast_hot | 0.0179 % / 0.0024 % | LOOPFH | BANDFH | 1.87 mV |
 
-The earlier servo, with its proportional pair on the 40 kHz low-pass, gave 1.10 % (A) and 0.85 % (B) at tt in the same bench.
+Every feedthrough figure is the worst at 200 kHz. The earlier servo, with its pair on a 40 kHz low-pass of VOUT, passed 1.10 % (A) and 0.85 % (B) at tt in `servo_feedthrough`.
 
-`servo_loop` (1 MHz) and `servo_band` (200 kHz and 2 MHz), worst case of each f0 with its crossover:
-
-| Corner | 1 MHz | 200 kHz | 2 MHz | servo_band |
-|---|---|---|---|---|
-| tt | 58.5 deg (A, -50 nA, 40 kHz) | 47.6 deg (A, -50 nA, 17 kHz) | 54.5 deg (B, -50 nA, 64 kHz) | 47.6 deg, met |
-| slow_cold | 54.0 deg (A, -50 nA, 43 kHz) | 50.0 deg (A, -50 nA, 17 kHz), one case lost | 44.6 deg (B, -50 nA, 66 kHz) | no figure |
-| fast_hot | 56.7 deg (A, -50 nA, 37 kHz) | 40.6 deg (A, -50 nA, 18 kHz) | 58.8 deg (B, -50 nA, 58 kHz) | 40.6 deg, missed |
-
-The margin falls at 200 kHz, where the sampled crossover sits near f0/12 and the sample ages and the share lag cost more phase. At slow_cold the case of range B, 200 kHz and +50 nA lost its operating point (below), so the run gives no figure, and its other cases fall to 44.6 deg at 2 MHz. With the earlier servo and the delays counted, `servo_loop` at tt gave 50.7 deg against 58.0 deg with the sampler as a plain resistor.
-
-The model takes gsv and csv from two parts. The amplifier deck gives the amplifier's own current into IIN per VOUT volt, with the servo's iin pin on a source of its own, and the circuit of `servo_feedthrough` gives the servo's. At 1 MHz in range A at tt (`model_agreement`) the amplifier's part is -7.66 + 8.19j nS and the servo's -0.0005 - 0.0027j nS, so the model's VOUT-to-IIN term is now almost all the amplifier's. The servo's share measured in the amplifier deck agrees with the bench within 7 %.
-
-`model_agreement` at tt on this servo gives 5.53 % (`gain_dev_pct`, limit 0.5 %). The model's loop error is 0.354 %, but the transistor loop of `error_a_res` gives 5.53 %, |G| 166783 V/A at -91.57 deg against 158667 V/A at -90.02 deg, with 21.9 mV at 3 f0 (12.2 mV before). The transistor loop settled (0.0076 % left). This has not been traced.
+The model takes the servo's transadmittance from the circuit of `servo_feedthrough` at the same corner, and the amplifier's own VOUT-to-IIN term from its amplifier deck. In a `model_agreement` run at tt on the first cut of this servo, at 1 MHz in range A, the servo's part was -0.0005 - 0.0027j nS against the amplifier's -7.66 + 8.19j nS.
 
 ## Failures
 
-- **Frequencies as one word.** `set frequencies = "a b"` gave `foreach` one item, so `servo_band` ran 200 kHz alone and printed no figure (6 of 12 cases). Fix: an ngspice list, `( a b )`.
-- **Vectors lost between plots.** A vector made before an analysis is not found once the next plot is current. Fix: figures carried across analyses are kept in string variables.
-- **Lost operating point.** At slow_cold, in range B at 200 kHz with 0 or +50 nA, gmin and source stepping failed and the transient fallback ended with IIN at 0.11 V, VOUT at 0.28 V and the servo integrator at the rail, and the bench first took a margin from a crossing at 7 Hz. Fix: a case whose VOUT ends more than 20 mV from VOCM gives no figure, and `rshunt` of 1e12 ohm, which made gmin stepping converge in a scratch run of that case. The earlier aid, an op with 1 Gohm across the integrator before the op at 1e18 ohm, did not help, because ngspice starts every op afresh. With the present servo the case of +50 nA still falls to the transient fallback, which ends with VOCM at 0.15 V, so `servo_band` has no figure at slow_cold.
+- **Proportional path beside Cf.** A pair on a 40 kHz low-pass of VOUT passed 1.10 % (A) and 0.85 % (B) of 2 pi f0 Cf into IIN at 200 kHz, and the loop error reached 1.55 % at 200 kHz and fast_hot. Fix: the pair takes the held average of the samples.
+- **Track gates at VOCM.** Transmission gates lacked overdrive at slow_cold (116 kohm), and range B did not settle in its window (-22 to -34 mV). Fix: bootstrapped NMOS track switches with bottom-plate sampling (`sampler` at most 2.9 mV).
+- **C2's bottom plate floating at share.** The bottom switch closed after share began (-5.7 to -8.6 mV). Fix: the bottom switch closes after 3 ns and share starts after 6 ns.
+- **Margin at the ends of the band.** A 0.25 pF hold capacitor lagged the pair by 7 deg at 200 kHz, and 1.6 pF of Cp cost 8 deg at 2 MHz. Fix: no capacitor on h and 0.8 pF of Cp. A fourth Ci unit gained 4 deg at 200 kHz but slowed VOUT's DC recovery after start-up and range changes (`range_change` 29.0 mV at fast_hot), so three stay.
+- **Share kick on the pair.** h sits about 100 mV above the samples after each share, and with VOCM on the pair's other gate the pair stood switched over, so the real loop lacked the pair's gain that the loop deck assumes. Feeding VOCM to hr through copies of the share gates left 10 mV between the inputs at fast_hot, which the range-B tail turns into an eightfold current step (`range_change` 20.02 mV). Fix: the replica of the range-A units.
+- **Slow DC tail.** With the pair working, the closed loop has a slow pole near the 10 kHz zero, and after a large DC excursion VOUT's DC settles with a time constant of 17 to 35 us. In `function` the generator holds range A through the second reset while the stimulus is already eight times larger, so VOUT clips for about 3 us and its DC starts range B near -150 mV. Range B then failed the settle check at tt (0.057 % left), and `startup` failed it at 144 us (0.16 % left). Fix: `function` runs 11 chopper periods per range and `startup` runs to 200 us. Cutting the tail would need a higher zero, which costs margin at 200 kHz.
+- **Lost operating points.** The servo's DC loop gain is near 1e8. At slow_cold single cases fell to the transient fallback (VOCM at 0.468 V or 0.15 V instead of 0.545 V), range B at 200 kHz and +50 nA with gmin stepping and range B at 1 MHz and -50 nA with source stepping. Fix: 1e10 ohm from every node to ground, source stepping first and a second solve with gmin stepping from the point reached, and no figure for a case whose VOUT and IIN end more than 20 mV in all from VOCM and VREF03. `servo_feedthrough` at slow_cold lost its point once the replica floated there (VOCM at 0.099 V, IIN beside a VREF03 that had fallen with it), so the replica gained its reset in the dump window and the bench now also checks VOUT against VOCM.
+- **Stale generator build.** A `model_agreement` run read 5.53 % because its work tree held a `clockgen.vvp` built before the share window. The figure is void.
+- **Frequencies as one word.** `set frequencies = "a b"` gave `foreach` one item, so `servo_band` ran 200 kHz alone. Fix: an ngspice list, `( a b )`.
