@@ -13,7 +13,8 @@ atalockin servo sampler, equivalent DC error of a full-scale sine
 
 * SUPPLY, CLOCK AND RESET
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ihost=10u
+ibias vdd ibias {ihost}
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {0.5/(4*f0)-1n} {1/(4*f0)})
 rclock clock_source clk4 50
 vreset reset_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})

@@ -38,11 +38,12 @@ xcl vf vss cap_cmim w=56u l=56u                    ; 4.7 pF
 * PROPORTIONAL PAIR
 * Weak-inversion PMOS pair whose output current adds to the V-to-I current
 * ahead of the attenuator. Its input is the held average of each period's
-* two samples, which is constant in steady state, so it carries no f0 and
-* keeps the margin at the low end of the band, where the charge path is slow. An NMOS pair here would conduct backwards into the
-* attenuator diode once VOUT ran high, which latched the loop at its operating
-* point. The tail follows Cf (100 nA in range A, 800 nA in range B), so the
-* normal crossover is about the same in both ranges.
+* two samples, which is constant in steady state, so it carries no f0. It
+* keeps the margin at the low end of the band, where the charge path is
+* slow. An NMOS pair here would conduct backwards into the attenuator diode
+* once VOUT ran high, which latched the loop at its operating point. The tail
+* follows Cf (100 nA in range A, 800 nA in range B), so the normal crossover
+* is about the same in both ranges.
 xq1 na h qt vdd sg13_lv_pmos w=4u l=1u
 xq2 qm hr qt vdd sg13_lv_pmos w=4u l=1u
 xqm qm qm vss vss sg13_lv_nmos w=2u l=2u

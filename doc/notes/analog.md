@@ -87,13 +87,7 @@ Range B at 2 MHz needs 30 uA at f0. The conversion over gm1 is 0.215 to 0.235, b
 
 ## DC servo
 
-An integrator compares VOUT with VOCM, and a V-to-I and a 16:1 subthreshold attenuator sink the DUT's DC current from IIN against a fixed 150 nA source. This covers +-50 nA at every corner.
-
-- The integrator has 24.6 pF (three units) in series with Rz = 625 kohm as feedback and 0.8 pF across both.
-- The sampler dumps its charge into the integrator once per period, and its held average drives a PMOS pair into the V-to-I, with a tail of 100 nA (A) or 800 nA (B) to follow Cf.
-- The only continuous path, VOUT through a 10 kHz low-pass and 25.6 Mohm of rhigh, sets the state after power-up and reset.
-
-C1 tracks VOUT from 135 to 180 deg and C2 from 315 to 360 deg (0.5 pF each, 4 pF in range B). Share (0 to 45 deg) averages the range-A samples onto node h (about 50 fF of gate and wells, no capacitor of its own). The pair's other input hr comes from a replica of the two range-A units that samples VOCM, so both inputs take the same kick from the share gates, and dump (45 to 90 deg) runs from the third LO period of `hold` on.
+An integrator compares VOUT with VOCM, and a V-to-I and a 16:1 subthreshold attenuator sink the DUT's DC current from IIN against a fixed 150 nA source. This covers +-50 nA at every corner. The sampler, the held average, the pair and their benches are described in the DC servo notes.
 
 ## Sweeps beyond CI
 
@@ -123,8 +117,4 @@ Figures are from scratch runs of the schematic before each fix unless a run is n
 - **Supply tone through the demodulator resistors.** They tied IIN to virtual grounds that followed VDD by 24 % (`supply_tone` -16.8 dB, tt). Fix: the sense amplifier.
 - **Lock-in crossover.** The loop crossed at 120 to 139 kHz (`function`, tt). Fix: resistors 1.5 times larger and C_int at 14.7 pF.
 - **Servo DC gain.** A loaded transconductor left VOUT's DC at 0.485 to 0.806 V. Fix: the integrator.
-- **Servo operating point.** With a DC loop gain near 1e8, up to four of twelve `servo_loop` cases failed at slow_cold. Fix: the 150 nA source, 1e10 ohm from every node to ground (`rshunt`) and, where source stepping is lost, a second solution with gmin stepping from the point it reached.
 - **Latch after a supply ramp.** With the sampler stopped at the release, the I integrator railed. Fix: the sampled loop runs on after `hold`.
-- **Proportional path beside Cf.** A 40 kHz low-pass from VOUT passed 1.10 % (A) and 0.85 % (B) of 2 pi f0 Cf into IIN at 200 kHz, tt (`servo_feedthrough`). Fix: the pair takes the held average.
-- **Track gates at VOCM.** Transmission gates lacked overdrive at slow_cold, and wider ones left +12.5 mV of charge error at the peaks (`sampler`). Fix: bootstrapped NMOS switches and bottom-plate sampling (at most 2.9 mV).
-- **C2's bottom plate floating at share.** The bottom switch closed after share began (`sampler` -5.7 to -8.6 mV). Fix: the bottom switch closes after 3 ns and share starts after 6 ns.
