@@ -93,6 +93,8 @@ An integrator compares VOUT with VOCM, and a V-to-I and a 16:1 subthreshold atte
 
 These make targets run on the schematic, outside CI. `make crossings` runs each block's shortest bench at the seven crossings of `benches/crossings.toml`. Before the bias levels changed, ss, -40 C, 1.08 V with fast passives and ff, 85 C, 1.08 V with either passive corner gave 50.5 to 51.3 deg (`charge_amp_loop`), 70.4 to 83.3 deg (`integrator_loop`), 0.137 to 0.168 % (`error_a_res`) and at least 31.6 uA (`remodulator_block`). `make mismatch` (`zero_input`, 30 fixed-seed samples, tt) gave 0.0066 to 0.208 mV at f0, standard deviation 0.049 mV.
 
+`make lockin_sweep` at 200 kHz on the final servo (`signoff sim benches/sweeps.toml lockin_sweep --corner tt,slow_cold,fast_hot --at f0=200k --at range_first=0,1`, schematic with the extracted leaves) gives a loop error of 0.435 / 0.410 % at tt, 0.364 / 0.374 % at slow_cold and 0.499 / 0.451 % at fast_hot (range A / B), against 1.55 % (A) and 1.30 % (B) at fast_hot with the servo's earlier continuous pair. These figures are the post's diagnostic lines. Its acquisition measurement then stops in every case (fewer than three windows between 0.2 % and 5 % of the final phasor after 82 us), so the sweep gives no settle time or lock-in margin at 200 kHz. The 2 MHz half of the sweep was not rerun on this servo.
+
 `make lockin_sweep` (one range from reset, capacitive DUT, full scale) gives the loop error, and at 2 MHz the settling time and margin:
 
 | f0, range | tt | slow_cold | fast_hot |

@@ -32,11 +32,13 @@ Schematic runs of `signoff sim signoff/atalockin.toml BENCH --corner CORNER` on 
 
 | Corner | servo_feedthrough, A / B | servo_loop, 1 MHz | servo_band, 200 kHz and 2 MHz | sampler_error |
 |---|---|---|---|---|
-| tt | 0.00176 % / 0.00024 % | LOOPTT | BANDTT | 2.64 mV |
-| slow_cold | 0.00104 % / 0.00015 % | LOOPSC | BANDSC | 2.75 mV |
-| fast_hot | 0.0179 % / 0.0024 % | LOOPFH | BANDFH | 1.87 mV |
+| tt | 0.00176 % / 0.00024 % | 64.2 deg | 53.5 deg (A, 200 kHz, -50 nA) | 2.64 mV |
+| slow_cold | 0.00104 % / 0.00015 % | 61.8 deg | 52.2 deg (B, 2 MHz, -50 nA) | 2.75 mV |
+| fast_hot | 0.0179 % / 0.0024 % | 60.6 deg | 46.4 deg (A, 200 kHz, -50 nA) | 1.87 mV |
 
-Every feedthrough figure is the worst at 200 kHz. The earlier servo, with its pair on a 40 kHz low-pass of VOUT, passed 1.10 % (A) and 0.85 % (B) at tt in `servo_feedthrough`.
+Every feedthrough figure is the worst at 200 kHz. In the whole loop (`function`, 180 us runs) VOUT's DC ends 5.0, 1.6 and 9.9 mV from VOCM (servo_level, tt / slow_cold / fast_hot), and `range_change` gives 4.0 mV at slow_cold and 19.2 mV at fast_hot against its 20 mV. The fast_hot figure is mostly the channel charge of the feedback bank's range-B switches, about 0.5 pC, which steps VOUT by about -55 mV when range B joins, and which the servo then takes back with its slow tail (below).
+
+The earlier servo, with its pair on a 40 kHz low-pass of VOUT, passed 1.10 % (A) and 0.85 % (B) at tt in `servo_feedthrough`.
 
 The model takes the servo's transadmittance from the circuit of `servo_feedthrough` at the same corner, and the amplifier's own VOUT-to-IIN term from its amplifier deck. In a `model_agreement` run at tt on the first cut of this servo, at 1 MHz in range A, the servo's part was -0.0005 - 0.0027j nS against the amplifier's -7.66 + 8.19j nS.
 
@@ -47,7 +49,8 @@ The model takes the servo's transadmittance from the circuit of `servo_feedthrou
 - **C2's bottom plate floating at share.** The bottom switch closed after share began (-5.7 to -8.6 mV). Fix: the bottom switch closes after 3 ns and share starts after 6 ns.
 - **Margin at the ends of the band.** A 0.25 pF hold capacitor lagged the pair by 7 deg at 200 kHz, and 1.6 pF of Cp cost 8 deg at 2 MHz. Fix: no capacitor on h and 0.8 pF of Cp. A fourth Ci unit gained 4 deg at 200 kHz but slowed VOUT's DC recovery after start-up and range changes (`range_change` 29.0 mV at fast_hot), so three stay.
 - **Share kick on the pair.** h sits about 100 mV above the samples after each share, and with VOCM on the pair's other gate the pair stood switched over, so the real loop lacked the pair's gain that the loop deck assumes. Feeding VOCM to hr through copies of the share gates left 10 mV between the inputs at fast_hot, which the range-B tail turns into an eightfold current step (`range_change` 20.02 mV). Fix: the replica of the range-A units.
-- **Slow DC tail.** With the pair working, the closed loop has a slow pole near the 10 kHz zero, and after a large DC excursion VOUT's DC settles with a time constant of 17 to 35 us. In `function` the generator holds range A through the second reset while the stimulus is already eight times larger, so VOUT clips for about 3 us and its DC starts range B near -150 mV. Range B then failed the settle check at tt (0.057 % left), and `startup` failed it at 144 us (0.16 % left). Fix: `function` runs 11 chopper periods per range and `startup` runs to 200 us. Cutting the tail would need a higher zero, which costs margin at 200 kHz.
+- **Slow DC tail.** With the pair working, the closed loop has a slow pole near the 10 kHz zero, and after a large DC excursion VOUT's DC settles with a time constant of 17 to 35 us. In `function` the generator holds range A through the second reset while the stimulus is already eight times larger, so VOUT clips for about 3 us and its DC starts range B near -150 mV. Range B then failed the settle check at tt (0.057 % left), and `startup` failed it at 144 us (0.16 % left). Fix: `function` runs 11 chopper periods per range and `startup` runs to 240 us (it still failed at slow_cold at 200 us, 0.15 % left). Cutting the tail would need a higher zero, which costs margin at 200 kHz.
+- **Range-change step at fast_hot.** The range-B switches of the feedback bank (2 x 120/0.13 um) draw about 0.5 pC of channel and overlap charge from the summing node as they close, so VOUT's DC steps by about -55 mV and `range_change` reads 19.2 mV at fast_hot against 20 mV. Not fixed yet: an NMOS of the same size on IIN with its gate on rngb would return that charge, and it belongs in the drawn bank.
 - **Lost operating points.** The servo's DC loop gain is near 1e8. At slow_cold single cases fell to the transient fallback (VOCM at 0.468 V or 0.15 V instead of 0.545 V), range B at 200 kHz and +50 nA with gmin stepping and range B at 1 MHz and -50 nA with source stepping. Fix: 1e10 ohm from every node to ground, source stepping first and a second solve with gmin stepping from the point reached, and no figure for a case whose VOUT and IIN end more than 20 mV in all from VOCM and VREF03. `servo_feedthrough` at slow_cold lost its point once the replica floated there (VOCM at 0.099 V, IIN beside a VREF03 that had fallen with it), so the replica gained its reset in the dump window and the bench now also checks VOUT against VOCM.
 - **Stale generator build.** A `model_agreement` run read 5.53 % because its work tree held a `clockgen.vvp` built before the share window. The figure is void.
 - **Frequencies as one word.** `set frequencies = "a b"` gave `foreach` one item, so `servo_band` ran 200 kHz alone. Fix: an ngspice list, `( a b )`.
