@@ -210,5 +210,5 @@ The landed design with its drawn leaves was read again in the whole loop: a CI r
    * - 34
      - Without the proportional pair the sampled loop's margin falls with f0 (26 deg at 200 kHz in a loop model), since its proportional gain scales with f0 against a fixed zero.
      - blocks servo stability at the low end of the band
-     - The pair stays, fed from the held average.
+     - The pair stays, fed from the held average. Its other input comes from a replica of the range-A sampling units that samples VOCM, so both inputs take the same share kick and the pair keeps the gain that the loop deck assumes.
      - own row ``servo_band`` (``servo_loop`` at 200 kHz and 2 MHz with the sampling delays)

@@ -115,15 +115,15 @@ At tt and fast_hot it is above the 2 pA/rtHz that the specification sets for the
 
 ![Loop error and lock-in margin against f0](datasheet_loop_error.png)
 
-Loop error at full scale (worse of the resistive and capacitive DUT) and the lock-in loop's margin from 200 kHz to 2 MHz, both ranges, every corner (model, `make model_sweep`). The error stays under 1 % from 500 kHz to 2 MHz. At 200 kHz it reaches 1.56 % in range A at fast_hot, where the DC servo's continuous path bypasses Cf (Known limits).
+Loop error at full scale (worse of the resistive and capacitive DUT) and the lock-in loop's margin from 200 kHz to 2 MHz, both ranges, every corner (model, `make model_sweep`). The error stays under 1 % from 500 kHz to 2 MHz. The curves were drawn on the earlier DC servo, whose continuous path bypassed Cf at 200 kHz (1.56 % in range A at fast_hot); the transistor sweep on the present servo gives 0.36 to 0.50 % there (Known limits).
 
 ![Acquisition](datasheet_acquisition.png)
 
-VOUT after the release of RST_N at 1 MHz in range A with the RC DUT, tt (`function`, extracted core, CI run), and the deviation of its f0 phasor, taken over a sliding chopper period, from its final value. `hold` keeps the lock-in loop open for 16 f0 periods; the loop then removes the amplifier's gain error.
+VOUT after the release of RST_N at 1 MHz in range A with the RC DUT, tt (`function`, extracted core, CI run L of the CI notes), and the deviation of its f0 phasor, taken over a sliding chopper period, from its final value. `hold` keeps the lock-in loop open for 16 f0 periods; the loop then removes the amplifier's gain error.
 
 ![Supply tone](datasheet_supply_tone.png)
 
-Spectrum of VOUT over a 40 us window with 20 mVpp at f0 + 25 kHz on VDD, range A at full scale with the capacitive DUT, at fast_hot, the worst corner of `supply_tone` (extracted core, CI run). The specification's rejection is the tone on VDD against the tone in VOUT.
+Spectrum of VOUT over a 40 us window with 20 mVpp at f0 + 25 kHz on VDD, range A at full scale with the capacitive DUT, at fast_hot, the worst corner of `supply_tone` (extracted core, CI run L of the CI notes). The specification's rejection is the tone on VDD against the tone in VOUT.
 
 ## Drawn core
 
@@ -141,8 +141,9 @@ The clock generator goes through the stock OpenROAD flow for sg13g2_stdcell (`fl
 
 Every row that is not met stands in `signoff/pending`, which CI prints. For a user of the IP these matter:
 
-- **200 kHz.** The loop error at full scale reaches 1.55 % in range A and 1.30 % in range B at fast_hot, and 0.83 % at tt (`make lockin_sweep`, extracted core; the model gives 1.56 %). The DC servo's continuous path passes 1.0 % (tt) to 1.9 % (fast_hot) of 2 pi f0 Cf from VOUT into IIN there, beside Cf, where the lock-in loop cannot remove it. The specification sets its 1 % at 1 MHz.
-- **VOUT's DC level.** In range B at slow_cold VOUT's mean sits 25.9 mV below VOCM with no DUT DC current (`function`, extracted core), against the 20 mV that the servo should hold for 50 nA.
+- **200 kHz.** The loop error at full scale is 0.36 to 0.50 % at 200 kHz in both ranges at every corner (`make lockin_sweep`, schematic with the extracted leaves). The sweep gives no acquisition figure there.
+- **DC recovery.** After a large DC excursion, such as the supply ramp or a reset while VOUT clips, VOUT's DC returns to VOCM with a time constant of up to 45 us, and the output amplitude moves with it by about 0.004 % per mV. A readout that needs 0.02 % should wait about 80 us after such an event (`function`, `startup`, schematic).
+- **Range change at fast_hot.** Joining range B without a reset steps VOUT's DC by about -55 mV at fast_hot, from the bank switches' channel charge; 17 us later it is 19.2 mV from VOCM (`range_change`, schematic), within the 20 mV of the row with little to spare.
 - **DC current at slow_cold.** After a 20 nA step into IIN the gain is still moving by 0.05 % at the end of the 130 us `dc_leak` run at slow_cold, so the stretch row has no figure there. At tt and fast_hot the gain shift is below 0.02 %.
 - **In-band noise.** The estimate within the lock-in band is 2.13 pA/rtHz at tt and 2.55 at fast_hot (Noise).
 - **Clock loss and reset.** The generator's asynchronous reset has no release synchroniser; RST_N must be released away from a CLK4 rising edge, as a host's reset normally is. After CLK4 stops, assert RST_N.
