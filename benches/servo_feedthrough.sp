@@ -51,10 +51,10 @@ ereference xsv.hr 0 vocm 0 1
 
 * OPERATING POINT AID
 * 1e12 ohm from every node to ground lets gmin stepping converge here (the
-* loop deck of servo_loop needs 1e10 ohm), and a range whose IIN and VOUT end more than 20 mV in all from
-* VREF03 and VOCM gives no figure. This bench has no sampled path, so VOUT's
-* DC is that of the continuous path alone and may sit some millivolts from
-* VOCM (4.3 mV at fast_hot in range B).
+* loop deck of servo_loop needs 1e10 ohm), and a range whose IIN and VOUT
+* end more than 20 mV in all from VREF03 and VOCM gives no figure. This bench
+* has no sampled path, so VOUT's DC is that of the continuous path alone and
+* may sit some millivolts from VOCM (4.3 mV at fast_hot in range B).
 .option rshunt=1e12
 
 .param range_b=0

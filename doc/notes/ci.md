@@ -14,6 +14,7 @@ Nearly all of the CI's CPU time goes into the whole-loop transients. The step co
 | K | the deck of `error_a_res` at tt from a `signoff sim` run folder, run by hand with `.option klu` and with a 10 ns largest step (`rusage all`) |
 | L | `.ci/run` on a clean clone of the KLU commit, empty HOME, pinned to two cores (`taskset -c 0,1`), so that `signoff` ran two jobs at a time |
 | M | the same, on all eight cores, stopped after 17 whole-loop runs to start L |
+| N1, N2 | `.ci/run` on clean clones with the sampled DC servo, empty HOME, all eight cores, nothing else running |
 
 Runs A to G were made on an earlier machine, and K to M on this one, which is slower: the same `function` deck at tt with the default solver took 759 s in E and 1153 s here beside L.
 
@@ -43,52 +44,53 @@ The whole-loop frame sets `.option klu`. KLU solves the same matrix as Sparse 1.
 
 ## dc_leak in one run
 
-`dc_leak` acquires without DC current, reads the gain over the two chopper periods before 58 µs, steps 20 nA into the summing node without a reset and reads the gain again over the last two periods of a 130 µs run. At tt and fast_hot both parts pass the settle check; at slow_cold the 20 nA part does not (0.048 % left), so `dc_leak_slow_cold` stays open. Without the step (F) the figure reads 0.0022 % at tt and 0.0012 % at slow_cold.
+`dc_leak` acquires without DC current, reads the gain over the two chopper periods before 58 µs, steps 20 nA into the summing node without a reset and reads the gain again over the last two periods of a 130 µs run. At tt and fast_hot both parts pass the settle check; at slow_cold the 20 nA part does not (0.048 % left in L, 0.051 % in N1 with the sampled servo), so `dc_leak_slow_cold` stays open. N1 gave 0.029 % at tt and 0.0032 % at fast_hot. Without the step (F) the figure reads 0.0022 % at tt and 0.0012 % at slow_cold.
 
 ## Trims
 
-- `startup` ends at 144 µs, the last whole chopper period of the old 150 µs; its figures are unchanged.
-- The error benches keep 58 µs: cut copies at 50 µs pass the settle check, but the loop error rises by up to 0.029 %.
-- `function` keeps 132 µs: cut to 124 µs, range B at fast_hot passes with 0.016 % left of 0.02 %.
-- `zero_input` has no settle check, and its records do not support one: over single chopper periods its f0 output still moves from 0.23 to 0.05 mV (sample 1, L) between 34 and 74 µs.
+- The error benches keep 58 us: cut copies at 50 us pass the settle check, but the loop error rises by up to 0.029 %.
+- `function` grew from 132 to 180 us and `startup` from 144 to 240 us with the sampled DC servo, whose DC tail after a large excursion failed both settle checks (DC servo notes).
+- `zero_input` has no settle check, and its records do not support one: over single chopper periods its f0 output still moves from 0.23 to 0.05 mV (sample 1, L) between 34 and 74 us.
 
 ## CPU per bench and corner
 
-CPU seconds of the analyses from the decks' `rusage time` in run L (`rusage totcputime` prints nothing in ngspice 45), trtol as in the table above, KLU throughout.
+Analysis seconds from the decks' `rusage time` in run N1 (the first `.ci/run` on a clean clone with the sampled servo, all eight cores), trtol as in the table above, KLU throughout. The figures for run L, on the earlier servo and two cores, follow in brackets where the deck is the same length.
 
-| Bench | µs | Trtol | tt | slow_cold | fast_hot | Sum |
-|---|---|---|---|---|---|---|
-| `function` | 132 | 1 | 973 | 933 | 956 | 2862 |
-| `error_a_res` | 58 | 7 | 281 | 274 | 287 | 842 |
-| `error_a_cap` | 58 | 1 | 383 | 387 | 399 | 1169 |
-| `error_b_res` | 58 | 7 | 273 | 247 | 265 | 785 |
-| `error_b_cap` | 58 | 1 | 370 | 353 | 412 | 1135 |
-| `supply_tone` | 74 | 7 | 356 | 312 | 319 | 987 |
-| `startup` | 144 | 7 | 911 | 899 | 760 | 2570 |
-| `dc_leak` | 130 | 7 | 716 | 679 | 697 | 2092 |
-| `range_change`, 2 MHz | 30 | 7 | 269 | 261 | 241 | 771 |
-| `zero_input`, 8 samples (355, 361, 358, 348, 402, 389, 426, 433) | 74 | 7 | 3071 | | | 3071 |
-| `error_a_res`, demodulator configuration | 58 | 7 | 241 | 239 | 252 | 731 |
-| Sum | | | | | | 17017 (284 CPU-min) |
+| Bench | us | tt | slow_cold | fast_hot | Sum |
+|---|---|---|---|---|---|
+| `function` | 180 | 1598 | 1586 | 1697 | 4881 |
+| `error_a_res` | 58 | 306 (281) | 303 (274) | 332 (287) | 942 |
+| `error_a_cap` | 58 | 484 (383) | 486 (387) | 518 (399) | 1488 |
+| `error_b_res` | 58 | 347 (273) | 362 (247) | 358 (265) | 1067 |
+| `error_b_cap` | 58 | 530 (370) | 567 (353) | 574 (412) | 1671 |
+| `supply_tone` | 74 | 436 (356) | 440 (312) | 440 (319) | 1317 |
+| `startup` | 240 | 1281 | 1264 | 1331 | 3876 |
+| `dc_leak` | 130 | 679 (716) | 674 (679) | 708 (697) | 2060 |
+| `range_change`, 2 MHz | 30 | 299 (269) | 303 (261) | 330 (241) | 932 |
+| `zero_input`, 8 samples, 409 to 429 s each | 74 | 3352 (3071) | | | 3352 |
+| `error_a_res`, demodulator configuration | 58 | 307 (241) | 300 (239) | 318 (252) | 925 |
+| Sum | | | | | 22511 (375 CPU-min) |
 
-The rest of the run's 19,100 s, about 2,080 s, went to the unit tests (82 s), `model_agreement` (a 58 µs transistor loop beside the block runs, 6 minutes of wall time), `model_2mhz`, the small-signal benches, the faults, drawing, extraction, DRC, LVS and the flow. The decks print no time for these.
+The sampled servo's bootstrapped switches, their timing gates and the replica add devices and edges to every whole-loop run, so the same decks take 10 to 40 % longer than in L, and `function` and `startup` are longer runs as well.
 
 ## Whole CI runs
 
 | Run | Cores | Wall | User | What ran |
 |---|---|---|---|---|
-| last CI before these changes, earlier machine | 8 | 50 min | 318 CPU-min | trtol 1 in every deck, `dc_leak` in two runs, no model or flow benches |
-| L, this machine | 2 | 2 h 47 min | 318 CPU-min (19,100 s) | everything above, with `model_agreement`, `model_2mhz` and `clockgen_flow` |
+| last CI before the CI-cost changes, earlier machine | 8 | 50 min | 318 CPU-min | trtol 1 in every deck, `dc_leak` in two runs, no model or flow benches |
+| L, this machine, earlier servo | 2 | 2 h 47 min | 318 CPU-min (19,100 s) | everything above, with `model_agreement`, `model_2mhz` and `clockgen_flow` |
+| N1, sampled servo | 8 | 1 h 03 min | 430 CPU-min (25,779 s) | the same benches with `sampler`, `servo_band`, `servo_feedthrough` and the longer `function` and `startup` |
+| N2, the committed state | 8 | N2WALL | N2USER | N1 with the operating-point start in the frame |
 
-L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. It misses the aim of 200 CPU-minutes, and on two cores it overran the 120 minutes of the CI stop. Part of that is the machine: against E the same deck ran 1.52 times slower, so the earlier machine would have taken about 210 CPU-minutes for L's work. How busy the machine is moves the CPU time as well: with eight jobs at once (M) the same runs took 1.2 to 1.5 times the CPU of L (`error_a_res` at tt 414.5 against 280.8 s, `function` at tt 1211 against 973 s).
+L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. N1 ended at exit 2, because the demodulator configuration's `error_a_res` at tt fell to ngspice's transient fallback at the operating point and did not settle (DC servo notes); the other three configurations passed. Every run misses the aim of 200 CPU-minutes. Against E the same deck ran 1.52 times slower here, and with eight jobs at once the same runs took 1.2 to 1.5 times the CPU of two (M against L).
 
-Where the rest must come from, with what each would cost:
+Where more time could come from, with what each would cost:
 
-- trtol 7 in `function`, `error_a_cap` and `error_b_cap`: about 26 CPU-minutes here, with their loop errors moved by up to 0.021 %, twice what the comparison allows
+- trtol 7 in `function`, `error_a_cap` and `error_b_cap`: loop errors moved by up to 0.021 %, twice what the comparison allows
 - a 10 ns largest step: about a fifth of every whole-loop run, with `error_a_res` moved by 0.032 %
-- error benches of 50 µs: about 11 CPU-minutes, with loop errors up to 0.029 % higher
-- fewer device evaluations per step: the 3.6 ms per iteration is the PSP and `r3_cmc` models of 411 MOS devices and 95 resistors, so only fewer devices in the loop (the drivers hold 90 and the integrators 120) would lower it
-- `zero_input` (51 CPU-minutes) and `startup` (43), the largest items, which no settle check lets us cut
+- error benches of 50 us: loop errors up to 0.029 % higher
+- a faster DC tail in the servo, which would let `function` and `startup` return to 132 and 144 us (about 48 CPU-minutes), at the cost of margin at 200 kHz
+- fewer devices in the loop, since the cost per iteration is the PSP and `r3_cmc` models
 
 ## Fresh clone
 
