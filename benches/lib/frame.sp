@@ -73,12 +73,3 @@ xcfmb16 cfmb 0 cap_cmim w=18.2u l=18.2u
 * 1 pS on every node lets the transient's operating point converge at
 * slow_cold, where gmin and source stepping fail on the sampler's nodes.
 .option rshunt=1e12
-
-* START FOR THE OPERATING POINT
-* With the demodulator drawn and the other leaves as schematics, gmin and
-* source stepping failed at tt and the transient fallback left VOUT at
-* 0.04 V and VOCM at 0.48 V, from where the servo had not recovered by the
-* end of error_a_res. Starting VOUT and VOCM at 0.505 VDD and IIN at 0.3 V
-* let gmin stepping converge in each whole-loop deck of CI at its corners,
-* run to the operating point by hand.
-.nodeset v(vout)={0.505*vdd} v(xip.vocm)={0.505*vdd} v(iin)=0.3
