@@ -18,44 +18,48 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone of this design with an empty HOME, pinned to two cores, in which all four configurations ended SIGNOFF PASS. Own rows that are not met are listed with their reasons in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/notes/layout.md` sets these figures against the schematic, and `doc/datasheet.md` gives the same table with the view of each figure.
+Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone with an empty HOME on eight cores (run N1 of the CI notes), in which the atalockin, cf_bank and input_pair configurations ended SIGNOFF PASS. Rows and own rows that are not met are listed with their reasons in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/datasheet.md` gives the same table with the view of each figure.
 
 | Row | Bench | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.343 % | 0.424 % | 0.298 % | at most 1 % |
-| loop_error_a_res | `error_a_res` | 0.337 % | 0.331 % | 0.307 % | at most 1 % |
-| loop_error_a_cap | `error_a_cap` | 0.346 % | 0.328 % | 0.337 % | at most 1 % |
-| loop_error_b_res | `error_b_res` | 0.390 % | 0.421 % | 0.315 % | at most 1 % |
-| loop_error_b_cap | `error_b_cap` | 0.325 % | 0.423 % | 0.300 % | at most 1 % |
-| lockin_settling | `function` | 38 us | 37 us | 39 us | at most 100 us |
-| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 76.4 deg | 79.4 deg | 74.8 deg | at least 45 deg |
-| supply_power | `function` | 1.062 mW | | | at most 1.4 mW |
-| supply_tone | `supply_tone` | 40.6 dB | 40.7 dB | 40.3 dB | at least 36 dB |
-| zero_input_output | `zero_input`, 8 mismatch samples | 0.067 to 0.161 mV | | | at most 1 mV |
-| input_noise | `noise` (.noise estimate, switches static) | 1.38 pA/rtHz | | | at most 2 pA/rtHz |
-| model_agreement | `model_agreement` (model against the transistor loop, range A) | 0.164 % | | | at most 0.5 % |
-| model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | 0.538 % | 0.487 % | 0.615 % | at most 1 % |
-| charge_amp_stability | `charge_amp_loop` | 52.9 deg | 53.9 deg | 52.9 deg | at least 45 deg |
+| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.333 % | 0.351 % | 0.345 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | 0.338 % | 0.330 % | 0.350 % | at most 1 % |
+| loop_error_a_cap | `error_a_cap` | 0.388 % | 0.351 % | 0.417 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | 0.348 % | 0.426 % | 0.318 % | at most 1 % |
+| loop_error_b_cap | `error_b_cap` | 0.401 % | 0.414 % | 0.426 % | at most 1 % |
+| lockin_settling | `function` | 39 us | 37 us | 45 us | at most 100 us |
+| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 78.3 deg | 78.8 deg | 78.9 deg | at least 45 deg |
+| supply_power | `function` | 1.059 mW |  |  | at most 1.4 mW |
+| supply_tone | `supply_tone` | 39.2 dB | 38.7 dB | 40.1 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.037 to 0.205 mV |  |  | at most 1 mV |
+| input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
+| model_agreement | `model_agreement` (model against the transistor loop, range A) | 0.162 % |  |  | at most 0.5 % |
+| model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | 0.542 % | 0.491 % | 0.608 % | at most 1 % |
+| charge_amp_stability | `charge_amp_loop` | 53.2 deg | 53.8 deg | 53.6 deg | at least 45 deg |
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
-| servo_stability | `servo_loop` | 58.0 deg | 56.0 deg | 56.1 deg | at least 45 deg |
-| startup | `startup` | 77 us | 54 us | 82 us | at most 200 us |
-| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 1.3 mV | 15.1 mV | 3.9 mV | at most 20 mV |
-| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.016 % | not settled (0.048 % left) | 0.003 % | at most 1 % |
+| servo_stability | `servo_loop` | 64.2 deg | 61.8 deg | 60.6 deg | at least 45 deg |
+| servo_band (own row) | `servo_band`, `servo_loop` at 200 kHz and 2 MHz | 53.5 deg | 52.2 deg | 46.4 deg | at least 45 deg |
+| servo_feedthrough (own row) | `servo_feedthrough`, worst of 200 kHz to 2 MHz | 0.0018 % | 0.0010 % | 0.0179 % | at most 0.05 % |
+| servo_level (own row) | `function`, VOUT's DC against VOCM | 5.0 mV | 2.3 mV | 9.7 mV | at most 20 mV |
+| sampler_error (own row) | `sampler`, range B at 2 MHz | 2.64 mV | 2.75 mV | 1.87 mV | at most 5 mV |
+| startup | `startup` | 67 us | 99 us | 48 us | at most 200 us |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 7.0 mV | 4.4 mV | 19.4 mV | at most 20 mV |
+| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.029 % | not settled (0.051 % left) | 0.003 % | at most 1 % |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
 | clockgen_routing | `clockgen_flow` (stock OpenROAD flow) | 0 violations | | | 0 |
-| clockgen_setup | `clockgen_flow`, slow and fast corners, 5 % derate | 3.213 ns | | | at least 0 |
-| clockgen_hold | `clockgen_flow`, slow and fast corners, 5 % derate | 0.089 ns | | | at least 0 |
+| clockgen_setup | `clockgen_flow`, slow and fast corners, 5 % derate | 3.432 ns | | | at least 0 |
+| clockgen_hold | `clockgen_flow`, slow and fast corners, 5 % derate | 0.091 ns | | | at least 0 |
 
 The drawn leaves' own rows, on their extracted layouts:
 
 | Configuration | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| `signoff/input_pair.toml` | charge_amp_stability | 50.6 deg | 51.8 deg | 50.7 deg | at least 45 deg |
+| `signoff/input_pair.toml` | charge_amp_stability | 51.0 deg | 51.7 deg | 51.4 deg | at least 45 deg |
 | `signoff/cf_bank.toml` | feedback_accuracy (`bank_feedback`) | 0.364 % | 0.358 % | 0.399 % | at most 1 % |
-| `signoff/demodulator.toml` | loop_error_a_res | 0.118 % | 0.119 % | 0.138 % | at most 1 % |
+| `signoff/demodulator.toml` | loop_error_a_res | no figure (operating point, see pending) | 0.118 % | 0.150 % | at most 1 % |
 
-Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The four planted faults were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`; it also moves the model's f2 from 92.9 to 62.0 MHz), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). The run took 2 h 47 min on two cores and 318 CPU-minutes of user time (19,100 s) on this machine, which runs the same deck about 1.5 times slower than the one of the earlier CI runs; on that one the last whole run before the CI-cost changes (trtol 1 throughout, no model or flow benches) took 50 minutes on 8 cores and also 318 CPU-minutes. `doc/notes/ci.md` has the time of every bench and corner.
+Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The demodulator configuration's `error_a_res` had no figure at tt in N1, because its whole-loop operating point fell to ngspice's transient fallback (listed in `signoff/pending`). The planted faults of the atalockin and cf_bank configurations were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). N1 took 1 h 03 min on eight cores and 430 CPU-minutes of user time (25,779 s), against the aim of 200 CPU-minutes (`ci_time` in `signoff/pending`). `doc/notes/ci.md` has the time of every bench and corner.
 
 ## Pins
 

@@ -67,37 +67,44 @@ Full scale scales with f0 as 0.2 V times 2 pi f0 Cf. IBIAS sets every block curr
 
 Every figure names the run that made it and says which view it comes from. "Extracted" means the extracted input pair, feedback bank and demodulators with every other block as a schematic; "schematic" means no drawn leaf is in the bench. Transistor figures are taken without trim, against the drawn capacitor's value at each corner.
 
-Every figure below comes from one `.ci/run` on a clean clone with an empty HOME (run L of the CI notes), in which all four configurations ended SIGNOFF PASS.
+Every figure below comes from one `.ci/run` on a clean clone with an empty HOME (run N1 of the CI notes). The atalockin, cf_bank and input_pair configurations ended SIGNOFF PASS; the demodulator configuration's own `error_a_res` had no figure at tt (Known limits).
 
 | Row | Run | View | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|
-| Gain error, RC DUT, 1 MHz, worse range | `function` | extracted | 0.343 % | 0.424 % | 0.298 % | at most 1 % |
-| Gain error, range A, resistive DUT | `error_a_res` | extracted | 0.337 % | 0.331 % | 0.307 % | at most 1 % |
-| Gain error, range A, capacitive DUT | `error_a_cap` | extracted | 0.346 % | 0.328 % | 0.337 % | at most 1 % |
-| Gain error, range B, resistive DUT | `error_b_res` | extracted | 0.390 % | 0.421 % | 0.315 % | at most 1 % |
-| Gain error, range B, capacitive DUT | `error_b_cap` | extracted | 0.325 % | 0.423 % | 0.300 % | at most 1 % |
-| Gain error at 2 MHz, worst case (stretch) | `model_2mhz` | model | 0.538 % | 0.487 % | 0.615 % | at most 1 % |
-| Model against transistors, complex gain | `model_agreement` | model and extracted | 0.164 % | | | at most 0.5 % |
-| Acquisition to 0.1 % | `function` | extracted | 38 us | 37 us | 39 us | at most 100 us |
-| Lock-in loop margin | `function` | extracted | 76.4 deg | 79.4 deg | 74.8 deg | at least 45 deg |
-| Start-up from the supply ramp | `startup` | extracted | 77 us | 54 us | 82 us | at most 200 us |
-| Supply power | `function` | extracted | 1.062 mW | | | at most 1.4 mW |
-| Supply-tone rejection | `supply_tone` | extracted | 40.6 dB | 40.7 dB | 40.3 dB | at least 36 dB |
-| Output at f0 with zero input, 8 mismatch samples | `zero_input` | extracted | 0.067 to 0.161 mV | | | at most 1 mV |
-| Input noise, static estimate | `noise` | extracted | 1.38 pA/rtHz | | | at most 2 pA/rtHz |
-| Charge amplifier phase margin | `charge_amp_loop` | extracted | 52.9 deg | 53.9 deg | 52.9 deg | at least 45 deg |
-| Integrator phase margin | `integrator_loop` | schematic | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
-| DC servo phase margin | `servo_loop` | extracted | 58.0 deg | 56.0 deg | 56.1 deg | at least 45 deg |
-| VOUT's DC after a range change at 2 MHz | `range_change` | extracted | 1.3 mV | 15.1 mV | 3.9 mV | at most 20 mV |
-| Gain shift from 20 nA DC (stretch) | `dc_leak` | extracted | 0.016 % | not settled (0.048 % left) | 0.003 % | at most 1 % |
-| Generator bench failures, unknown outputs after reset | `clockgen_bench`, `clockgen_reset` | RTL | 0, 0 | | | 0 |
-| Generator route violations, setup and hold slack (5 % derate) | `clockgen_flow` | routed layout | 0, 3.213 ns, 0.089 ns | | | 0, at least 0, at least 0 |
+| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | extracted | 0.333 % | 0.351 % | 0.345 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | extracted | 0.338 % | 0.330 % | 0.350 % | at most 1 % |
+| loop_error_a_cap | `error_a_cap` | extracted | 0.388 % | 0.351 % | 0.417 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | extracted | 0.348 % | 0.426 % | 0.318 % | at most 1 % |
+| loop_error_b_cap | `error_b_cap` | extracted | 0.401 % | 0.414 % | 0.426 % | at most 1 % |
+| lockin_settling | `function` | extracted | 39 us | 37 us | 45 us | at most 100 us |
+| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | extracted | 78.3 deg | 78.8 deg | 78.9 deg | at least 45 deg |
+| supply_power | `function` | extracted | 1.059 mW |  |  | at most 1.4 mW |
+| supply_tone | `supply_tone` | extracted | 39.2 dB | 38.7 dB | 40.1 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | extracted | 0.037 to 0.205 mV |  |  | at most 1 mV |
+| input_noise | `noise` (.noise estimate, switches static) | extracted | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
+| model_agreement | `model_agreement` (model against the transistor loop, range A) | model and extracted | 0.162 % |  |  | at most 0.5 % |
+| model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | model | 0.542 % | 0.491 % | 0.608 % | at most 1 % |
+| charge_amp_stability | `charge_amp_loop` | extracted | 53.2 deg | 53.8 deg | 53.6 deg | at least 45 deg |
+| integrator_stability | `integrator_loop` | schematic | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
+| servo_stability | `servo_loop` | extracted | 64.2 deg | 61.8 deg | 60.6 deg | at least 45 deg |
+| servo_band (own row) | `servo_band`, `servo_loop` at 200 kHz and 2 MHz | extracted | 53.5 deg | 52.2 deg | 46.4 deg | at least 45 deg |
+| servo_feedthrough (own row) | `servo_feedthrough`, worst of 200 kHz to 2 MHz | extracted | 0.0018 % | 0.0010 % | 0.0179 % | at most 0.05 % |
+| servo_level (own row) | `function`, VOUT's DC against VOCM | extracted | 5.0 mV | 2.3 mV | 9.7 mV | at most 20 mV |
+| sampler_error (own row) | `sampler`, range B at 2 MHz | schematic | 2.64 mV | 2.75 mV | 1.87 mV | at most 5 mV |
+| startup | `startup` | extracted | 67 us | 99 us | 48 us | at most 200 us |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | extracted | 7.0 mV | 4.4 mV | 19.4 mV | at most 20 mV |
+| dc_leakage_gain_shift (stretch) | `dc_leak` | extracted | 0.029 % | not settled (0.051 % left) | 0.003 % | at most 1 % |
+| clockgen_bench | `clockgen_bench` (Icarus) | RTL | 0 failures |  |  | 0 |
+| clockgen_reset | `clockgen_reset` (Icarus) | RTL | 0 unknown outputs |  |  | 0 |
+| clockgen_routing | `clockgen_flow` (stock OpenROAD flow) | routed layout | 0 violations |  |  | 0 |
+| clockgen_setup | `clockgen_flow`, slow and fast corners, 5 % derate | routed layout | 3.432 ns |  |  | at least 0 |
+| clockgen_hold | `clockgen_flow`, slow and fast corners, 5 % derate | routed layout | 0.091 ns |  |  | at least 0 |
 
-The drawn leaves' own rows (extracted): charge amplifier margin with the drawn pair 50.6 / 51.8 / 50.7 deg, feedback accuracy of the bank 0.364 / 0.358 / 0.399 %, loop error with only the demodulators drawn 0.118 / 0.119 / 0.138 % (tt / slow_cold / fast_hot).
+The drawn leaves' own rows (extracted): charge amplifier margin with the drawn pair 51.0 / 51.7 / 51.4 deg, feedback accuracy of the bank 0.364 / 0.358 / 0.399 %, loop error with only the demodulators drawn no figure / 0.118 / 0.150 % (tt / slow_cold / fast_hot).
 
 ## Noise
 
-The specification's row is a static `.noise` estimate with the switches held static: 1.38 pA/rtHz at 1 MHz in range B with 10 pF of source capacitance, at tt (`noise`, extracted core, CI run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
+The specification's row is a static `.noise` estimate with the switches held static: 1.37 pA/rtHz at 1 MHz in range B with 10 pF of source capacitance, at tt (`noise`, extracted core, CI run N1). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
 
 Within the lock-in band IIN carries the noise of the sensing path instead, which a static analysis cannot see. Its estimate, 2 pi f0 C sqrt(e_sense^2 + e_R^2) with C the 19 pF on IIN in range B, e_sense the sense amplifier's `.noise` input noise with VREF03 and e_R the demodulator resistors' noise referred through the sense gain, is also an estimate, from block runs of `make model_sweep` (schematic blocks, extracted demodulator):
 
@@ -144,6 +151,7 @@ Every row that is not met stands in `signoff/pending`, which CI prints. For a us
 - **200 kHz.** The loop error at full scale is 0.36 to 0.50 % at 200 kHz in both ranges at every corner (`make lockin_sweep`, schematic with the extracted leaves). The sweep gives no acquisition figure there.
 - **DC recovery.** After a large DC excursion, such as the supply ramp or a reset while VOUT clips, VOUT's DC returns to VOCM with a time constant of up to 45 us, and the output amplitude moves with it by about 0.004 % per mV. A readout that needs 0.02 % should wait about 80 us after such an event (`function`, `startup`, schematic).
 - **Range change at fast_hot.** Joining range B without a reset steps VOUT's DC by about -55 mV at fast_hot, from the bank switches' channel charge; 17 us later it is 19.2 mV from VOCM (`range_change`, schematic), within the 20 mV of the row with little to spare.
+- **Operating point with the demodulator drawn alone.** In the demodulator's own configuration the whole loop's operating point at tt falls to ngspice's transient fallback, and `error_a_res` gives no figure there. This is a simulation limit of that configuration, listed in `signoff/pending`.
 - **DC current at slow_cold.** After a 20 nA step into IIN the gain is still moving by 0.05 % at the end of the 130 us `dc_leak` run at slow_cold, so the stretch row has no figure there. At tt and fast_hot the gain shift is below 0.02 %.
 - **In-band noise.** The estimate within the lock-in band is 2.13 pA/rtHz at tt and 2.55 at fast_hot (Noise).
 - **Clock loss and reset.** The generator's asynchronous reset has no release synchroniser; RST_N must be released away from a CLK4 rising edge, as a host's reset normally is. After CLK4 stops, assert RST_N.

@@ -80,9 +80,9 @@ The sampled servo's bootstrapped switches, their timing gates and the replica ad
 | last CI before the CI-cost changes, earlier machine | 8 | 50 min | 318 CPU-min | trtol 1 in every deck, `dc_leak` in two runs, no model or flow benches |
 | L, this machine, earlier servo | 2 | 2 h 47 min | 318 CPU-min (19,100 s) | everything above, with `model_agreement`, `model_2mhz` and `clockgen_flow` |
 | N1, sampled servo | 8 | 1 h 03 min | 430 CPU-min (25,779 s) | the same benches with `sampler`, `servo_band`, `servo_feedthrough` and the longer `function` and `startup` |
-| N2, the committed state | 8 | N2WALL | N2USER | N1 with the operating-point start in the frame |
+| N2 | 8 | stopped after 58 min | | N1 with a nodeset of VOUT, VOCM and IIN in the frame; atalockin FAIL, because `error_b_res` and `range_change` at slow_cold stopped with ngspice's timestep too small, so the nodeset was taken out again |
 
-L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. N1 ended at exit 2, because the demodulator configuration's `error_a_res` at tt fell to ngspice's transient fallback at the operating point and did not settle (DC servo notes); the other three configurations passed. Every run misses the aim of 200 CPU-minutes. Against E the same deck ran 1.52 times slower here, and with eight jobs at once the same runs took 1.2 to 1.5 times the CPU of two (M against L).
+L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. N1 ended at exit 2 (the committed state then lists the failing row in `signoff/pending`), because the demodulator configuration's `error_a_res` at tt fell to ngspice's transient fallback at the operating point and did not settle (DC servo notes); the other three configurations passed. Every run misses the aim of 200 CPU-minutes. Against E the same deck ran 1.52 times slower here, and with eight jobs at once the same runs took 1.2 to 1.5 times the CPU of two (M against L).
 
 Where more time could come from, with what each would cost:
 
