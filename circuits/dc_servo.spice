@@ -158,19 +158,11 @@ xd2n s2 dump vg vss sg13_lv_nmos w=4u l=0.13u
 xd2p s2 dumpb vg vg sg13_lv_pmos w=4u l=0.13u
 
 * HELD AVERAGE
-* h has no capacitor of its own. The pair's gate and the wells hold about
-* 50 fF, so each share keeps a twentieth of the old value. A 0.25 pF Ch
-* lagged the pair by 7 deg at the low end of the band, where the pair sets
-* the margin. The share gates kick h by about 100 mV at fast_hot as they
-* open. The pair's other input hr therefore comes from a replica of the two
-* range-A units, which sample VOCM with the same bottom-plate timing and
-* share into hr through the same gates, so both inputs take the same kick.
-* With VOCM fed to hr through the share gates alone, the inputs differed by
-* 10 mV at fast_hot, and the eightfold tail of range B turned that into a
-* current step that the slow integral path took tens of us to absorb. The
-* replica is also reset to VOCM in the dump window, so that it has a DC path
-* whenever the phases stand still with dump asserted, as at the operating
-* point.
+* h has no capacitor of its own, because a 0.25 pF Ch lagged the pair by
+* 7 deg at 200 kHz. The share gates kick h by about 100 mV as they open, so
+* hr comes from a replica of the two range-A units that samples VOCM with
+* the same timing and gates, and takes the same kick. The replica's reset in
+* the dump window gives it a DC path while the phases stand still.
 xcr1 r1 pr1 cap_cmim w=18.2u l=18.2u               ; 0.5 pF, as C1
 xpr1 pr1 bottom1 vss vss sg13_lv_nmos w=4u l=0.13u
 xr1n vocm gate1 r1 vss sg13_lv_nmos w=2u l=0.13u
