@@ -81,6 +81,7 @@ The sampled servo's bootstrapped switches, their timing gates and the replica ad
 | L, this machine, earlier servo | 2 | 2 h 47 min | 318 CPU-min (19,100 s) | everything above, with `model_agreement`, `model_2mhz` and `clockgen_flow` |
 | N1, sampled servo | 8 | 1 h 03 min | 430 CPU-min (25,779 s) | the same benches with `sampler`, `servo_band`, `servo_feedthrough` and the longer `function` and `startup` |
 | N2 | 8 | stopped after 58 min | | N1 with a nodeset of VOUT, VOCM and IIN in the frame; atalockin FAIL, because `error_b_res` and `range_change` at slow_cold stopped with ngspice's timestep too small, so the nodeset was taken out again |
+| N3, the frame of N1 with the demodulator's tt row in `signoff/pending` | 8 | 1 h 08 min | 457 CPU-min (27,447 s) | as N1; `.ci/run` exit 0, demodulator SIGNOFF OPEN, the other three PASS; a `signoff run` of the demodulator beside it for part of the time |
 
 L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. N1 ended at exit 2 (the committed state then lists the failing row in `signoff/pending`), because the demodulator configuration's `error_a_res` at tt fell to ngspice's transient fallback at the operating point and did not settle (DC servo notes); the other three configurations passed. Every run misses the aim of 200 CPU-minutes. Against E the same deck ran 1.52 times slower here, and with eight jobs at once the same runs took 1.2 to 1.5 times the CPU of two (M against L).
 
