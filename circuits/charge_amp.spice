@@ -54,6 +54,13 @@ xm2 pm2 dn vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
 xq1 dn vcp pm1 vdd sg13_lv_pmos w=128u l=0.5u ng=16      ; replica density
 xq2 vout vcp pm2 vdd sg13_lv_pmos w=128u l=0.5u ng=16
 
+* OUTPUT COMPENSATION
+* VOUT carries the dominant pole, so an unloaded output would move the
+* crossover up to the folding-node poles. The branch keeps it lower with no
+* load, and the resistor's zero near 90 MHz adds phase lead at the crossover.
+xrz vout cz vss rppd w=1u l=9.4u                         ; 2.5 kohm
+xcc cz vss cap_cmim w=21.6u l=21.6u                      ; 0.7 pF, little extra f0 current for the remodulators
+
 * WIRE ESTIMATES
 cw1 fold1 vss 10f
 cw2 fold2 vss 10f

@@ -212,3 +212,8 @@ The landed design with its drawn leaves was read again in the whole loop: a CI r
      - blocks servo stability at the low end of the band
      - The pair stays, fed from the held average. Its other input comes from a replica of the range-A sampling units that samples VOCM, so both inputs take the same share kick and the pair keeps the gain that the loop deck assumes.
      - own row ``servo_band`` (``servo_loop`` at 200 kHz and 2 MHz with the sampling delays)
+   * - 35
+     - Range B, no source or load capacitance: 39.6 deg at tt, since the VOUT load set the dominant pole.
+     - blocks stability
+     - 0.7 pF behind 2.5 kohm on VOUT inside the amplifier.
+     - ``charge_amp_loop``, no load and 2 pF
