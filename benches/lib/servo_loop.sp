@@ -87,9 +87,11 @@ rend out 0 1k
 * 0.468 V against 0.545 V), range B at 200 kHz and +50 nA with gmin stepping
 * and range B at 1 MHz and -50 nA with source stepping alone (noopiter). The
 * deck therefore starts with source stepping and, where that is lost, solves
-* again with gmin stepping from the point it reached. A case whose VOUT and
-* IIN still end more than 20 mV in all from VOCM and VREF03 gives no figure,
-* so the bench then fails.
+* again with gmin stepping, and then with KLU, whose pivoting found range B at
+* 200 kHz and +50 nA at slow_cold where both steppings failed. Each AC run
+* solves its own operating point, so the options that found it stay set
+* until the next case. A case whose VOUT and IIN still end more than 20 mV in
+* all from VOCM and VREF03 gives no figure, so the bench then fails.
 .option rshunt=1e10 noopiter
 
 .param leak=0 range_b=0
@@ -121,12 +123,17 @@ foreach frequency $frequencies
       reset
 
       * operating point
+      option noopiter sparse
       op
       let offset = abs(v(vout) - v(vocm)) + abs(v(iin) - v(vref03))
       if offset gt 0.02
         option noopiter=0
         op
-        option noopiter
+      end
+      let offset = abs(v(vout) - v(vocm)) + abs(v(iin) - v(vref03))
+      if offset gt 0.02
+        option klu
+        op
       end
       let vout_dc = v(vout)
       let servo_dc = v(xsv.vi)
