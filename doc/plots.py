@@ -123,7 +123,7 @@ def main():
     parser.add_argument("--model", type=Path, required=True, help="model loop-error sweep table (make model_sweep)")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--acquisition-corner", default="tt")
-    parser.add_argument("--tone-corner", default="fast_hot", help="the worst corner of supply_tone")
+    parser.add_argument("--tone-corner", default="slow_cold", help="the worst corner of supply_tone")
     options = parser.parse_args()
     plt.rcParams.update(STYLE)
     try:

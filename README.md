@@ -18,33 +18,33 @@ atalockin is a lock-in impedance front end for the sensing peripheral of a micro
 
 ## Results
 
-Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone with an empty HOME on eight cores (run N1 of the CI notes), in which the atalockin, cf_bank and input_pair configurations ended SIGNOFF PASS. Rows and own rows that are not met are listed with their reasons in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/datasheet.md` gives the same table with the view of each figure.
+Every whole-loop figure below comes from the extracted layout of the input pair, the feedback bank and the demodulators, with the other blocks as schematics. All come from one `.ci/run` on a clean clone with an empty HOME on eight cores (run N5 of the CI notes), in which all four configurations ended SIGNOFF PASS. Rows and own rows that are not met are listed with their reasons in `signoff/pending`. `signoff sim signoff/atalockin.toml BENCH --corner tt` repeats one of them. `doc/datasheet.md` gives the same table with the view of each figure.
 
 | Row | Bench | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.333 % | 0.351 % | 0.345 % | at most 1 % |
-| loop_error_a_res | `error_a_res` | 0.338 % | 0.330 % | 0.350 % | at most 1 % |
-| loop_error_a_cap | `error_a_cap` | 0.388 % | 0.351 % | 0.417 % | at most 1 % |
-| loop_error_b_res | `error_b_res` | 0.348 % | 0.426 % | 0.318 % | at most 1 % |
-| loop_error_b_cap | `error_b_cap` | 0.401 % | 0.414 % | 0.426 % | at most 1 % |
-| lockin_settling | `function` | 39 us | 37 us | 45 us | at most 100 us |
-| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 78.3 deg | 78.8 deg | 78.9 deg | at least 45 deg |
+| function_typical, function_corners | `function` (RC DUT, range A then B, each from reset) | 0.356 % | 0.359 % | 0.370 % | at most 1 % |
+| loop_error_a_res | `error_a_res` | 0.360 % | 0.351 % | 0.373 % | at most 1 % |
+| loop_error_a_cap | `error_a_cap` | 0.404 % | 0.366 % | 0.433 % | at most 1 % |
+| loop_error_b_res | `error_b_res` | 0.355 % | 0.432 % | 0.325 % | at most 1 % |
+| loop_error_b_cap | `error_b_cap` | 0.406 % | 0.417 % | 0.429 % | at most 1 % |
+| lockin_settling | `function` | 39 us | 38 us | 45 us | at most 100 us |
+| lockin_loop (own row) | `function`, 90 deg less the acquisition's rotation | 79.4 deg | 79.1 deg | 80.6 deg | at least 45 deg |
 | supply_power | `function` | 1.059 mW |  |  | at most 1.4 mW |
-| supply_tone | `supply_tone` | 39.2 dB | 38.7 dB | 40.1 dB | at least 36 dB |
-| zero_input_output | `zero_input`, 8 mismatch samples | 0.037 to 0.205 mV |  |  | at most 1 mV |
+| supply_tone | `supply_tone` | 39.1 dB | 38.6 dB | 39.8 dB | at least 36 dB |
+| zero_input_output | `zero_input`, 8 mismatch samples | 0.017 to 0.176 mV |  |  | at most 1 mV |
 | input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
-| model_agreement | `model_agreement` (model against the transistor loop, range A) | 0.162 % |  |  | at most 0.5 % |
-| model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | 0.542 % | 0.491 % | 0.608 % | at most 1 % |
-| charge_amp_stability | `charge_amp_loop` | 53.2 deg | 53.8 deg | 53.6 deg | at least 45 deg |
+| model_agreement | `model_agreement` (model against the transistor loop, range A) | 0.152 % |  |  | at most 0.5 % |
+| model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | 0.546 % | 0.492 % | 0.612 % | at most 1 % |
+| charge_amp_stability | `charge_amp_loop` (no load and 2 pF on VOUT) | 53.7 deg | 55.4 deg | 52.3 deg | at least 45 deg |
 | integrator_stability | `integrator_loop` | 82.1 deg | 79.6 deg | 77.2 deg | at least 45 deg |
 | servo_stability | `servo_loop` | 64.2 deg | 61.8 deg | 60.6 deg | at least 45 deg |
-| servo_band (own row) | `servo_band`, `servo_loop` at 200 kHz and 2 MHz | 53.5 deg | 52.2 deg | 46.4 deg | at least 45 deg |
+| servo_band (own row) | `servo_band`, `servo_loop` at 200 kHz and 2 MHz | 53.5 deg | 52.2 deg | 46.3 deg | at least 45 deg |
 | servo_feedthrough (own row) | `servo_feedthrough`, worst of 200 kHz to 2 MHz | 0.0018 % | 0.0010 % | 0.0179 % | at most 0.05 % |
-| servo_level (own row) | `function`, VOUT's DC against VOCM | 5.0 mV | 2.3 mV | 9.7 mV | at most 20 mV |
+| servo_level (own row) | `function`, VOUT's DC against VOCM | 5.0 mV | 2.2 mV | 9.7 mV | at most 20 mV |
 | sampler_error (own row) | `sampler`, range B at 2 MHz | 2.64 mV | 2.75 mV | 1.87 mV | at most 5 mV |
 | startup | `startup` | 67 us | 99 us | 48 us | at most 200 us |
-| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 7.0 mV | 4.4 mV | 19.4 mV | at most 20 mV |
-| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.029 % | not settled (0.051 % left) | 0.003 % | at most 1 % |
+| range_change (own row) | `range_change`, A to B at 2 MHz without reset | 7.0 mV | 4.5 mV | 19.4 mV | at most 20 mV |
+| dc_leakage_gain_shift (stretch) | `dc_leak` | 0.030 % | not settled (0.052 % left) | 0.004 % | at most 1 % |
 | clockgen_bench | `clockgen_bench` (Icarus) | 0 failures | | | 0 |
 | clockgen_reset | `clockgen_reset` (Icarus) | 0 unknown outputs | | | 0 |
 | clockgen_routing | `clockgen_flow` (stock OpenROAD flow) | 0 violations | | | 0 |
@@ -55,11 +55,11 @@ The drawn leaves' own rows, on their extracted layouts:
 
 | Configuration | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| `signoff/input_pair.toml` | charge_amp_stability | 51.0 deg | 51.7 deg | 51.4 deg | at least 45 deg |
+| `signoff/input_pair.toml` | charge_amp_stability | 54.0 deg | 55.9 deg | 52.3 deg | at least 45 deg |
 | `signoff/cf_bank.toml` | feedback_accuracy (`bank_feedback`) | 0.364 % | 0.358 % | 0.399 % | at most 1 % |
-| `signoff/demodulator.toml` | loop_error_a_res | no figure (operating point, see pending) | 0.118 % | 0.150 % | at most 1 % |
+| `signoff/demodulator.toml` | loop_error_a_res | 0.139 % | 0.136 % | 0.162 % | at most 1 % |
 
-Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The demodulator configuration's `error_a_res` had no figure at tt in N1, because its whole-loop operating point fell to ngspice's transient fallback (listed in `signoff/pending`). The planted faults of the atalockin and cf_bank configurations were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). N1 took 1 h 03 min on eight cores and 430 CPU-minutes of user time (25,779 s), against the aim of 200 CPU-minutes (`ci_time` in `signoff/pending`). `doc/notes/ci.md` has the time of every bench and corner.
+Each passed DRC in the kit's deck (without density and antenna rules) and LVS. The loop-error rows give the worse of both ranges where a bench runs two. The planted faults of the atalockin and cf_bank configurations were caught in the same run: `vref03_filter_on_wrong_node` (by `input_noise`), `folding_cascodes_too_long` (by `charge_amp_stability`), `lo45_retimed_on_rising_edge` (by `clockgen_bench`) and `c1_bottom_plates_on_ground` (a layout fault, by `bank_feedback`). N5 took 1 h 14 min on eight cores and 489 CPU-minutes of user time (29,357 s), against the aim of 200 CPU-minutes (`ci_time` in `signoff/pending`). `doc/notes/ci.md` has the time of every bench and corner.
 
 ## Pins
 
@@ -67,7 +67,7 @@ Each passed DRC in the kit's deck (without density and antenna rules) and LVS. T
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for the analog blocks and the drivers |
 | IIN | analog in | 0.26 to 0.32 V DC (0.293 V at tt) | summing node, DUT plus up to 10 pF source capacitance |
-| VOUT | analog out | 0.505 VDD (0.606 V at tt), +-0.2 V at full scale | drives up to 2 pF |
+| VOUT | analog out | 0.505 VDD (0.606 V at tt), +-0.2 V at full scale | drives 0 to 2 pF |
 | IBIAS | analog in | 10 uA +-10 % into the pin, which sits at 0.56 to 0.84 V | reference current from the host |
 | CLK4 | digital in | 0.8 to 8 MHz | 4 f0 |
 | RST_N | digital in | active low | clears the generator and asserts `hold` |
@@ -78,7 +78,7 @@ Each passed DRC in the kit's deck (without density and antenna rules) and LVS. T
 | Block | File | Function |
 |---|---|---|
 | top level | `circuits/atalockin.spice` | the IP with its pins |
-| charge amplifier | `circuits/charge_amp.spice`, `circuits/input_pair.spice` | PMOS-input folded cascode, single-ended output, wells of the input pair on the tail |
+| charge amplifier | `circuits/charge_amp.spice`, `circuits/input_pair.spice` | PMOS-input folded cascode, single-ended output with its own RC compensation, wells of the input pair on the tail |
 | feedback bank | `circuits/cf_bank.spice` | 2 + 14 units of 0.5 pF MIM, range-B T-switch with its shunt on VPARK |
 | sense amplifier | `circuits/sense_amp.spice` | PMOS pair between IIN and VREF03, gain near 9 at 1 MHz, 3 MHz output pole, differential output at 0.3 V into both demodulators |
 | demodulator (x2) | `circuits/demodulator.spice` | fully differential harmonic-reject switch mixer, resistor pairs at -45, 0, +45 degrees (I) or 45, 90, 135 degrees (Q) |
@@ -129,4 +129,4 @@ The project needs these tools, which are on the development machines:
 | `make model_sweep` | block runs at every corner, then the model from 200 kHz to 2 MHz in both ranges (`build/sweeps/model/loop_error.txt`) |
 | `make plots` | the datasheet's curves from the model sweep and the run folders of `make test` |
 
-`make test` is the test command, and `.ci/run` installs what it needs and calls it.
+`make test` is the test command, and `.ci/run` installs what it needs and calls it. The clone's path must be in lower case, because ngspice lowercases the line that links the generator into each run folder (CI notes).

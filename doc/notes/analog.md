@@ -10,7 +10,7 @@ The amplifier is a PMOS-input folded cascode with its output on `fold1`, inverti
 - `vcp` sits one gate voltage below a 15 kohm drop from VDD, so every PMOS unit has about 0.15 V across it at any supply.
 - A second diode-side NMOS cascode keeps the mirror diode's supply swing off `fold2`. About 250 fF of MIM from VDD to the node between the two balances the output cascode.
 
-The loop margin, worst over both ranges and 0 and 10 pF of source, is 52.9 to 53.9 deg with the drawn core (CI, Drawn core notes). Range B without source capacitance is worst, crossing near 68 MHz. gm1 at 0.55 V out is 2.15, 2.43 and 2.02 mS at tt, slow_cold and fast_hot (scratch `ca_sat`).
+VOUT carries the dominant pole, so the amplifier compensates its own output. A branch of 0.7 pF MIM behind 2.5 kohm of rppd from VOUT to ground holds the unloaded crossover at 80 to 95 MHz, and the resistor's zero at about 90 MHz adds phase lead there. At f0 the branch is a plain 0.7 pF, which the remodulators must drive (1.8 uA at full scale in range B at 2 MHz). The loop margin, worst over both ranges, 0 and 10 pF of source and no load or 2 pF on VOUT, is 52.3 to 55.4 deg over the corners with the drawn core (CI run N5), and 52.3 to 55.9 deg with the drawn pair alone. Range B with neither source nor load capacitance is worst. The gain margin at fast_hot is 24.9 dB, worst of the eight cases (scratch rerun of the bench's deck with the loop gain written out). gm1 at 0.55 V out is 2.15, 2.43 and 2.02 mS at tt, slow_cold and fast_hot (scratch `ca_sat`).
 
 Each supply path got its own 1.025 MHz tone, input-referred (scratch `supply_paths`, range A, 10 pF, switches static). Over the three corners the PMOS cascode bias and mirror give -69.6 to -70.1 dB, VREF03 -79.8 to -83.1 dB, the remodulators -82.3 to -87.0 dB and all paths together -70.6 to -71.1 dB, under the -70 dB budget.
 
@@ -83,7 +83,7 @@ A switch quad commutates the integrator outputs into a PMOS pair (32/0.5 um) on 
 | fast_hot | 32.2 | 475 | 443 |
 | ff, 85 C, 1.08 V | 31.6 | 466 | 206 |
 
-Range B at 2 MHz needs 30 uA at f0. The conversion over gm1 is 0.215 to 0.235, because both pairs run from one reference.
+Range B at 2 MHz needs up to 30 uA at f0 with 2 pF on VOUT, and about 1.8 uA more for the amplifier's output compensation. The conversion over gm1 is 0.215 to 0.235, because both pairs run from one reference.
 
 ## DC servo
 
@@ -91,7 +91,7 @@ An integrator compares VOUT with VOCM, and a V-to-I and a 16:1 subthreshold atte
 
 ## Sweeps beyond CI
 
-These make targets run on the schematic, outside CI. `make crossings` runs each block's shortest bench at the seven crossings of `benches/crossings.toml`. Before the bias levels changed, ss, -40 C, 1.08 V with fast passives and ff, 85 C, 1.08 V with either passive corner gave 50.5 to 51.3 deg (`charge_amp_loop`), 70.4 to 83.3 deg (`integrator_loop`), 0.137 to 0.168 % (`error_a_res`) and at least 31.6 uA (`remodulator_block`). `make mismatch` (`zero_input`, 30 fixed-seed samples, tt) gave 0.0066 to 0.208 mV at f0, standard deviation 0.049 mV.
+These make targets run on the schematic, outside CI. `make crossings` runs each block's shortest bench at the seven crossings of `benches/crossings.toml`. With the output compensation `charge_amp_loop` gives 48.4 to 54.5 deg at all seven, worst at ff, 85 C, 1.08 V with slow resistors and 11 uA (`signoff sim benches/crossings.toml charge_amp_loop`, extracted pair and bank). Before the bias levels changed, ss, -40 C, 1.08 V with fast passives and ff, 85 C, 1.08 V with either passive corner gave 70.4 to 83.3 deg (`integrator_loop`), 0.137 to 0.168 % (`error_a_res`) and at least 31.6 uA (`remodulator_block`). `make mismatch` (`zero_input`, 30 fixed-seed samples, tt) gave 0.0066 to 0.208 mV at f0, standard deviation 0.049 mV.
 
 `make lockin_sweep` at 200 kHz on the final servo (`signoff sim benches/sweeps.toml lockin_sweep --corner tt,slow_cold,fast_hot --at f0=200k --at range_first=0,1`, schematic with the extracted leaves) gives a loop error of 0.435 / 0.410 % at tt, 0.364 / 0.374 % at slow_cold and 0.499 / 0.451 % at fast_hot (range A / B), against 1.55 % (A) and 1.30 % (B) at fast_hot with the servo's earlier continuous pair. These figures are the post's diagnostic lines. Its acquisition measurement then stops in every case (fewer than three windows between 0.2 % and 5 % of the final phasor after 82 us), so the sweep gives no settle time or lock-in margin at 200 kHz. The 2 MHz half of the sweep was not rerun on this servo.
 
@@ -120,3 +120,4 @@ Figures are from scratch runs of the schematic before each fix unless a run is n
 - **Lock-in crossover.** The loop crossed at 120 to 139 kHz (`function`, tt). Fix: resistors 1.5 times larger and C_int at 14.7 pF.
 - **Servo DC gain.** A loaded transconductor left VOUT's DC at 0.485 to 0.806 V. Fix: the integrator.
 - **Latch after a supply ramp.** With the sampler stopped at the release, the I integrator railed. Fix: the sampled loop runs on after `hold`.
+- **Margin with no load on VOUT.** `charge_amp_loop` held VOUT at the 2 pF maximum, which set the dominant pole. Unloaded, range B with no source capacitance crossed near 107 MHz with 39.6 deg at tt (38.1 deg in the input_pair configuration, `signoff sim`). A plain MIM on VOUT needed 1.4 pF for 46.3 deg at fast_hot (1.0 pF gave 43.6 deg). Fix: 0.7 pF behind 2.5 kohm, 52.5 deg at fast_hot in the input_pair configuration (scratch copies, `signoff sim`), and the bench now runs no load and 2 pF.

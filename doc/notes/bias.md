@@ -71,7 +71,7 @@ Supply gain at 1.025 MHz over the three corners (scratch `bias_supply`, block al
 
 VOCM settles with a time constant of about 16 us and VREF03 with 15 us.
 
-On this block (`signoff sim`, extracted leaves) `charge_amp_loop` gives 53.09 deg at tt and 53.75 deg at slow_cold, and `noise` 1.356 pA/rtHz at tt. At the four new crossings `charge_amp_loop` gives 52.1 to 54.0 deg and `remodulator_block` 29.2 to 34.4 uA, which at 9 uA is just below the 30 uA needed in range B at 2 MHz. The planted VREF03 filter fault reads 14.4 pA/rtHz in `noise` at tt.
+On this block (`signoff sim`, extracted leaves) `noise` gave 1.356 pA/rtHz at tt. At the four crossings with IBIAS at 9 and 11 uA `remodulator_block` gives 29.2 to 34.4 uA, which at 9 uA is below the 30 uA needed in range B at 2 MHz with 2 pF on VOUT. The charge amplifier's output compensation adds about 1.8 uA to that need. The planted VREF03 filter fault reads 14.4 pA/rtHz in `noise` at tt.
 
 ## Design failures
 

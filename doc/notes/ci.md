@@ -15,6 +15,7 @@ Nearly all of the CI's CPU time goes into the whole-loop transients. The step co
 | L | `.ci/run` on a clean clone of the KLU commit, empty HOME, pinned to two cores (`taskset -c 0,1`), so that `signoff` ran two jobs at a time |
 | M | the same, on all eight cores, stopped after 17 whole-loop runs to start L |
 | N1, N2 | `.ci/run` on clean clones with the sampled DC servo, empty HOME, all eight cores, nothing else running |
+| N4, N5 | `.ci/run` on clean clones with the charge amplifier's output compensation, empty HOME, all eight cores; N5 also with the servo loop deck's KLU retry and nothing else running |
 
 Runs A to G were made on an earlier machine, and K to M on this one, which is slower: the same `function` deck at tt with the default solver took 759 s in E and 1153 s here beside L.
 
@@ -82,8 +83,10 @@ The sampled servo's bootstrapped switches, their timing gates and the replica ad
 | N1, sampled servo | 8 | 1 h 03 min | 430 CPU-min (25,779 s) | the same benches with `sampler`, `servo_band`, `servo_feedthrough` and the longer `function` and `startup` |
 | N2 | 8 | stopped after 58 min | | N1 with a nodeset of VOUT, VOCM and IIN in the frame; atalockin FAIL, because `error_b_res` and `range_change` at slow_cold stopped with ngspice's timestep too small, so the nodeset was taken out again |
 | N3, the frame of N1 with the demodulator's tt row in `signoff/pending` | 8 | 1 h 08 min | 457 CPU-min (27,447 s) | as N1; `.ci/run` exit 0, demodulator SIGNOFF OPEN, the other three PASS; a `signoff run` of the demodulator beside it for part of the time |
+| N4, charge amplifier with output compensation | 8 | 1 h 13 min | 478 CPU-min (28,709 s) | as N1; atalockin FAIL, `servo_band` lost an operating point at slow_cold (DC servo notes); scratch runs beside it for part of the time |
+| N5, with the servo loop deck's KLU retry | 8 | 1 h 14 min | 489 CPU-min (29,357 s) | as N1; `.ci/run` exit 0, all four SIGNOFF PASS |
 
-L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. N1 ended at exit 2 (the committed state then lists the failing row in `signoff/pending`), because the demodulator configuration's `error_a_res` at tt fell to ngspice's transient fallback at the operating point and did not settle (DC servo notes); the other three configurations passed. Every run misses the aim of 200 CPU-minutes. Against E the same deck ran 1.52 times slower here, and with eight jobs at once the same runs took 1.2 to 1.5 times the CPU of two (M against L).
+L ended with all four configurations at SIGNOFF PASS and `.ci/run` at exit 0. N1 ended at exit 2 (the committed state then lists the failing row in `signoff/pending`), because the demodulator configuration's `error_a_res` at tt fell to ngspice's transient fallback at the operating point and did not settle (DC servo notes); the other three configurations passed. The output compensation adds no work: `error_a_res` at tt, run by hand on an idle machine from N4's deck with and without the branch, took 28,930 and 28,927 transient points and 96,655 and 96,654 iterations (341 and 345 s). The same deck took 306 s in N1 and 405 s in N5, so the machine's speed under eight jobs moves the CPU time by a third. Every run misses the aim of 200 CPU-minutes. Against E the same deck ran 1.52 times slower here, and with eight jobs at once the same runs took 1.2 to 1.5 times the CPU of two (M against L).
 
 Where more time could come from, with what each would cost:
 
@@ -96,3 +99,5 @@ Where more time could come from, with what each would cost:
 ## Fresh clone
 
 `make sim` on a fresh clone (E) drew the three leaves, built the generator and ran `function` at tt: 0.34312 %, 38 µs, 1.0623 mW and 76.379 deg, in 765 s of wall time. The simulation targets depend on the GDS files, which a pattern rule draws from `layout/`.
+
+The decks link the generator with `ln -sf $ROOT/build/clockgen/clockgen.vvp` in a `.control` line, which ngspice reads in lower case. In a clone whose path holds capitals every whole-loop run therefore stops with "build/clockgen/clockgen.vvp is missing" (seen in a first try of run N4 in a folder named `N4`). Clone into a lower-case path.

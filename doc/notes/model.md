@@ -28,19 +28,19 @@ Each integrator takes di = vs (g1 sq(t + 45°) + gc sq(t) + g1 sq(t − 45°)) (
 | a0, cint, vos | `integrator`: 1 Mohm inputs, chopper static | 1/H at 100 Hz, output offset |
 | g1, gc | `demodulator`: one branch closed at a time | differential current per volt |
 
-At 1 MHz in range A (`make model_sweep`, extracted leaves, with cbi and cbo near 151 and 458 fF):
+At 1 MHz in range A (`make model_sweep` on the amplifier with its output compensation, extracted leaves, with cbi and cbo near 151 and 458 fF). cout includes the compensation's 0.7 pF:
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | cf / cref (pF) | 1.002 / 0.9995 | 1.101 / 1.099 | 0.9031 / 0.9004 |
-| cin, cout (fF) | 252, 372 | 248, 69 | 251, 737 |
-| gm1 (mS), go (uS) | −1.768, 7.06 | −2.027, 5.83 | −1.569, 9.23 |
-| f2 (MHz) | 92.9 | 114.9 | 78.0 |
-| gsv (nS), csv (fF) | −7.78, 0.87 | −7.04, 0.82 | −8.37, 0.74 |
-| asense, fsense (MHz) | 9.57, 2.85 | 11.29, 2.45 | 7.16, 3.78 |
+| cin, cout (fF) | 251, 1224 | 248, 814 | 246, 1578 |
+| gm1 (mS), go (uS) | −1.760, 7.03 | −2.018, 6.01 | −1.515, 8.54 |
+| f2 (MHz) | 91.0 | 114.5 | 74.1 |
+| gsv (nS), csv (fF) | −7.66, 1.30 | −6.96, 1.12 | −8.05, 1.40 |
+| asense, fsense (MHz) | 9.52, 2.86 | 11.22, 2.46 | 6.25, 4.25 |
 | 1/g1, 1/gc (kohm) | 787, 558 | 862, 612 | 716, 507 |
-| cint (pF), a0 | 14.71, 16090 | 16.18, 13570 | 13.25, 11510 |
-| gr (uS), imax (uA) | 321, 51.9 | 350, 46.6 | 295, 54.3 |
+| cint (pF), a0 | 14.71, 16091 | 16.18, 13572 | 13.25, 11506 |
+| gr (uS), imax (uA) | 320, 51.8 | 349, 46.1 | 288, 52.4 |
 
 ## Model against transistors
 
@@ -61,7 +61,7 @@ Most of the loop error is the extracted bank's excess over its units, which both
 Both ran on a patched copy, with the present model on their parameter files.
 
 - Remodulator tails halved (12 um) gave no clean catch. gr fell to 227 uS and imax to 27.4 uA, the transistor loop settled at 0.3688 % and every loop-error row passed. `model_agreement` failed only on the model's settle check (0.058 % between the last two chopper periods).
-- `folding_cascodes_too_long` (both NMOS folding cascodes at 2 um) moves the model's f2 from 92.9 to 62.0 MHz and its loop error from 0.311 % to 0.320 % (deviation 0.149 %). `charge_amp_loop` catches it with 36.9, 38.0 and 36.5 deg at tt, slow_cold and fast_hot.
+- `folding_cascodes_too_long` (both NMOS folding cascodes at 2 um) moved the model's f2 from 92.9 to 62.0 MHz and its loop error from 0.311 % to 0.320 % (deviation 0.149 %) when it was first planted, before the servo and the output compensation changed. On the present amplifier `charge_amp_loop` catches it with 31.9, 32.9 and 30.1 deg at tt, slow_cold and fast_hot (`signoff sim` of a patched copy).
 
 ## Loop error at 2 MHz
 
@@ -73,13 +73,13 @@ Both ran on a patched copy, with the present model on their parameter files.
 
 | f0 | Range A, tt / slow_cold / fast_hot | Range B, tt / slow_cold / fast_hot |
 |---|---|---|
-| 200 kHz | 0.681 / 0.241 / 1.558 %, 50.3 / 50.6 / 49.7 deg | 0.497 / 0.132 / 1.094 %, 49.3 / 49.9 / 48.3 deg |
-| 500 kHz | 0.149 / 0.197 / 0.069 %, 58.7 / 59.4 / 57.3 deg | 0.201 / 0.245 / 0.128 %, 56.1 / 57.6 / 53.8 deg |
-| 1 MHz | 0.317 / 0.292 / 0.312 %, 72.3 / 73.4 / 69.9 deg | 0.333 / 0.350 / 0.331 %, 67.3 / 69.8 / 63.1 deg |
-| 2 MHz | 0.538 / 0.456 / 0.616 %, 84.3 / 83.3 / 88.3 deg | 0.433 / 0.487 / 0.455 %, 86.2 / 89.5 / 79.7 deg |
+| 200 kHz | 0.424 / 0.367 / 0.494 %, 50.6 / 50.8 / 49.9 deg | 0.377 / 0.338 / 0.431 %, 49.4 / 49.9 / 48.2 deg |
+| 500 kHz | 0.308 / 0.284 / 0.333 %, 59.6 / 60.0 / 57.9 deg | 0.340 / 0.315 / 0.382 %, 56.3 / 57.7 / 53.4 deg |
+| 1 MHz | 0.364 / 0.320 / 0.384 %, 74.1 / 74.7 / 70.8 deg | 0.369 / 0.369 / 0.390 %, 67.7 / 70.0 / 62.1 deg |
+| 2 MHz | 0.546 / 0.468 / 0.612 %, 81.4 / 80.9 / 87.1 deg | 0.442 / 0.492 / 0.470 %, 86.7 / 90.0 / 77.9 deg |
 
-Settling from reset to 0.1 % takes 95 to 100 us at 200 kHz and 31 to 36 us at 1 and 2 MHz. The worst margin, 48.3 deg (200 kHz, fast_hot, range B), compares with 49.6 deg from the transistors' open plant.
+Settling from reset to 0.1 % takes 95 to 100 us at 200 kHz and 32.5 to 39 us at 1 and 2 MHz. The worst margin, 48.2 deg (200 kHz, fast_hot, range B), compares with 49.6 deg from the transistors' open plant.
 
-The model repeats the transistors' excess at 200 kHz and its cause. There the servo's continuous path passes 1.0 % of ωCf at tt, 1.9 % at fast_hot and 0.5 % at slow_cold, mostly as a negative capacitance from VOUT into IIN behind its 40 kHz pole, which bypasses Cf out of the loop's reach. With gsv and csv at zero the resistive case falls from 1.54 to 0.42 % at fast_hot and from 0.67 to 0.34 % at tt.
+At 200 kHz the model gives 0.34 to 0.49 %, as the transistor sweep gives 0.36 to 0.50 % on the sampled servo (analog notes). The earlier servo's continuous path, which bypassed Cf there, had given about 1.55 % at fast_hot in both.
 
-The in-band input noise estimate from the same block runs (range B, 1 MHz) is in the datasheet (Noise). It is above 2 pA/rtHz at tt and fast_hot. VREF03 alone contributes 1.9, 1.3 and 2.8 nV/rtHz of e_sense at tt, slow_cold and fast_hot.
+The in-band input noise estimate from the same block runs (range B, 1 MHz) is in the datasheet (Noise). It is above 2 pA/rtHz at tt and fast_hot. VREF03 alone contributes 1.4, 1.0 and 2.1 nV/rtHz of e_sense at tt, slow_cold and fast_hot.

@@ -51,7 +51,7 @@ The model takes the servo's transadmittance from the circuit of `servo_feedthrou
 - **Share kick on the pair.** h sits about 100 mV above the samples after each share, and with VOCM on the pair's other gate the pair stood switched over, so the real loop lacked the pair's gain that the loop deck assumes. Feeding VOCM to hr through copies of the share gates left 10 mV between the inputs at fast_hot, which the range-B tail turns into an eightfold current step (`range_change` 20.02 mV). Fix: the replica of the range-A units.
 - **Slow DC tail.** With the pair working, the closed loop has a slow pole near the 10 kHz zero, and after a large DC excursion VOUT's DC settles with a time constant of 17 to 35 us. In `function` the generator holds range A through the second reset while the stimulus is already eight times larger, so VOUT clips for about 3 us and its DC starts range B near -150 mV. Range B then failed the settle check at tt (0.057 % left), and `startup` failed it at 144 us (0.16 % left). Fix: `function` runs 11 chopper periods per range and `startup` runs to 240 us (it still failed at slow_cold at 200 us, 0.15 % left). Cutting the tail would need a higher zero, which costs margin at 200 kHz.
 - **Range-change step at fast_hot.** The range-B switches of the feedback bank (2 x 120/0.13 um) draw about 0.5 pC of channel and overlap charge from the summing node as they close, so VOUT's DC steps by about -55 mV and `range_change` reads 19.2 mV at fast_hot against 20 mV. Not fixed yet: an NMOS of the same size on IIN with its gate on rngb would return that charge, and it belongs in the drawn bank.
-- **Lost operating points.** The servo's DC loop gain is near 1e8. At slow_cold single cases fell to the transient fallback (VOCM at 0.468 V or 0.15 V instead of 0.545 V), range B at 200 kHz and +50 nA with gmin stepping and range B at 1 MHz and -50 nA with source stepping. Fix: 1e10 ohm from every node to ground, source stepping first and a second solve with gmin stepping from the point reached, and no figure for a case whose VOUT and IIN end more than 20 mV in all from VOCM and VREF03. `servo_feedthrough` at slow_cold lost its point once the replica floated there (VOCM at 0.099 V, IIN beside a VREF03 that had fallen with it), so the replica gained its reset in the dump window and the bench now also checks VOUT against VOCM.
-- **Operating point with the demodulator drawn alone.** In the demodulator configuration the whole loop's operating point at tt fell to the transient fallback (VOUT 0.04 V, VOCM 0.48 V), and `error_a_res` did not settle in 58 us. A nodeset of VOUT and VOCM at 0.505 VDD and IIN at 0.3 V in the frame made all 31 whole-loop operating points of CI converge by gmin stepping, but in CI N2 `error_b_res` and `range_change` at slow_cold then stopped with the timestep too small, so it was taken out. Open, in `signoff/pending`.
+- **Lost operating points.** The servo's DC loop gain is near 1e8. At slow_cold single cases fell to the transient fallback (VOCM at 0.468 V or 0.15 V instead of 0.545 V), range B at 200 kHz and +50 nA with gmin stepping and range B at 1 MHz and -50 nA with source stepping. Fix: 1e10 ohm from every node to ground, source stepping first, then gmin stepping, then KLU (range B at 200 kHz and +50 nA at slow_cold lost both steppings in CI N4), with the options that found the point kept for the case's AC runs, which solve their own, and no figure for a case whose VOUT and IIN end more than 20 mV in all from VOCM and VREF03. `servo_feedthrough` at slow_cold lost its point once the replica floated there (VOCM at 0.099 V, IIN beside a VREF03 that had fallen with it), so the replica gained its reset in the dump window and the bench now also checks VOUT against VOCM.
+- **Operating point with the demodulator drawn alone.** In the demodulator configuration the whole loop's operating point at tt fell to the transient fallback (VOUT 0.04 V, VOCM 0.48 V), and `error_a_res` did not settle in 58 us. A nodeset of VOUT and VOCM at 0.505 VDD and IIN at 0.3 V in the frame made all 31 whole-loop operating points of CI converge by gmin stepping, but in CI N2 `error_b_res` and `range_change` at slow_cold then stopped with the timestep too small, so it was taken out. Since the charge amplifier's output compensation went in, the point converges at tt (CI N4, 0.139 %). Why it does was not traced.
 - **Stale generator build.** A `model_agreement` run read 5.53 % because its work tree held a `clockgen.vvp` built before the share window. The figure is void.
 - **Frequencies as one word.** `set frequencies = "a b"` gave `foreach` one item, so `servo_band` ran 200 kHz alone. Fix: an ngspice list, `( a b )`.
