@@ -32,7 +32,7 @@ Every whole-loop figure below comes from the extracted layout of the input pair,
 | supply_power | `function` | 1.059 mW |  |  | at most 1.4 mW |
 | supply_tone | `supply_tone` | 39.1 dB | 38.6 dB | 39.8 dB | at least 36 dB |
 | zero_input_output | `zero_input`, 8 mismatch samples | 0.017 to 0.176 mV |  |  | at most 1 mV |
-| input_noise | `noise` (.noise estimate, switches static) | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
+| input_noise | `noise` (.noise estimate, switches static, remodulator inputs at VCM) | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
 | model_agreement | `model_agreement` (model against the transistor loop, range A) | 0.152 % |  |  | at most 0.5 % |
 | model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | 0.546 % | 0.492 % | 0.612 % | at most 1 % |
 | charge_amp_stability | `charge_amp_loop` (no load and 2 pF on VOUT) | 53.7 deg | 55.4 deg | 52.3 deg | at least 45 deg |

@@ -58,7 +58,7 @@ Full scale scales with f0 as 0.2 V times 2 pi f0 Cf. IBIAS sets every block curr
 
 ## Modes
 
-- **Reset and acquisition.** While RST_N is low the generator holds `hold` high. `hold` joins each integrator's outputs and inputs, so the lock-in loop is open and the amplifier works alone. `hold` stays high for 16 f0 periods after the release of RST_N. The lock-in loop then acquires, and the output settles to 0.1 % of its final phasor within 38 to 39 us of the release at 1 MHz (`function`, extracted core, CI run N4).
+- **Reset and acquisition.** While RST_N is low the generator holds `hold` high. `hold` joins each integrator's outputs and inputs, so the lock-in loop is open and the amplifier works alone. `hold` stays high for 16 f0 periods after the release of RST_N. The lock-in loop then acquires, and the output settles to 0.1 % of its final phasor within 38 to 45 us of the release at 1 MHz (`function`, extracted core, CI run N5).
 - **Range change.** RANGE moves the range switches at once. The feedback bank keeps node X at VPARK, which is built like VREF03 and so sits at IIN's level, in both ranges, so no charge moves. The generator synchronises RANGE and restarts `hold` for 16 f0 periods after a change, and no reset is needed.
 - **Clock loss.** If CLK4 stops, the LO and chopper freeze and the integrators can run to a rail. Assert RST_N after CLK4 restarts.
 - **Readout.** The specification's gain is the f0 component of VOUT. The remodulators drive the output node with a square-wave current, so VOUT also carries odd harmonics of f0 (11.3 mV at 3 f0 against 199.4 mV at f0 in range A at tt, extracted core). A readout that samples VOUT must reject them, for example by a DFT over whole chopper periods (8/f0). A window of whole chopper periods also cancels the chopper's ripple at f0.
@@ -81,7 +81,7 @@ Every figure below comes from one `.ci/run` on a clean clone with an empty HOME 
 | supply_power | `function` | extracted | 1.059 mW |  |  | at most 1.4 mW |
 | supply_tone | `supply_tone` | extracted | 39.1 dB | 38.6 dB | 39.8 dB | at least 36 dB |
 | zero_input_output | `zero_input`, 8 mismatch samples | extracted | 0.017 to 0.176 mV |  |  | at most 1 mV |
-| input_noise | `noise` (.noise estimate, switches static) | extracted | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
+| input_noise | `noise` (.noise estimate, switches static, remodulator inputs at VCM, so without the integrators' noise) | extracted | 1.37 pA/rtHz |  |  | at most 2 pA/rtHz |
 | model_agreement | `model_agreement` (model against the transistor loop, range A) | model and extracted | 0.152 % |  |  | at most 0.5 % |
 | model_error_2mhz (stretch) | `model_2mhz` (model, worst case at 2 MHz) | model | 0.546 % | 0.492 % | 0.612 % | at most 1 % |
 | charge_amp_stability | `charge_amp_loop` (no load and 2 pF on VOUT) | extracted | 53.7 deg | 55.4 deg | 52.3 deg | at least 45 deg |
@@ -104,7 +104,7 @@ The drawn leaves' own rows (extracted): charge amplifier margin with the drawn p
 
 ## Noise
 
-The specification's row is a static `.noise` estimate with the switches held static: 1.37 pA/rtHz at 1 MHz in range B with 10 pF of source capacitance, at tt (`noise`, extracted core, CI run N5). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
+The specification's row is a static `.noise` estimate with the switches held static: 1.37 pA/rtHz at 1 MHz in range B with 10 pF of source capacitance, at tt (`noise`, extracted core, CI run N5). The bench holds both remodulators' inputs at VCM, so the figure leaves out the integrators' noise, which reaches the folding nodes through the remodulators. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate.
 
 Within the lock-in band IIN carries the noise of the sensing path instead, which a static analysis cannot see. Its estimate, 2 pi f0 C sqrt(e_sense^2 + e_R^2) with C the 19 pF on IIN in range B, e_sense the sense amplifier's `.noise` input noise with VREF03 and e_R the demodulator resistors' noise referred through the sense gain, is also an estimate, from block runs of `make model_sweep` (schematic blocks, extracted demodulator):
 
