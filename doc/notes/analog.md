@@ -10,7 +10,7 @@ The amplifier is a PMOS-input folded cascode with its output on `fold1`, inverti
 - `vcp` sits one gate voltage below a 15 kohm drop from VDD, so every PMOS unit has about 0.15 V across it at any supply.
 - A second diode-side NMOS cascode keeps the mirror diode's supply swing off `fold2`. About 250 fF of MIM from VDD to the node between the two balances the output cascode.
 
-VOUT carries the dominant pole, so the amplifier compensates its own output. A branch of 0.7 pF MIM behind 2.5 kohm of rppd from VOUT to ground holds the unloaded crossover at 80 to 95 MHz, and the resistor's zero at about 90 MHz adds phase lead there. At f0 the branch is a plain 0.7 pF, which the remodulators must drive (1.8 uA at full scale in range B at 2 MHz). The loop margin, worst over both ranges, 0 and 10 pF of source and no load or 2 pF on VOUT, is 52.3 to 55.4 deg over the corners with the drawn core (CI run N5), and 52.3 to 55.9 deg with the drawn pair alone. Range B with neither source nor load capacitance is worst. The gain margin at fast_hot is 24.9 dB, worst of the eight cases (scratch rerun of the bench's deck with the loop gain written out). gm1 at 0.55 V out is 2.15, 2.43 and 2.02 mS at tt, slow_cold and fast_hot (scratch `ca_sat`).
+VOUT carries the dominant pole, so the amplifier compensates its own output. A branch of 0.7 pF MIM behind 2.5 kohm of rppd from VOUT to ground lowers the unloaded crossover to 78 to 111 MHz over the corners (CI run N5, drawn core), and the resistor's zero at about 90 MHz adds phase lead there. At f0 the branch is a plain 0.7 pF, which the remodulators must drive (1.8 uA at full scale in range B at 2 MHz). The loop margin, worst over both ranges, 0 and 10 pF of source and no load or 2 pF on VOUT, is 52.3 to 55.4 deg over the corners with the drawn core (CI run N5), and 52.3 to 55.9 deg with the drawn pair alone. Range B with neither source nor load capacitance is worst. The gain margin at fast_hot is 24.9 dB, worst of the eight cases (scratch rerun of the bench's deck with the loop gain written out). gm1 at 0.55 V out is 2.15, 2.43 and 2.02 mS at tt, slow_cold and fast_hot (scratch `ca_sat`).
 
 Each supply path got its own 1.025 MHz tone, input-referred (scratch `supply_paths`, range A, 10 pF, switches static). Over the three corners the PMOS cascode bias and mirror give -69.6 to -70.1 dB, VREF03 -79.8 to -83.1 dB, the remodulators -82.3 to -87.0 dB and all paths together -70.6 to -71.1 dB, under the -70 dB budget.
 
